@@ -1,0 +1,117 @@
+nectunefilter cmloop: loop gain of the low-mode common-mode loop, opened at the output of nf_cmamp
+.include $ROOT/netlist/nf_biquad1.sp
+.include $ROOT/netlist/nf_biquad2.sp
+.include $ROOT/netlist/nf_filter.sp
+.option method=gear reltol=1e-4
+
+* The top cell ties nf_cmamp straight to vbn, so the loop is rebuilt here from
+* the same cells with every vbn load of the top: the filter, both taps and both tap loads.
+
+* supplies through their source resistance
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+vsupt vsupt 0 {vddt}
+rsupt vsupt vddt 0.5
+
+* differential 50 Ohm source at mid-rail
+vcm cm 0 {vdd/2}
+rsp cm inp 50
+rsn cm inn 50
+rrp cm refp 50
+rrn cm refn 50
+
+* pins, low mode and code 0 first
+vmode mode_s 0 0
+rmode mode_s mode 100
+vcode code_s 0 0
+rc3 code_s code3 100
+rc2 code_s code2 100
+rc1 code_s code1 100
+rc0 code_s code0 100
+vsel sel 0 0
+vten test_en 0 0
+xctrl mode code3 code2 code1 code0 sel sel test_en hi hi_b c3 c2 c1 c0 en0 en1 en2 bufen
++ vdd 0 nf_ctrl
+
+* bias and the loop, broken between the amplifier output (amp) and vbn
+xbias vbp vbt vdd 0 nf_bias
+xrep vcmref vrep vbp vbn vdd 0 nf_cmrep
+xamp vrep vcmref amp vbp vdd 0 nf_cmamp
+vprobe vbn amp dc 0 ac 1
+iprobe 0 vbn dc 0 ac 0
+
+* vbn loads as in the top cell
+xfilt inp inn outp outn hi hi_b c0 c1 c2 c3 vbp vbn vdd 0 nf_filter
+xtap outp outn tapn tapp hi hi_b vbp vbn vdd 0 nf_gm
+xtapl tapp tapn tapp tapn hi hi_b vbp vbn vdd 0 nf_gm
+xrtap refp refn rtapn rtapp hi hi_b vbp vbn vdd 0 nf_gm
+xrtapl rtapp rtapn rtapp rtapn hi hi_b vbp vbn vdd 0 nf_gm
+xsense outp outn vcm nf_cmsense
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+.control
+* Loop gain by voltage and current injection at the break (Tian's method),
+* which holds with both the amplifier and the vbn load seen at the break.
+
+* low mode
+op
+set vhigh = "$&v(vsup)"
+let vbn_lo = v(vbn)
+let err_lo_mv = (v(vrep) - v(vcmref)) * 1000
+echo "vbn_lo = $&vbn_lo"
+echo "err_lo_mv = $&err_lo_mv"
+ac dec 20 1e3 1e10
+let vv = v(vbn)
+let iv = i(vprobe)
+set vinj = $curplot
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 1e3 1e10
+let t = -1/(1 - 1/(2*({$vinj}.iv*v(vbn) - {$vinj}.vv*i(vprobe)) + {$vinj}.vv + i(vprobe)))
+let tdb = db(t)
+let tph = cph(t) * 180 / pi
+meas ac t0_lo_db find tdb at=1e3
+meas ac ugf_lo when tdb=0 fall=1
+meas ac ph_lo find tph when tdb=0 fall=1
+let pm_lo_deg = 180 + ph_lo
+let ugf_lo_mhz = ugf_lo / 1e6
+echo "pm_lo_deg = $&pm_lo_deg"
+echo "ugf_lo_mhz = $&ugf_lo_mhz"
+set pmlo = "$&pm_lo_deg"
+
+* high mode
+alter vmode dc = $vhigh
+alter vprobe ac = 1
+alter iprobe ac = 0
+op
+let vbn_hi = v(vbn)
+let err_hi_mv = (v(vrep) - v(vcmref)) * 1000
+echo "vbn_hi = $&vbn_hi"
+echo "err_hi_mv = $&err_hi_mv"
+ac dec 20 1e3 1e10
+let vv = v(vbn)
+let iv = i(vprobe)
+set vinj = $curplot
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 1e3 1e10
+let t = -1/(1 - 1/(2*({$vinj}.iv*v(vbn) - {$vinj}.vv*i(vprobe)) + {$vinj}.vv + i(vprobe)))
+let tdb = db(t)
+let tph = cph(t) * 180 / pi
+meas ac t0_hi_db find tdb at=1e3
+meas ac ugf_hi when tdb=0 fall=1
+meas ac ph_hi find tph when tdb=0 fall=1
+let pm_hi_deg = 180 + ph_hi
+let ugf_hi_mhz = ugf_hi / 1e6
+echo "pm_hi_deg = $&pm_hi_deg"
+echo "ugf_hi_mhz = $&ugf_hi_mhz"
+
+* worst of both modes
+let pm_deg = $pmlo
+if pm_hi_deg < pm_deg
+  let pm_deg = pm_hi_deg
+end
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,63 @@
+nectunefilter gmcell: nf_gm transconductance in both modes and the integrator DC gain
+.option method=gear reltol=1e-4
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+
+* bias and common-mode loop as in the top cell
+xbias vbp vbt vdd 0 nf_bias
+xrep vcmref vrep vbp vbn vdd 0 nf_cmrep
+xamp vrep vcmref vbn vbp vdd 0 nf_cmamp
+
+* mode pins through 1 kOhm
+vhi hi_s 0 {vdd}
+rhi hi_s hi 1k
+vhib hi_b_s 0 0
+rhib hi_b_s hi_b 1k
+
+* transconductance: outputs held at mid-rail
+vcmb cmbuf 0 {vdd/2}
+vgp gp_s cmbuf dc 0 ac 0.5
+vgn gn_s cmbuf dc 0 ac -0.5
+rgp gp_s gp 50
+rgn gn_s gn 50
+vop op cmbuf 0
+von on cmbuf 0
+xgm gp gn op on hi hi_b vbp vbn vdd 0 nf_gm
+
+* integrator: nf_gm into its node load and the next stage's input
+vip ip_s cmbuf dc 0 ac 0.5
+vin in_s cmbuf dc 0 ac -0.5
+rip ip_s ip 50
+rin in_s in 50
+xint ip in ip2 in2 hi hi_b vbp vbn vdd 0 nf_gm
+xload ip2 in2 hi hi_b vbp vbn vdd 0 nf_cml
+xnext ip2 in2 nx1 nx2 hi hi_b vbp vbn vdd 0 nf_gm
+xnextl nx1 nx2 hi hi_b vbp vbn vdd 0 nf_cml
+
+.control
+* high mode
+op
+let supply = v(vsup)
+ac lin 1 1e3 1e3
+let gm_hi = real(i(von) - i(vop))
+let adc_hi = abs(v(ip2) - v(in2))
+* low mode
+alter vhi dc = 0
+alter vhib dc = $&op1.supply
+op
+ac lin 1 1e3 1e3
+let gm_lo = real(i(von) - i(vop))
+let adc_lo = abs(v(ip2) - v(in2))
+let gm_hi_ms = ac1.gm_hi * 1000
+let gm_lo_ms = gm_lo * 1000
+let gm_ratio = ac1.gm_hi / gm_lo
+let adc_hi_vv = ac1.adc_hi
+let adc_lo_vv = adc_lo
+echo "gm_hi_ms = $&gm_hi_ms"
+echo "gm_lo_ms = $&gm_lo_ms"
+echo "gm_ratio = $&gm_ratio"
+echo "adc_hi = $&adc_hi_vv"
+echo "adc_lo = $&adc_lo_vv"
+.endc
+.end

@@ -1,0 +1,186 @@
+nectunefilter testpath: tester path against the core probe, and mux off-isolation at 500 MHz
+.include $ROOT/netlist/nf_biquad1.sp
+.include $ROOT/netlist/nf_biquad2.sp
+.include $ROOT/netlist/nf_filter.sp
+.include $ROOT/netlist/nectunefilter.sp
+.option method=gear reltol=1e-4
+
+* supplies through their source resistance
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+vsupt vsupt 0 {vddt}
+rsupt vsupt vddt 0.5
+
+* differential 50 Ohm sources at mid-rail, signal and reference inputs
+vcm cm 0 {vdd/2}
+vsigp sp cm dc 0 ac 0.5
+vsign sn cm dc 0 ac 0.5 180
+rsp sp inp 50
+rsn sn inn 50
+vrefp rp cm dc 0 ac 0
+vrefn rn cm dc 0 ac 0 180
+rrp rp refp 50
+rrn rn refn 50
+
+* pins, high mode, code 0, test path off
+vmode mode_s 0 {vdd}
+rmode mode_s mode 100
+vc3 c3_s 0 0
+rc3 c3_s code3 100
+vc2 c2_s 0 0
+rc2 c2_s code2 100
+vc1 c1_s 0 0
+rc1 c1_s code1 100
+vc0 c0_s 0 0
+rc0 c0_s code0 100
+vs1 s1_s 0 0
+rs1 s1_s sel1 100
+vs0 s0_s 0 0
+rs0 s0_s sel0 100
+vten ten_s 0 0
+rten ten_s test_en 100
+
+xdut inp inn outp outn mode code3 code2 code1 code0 sel1 sel0 test_en refp refn
++ padp padn rpadp rpadn vdd vddt 0 nectunefilter
+
+* next stage
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+* pads: ESD pair and pad capacitance, 50 Ohm bias tee of the tester
+xpadp padp vddt 0 nf_pad
+xpadn padn vddt 0 nf_pad
+xrpadp rpadp vddt 0 nf_pad
+xrpadn rpadn vddt 0 nf_pad
+rpp padp vddt 50
+rpn padn vddt 50
+rrpp rpadp vddt 50
+rrpn rpadn vddt 50
+
+.control
+set filetype=binary
+op
+let vhigh = v(vsup)
+set high = "$&vhigh"
+
+* high mode, code 0
+* core probe in mission mode
+ac dec 50 1e6 2e10
+let vod = v(outp) - v(outn)
+write tp_core_hi0.raw vod
+
+* tester path, channel 0
+alter vten dc = $high
+ac dec 50 1e6 2e10
+let vod = v(padp) - v(padn)
+write tp_main_hi0.raw vod
+
+* reference path from the same 50 Ohm source
+alter vsigp acmag = 0
+alter vsign acmag = 0
+alter vrefp acmag = 0.5
+alter vrefn acmag = 0.5
+ac dec 50 1e6 2e10
+let vod = v(rpadp) - v(rpadn)
+write tp_ref_hi0.raw vod
+
+* low mode, code 15
+alter vmode dc = 0
+alter vc3 dc = $high
+alter vc2 dc = $high
+alter vc1 dc = $high
+alter vc0 dc = $high
+ac dec 50 1e5 2e9
+let vod = v(rpadp) - v(rpadn)
+write tp_ref_lo15.raw vod
+
+alter vrefp acmag = 0
+alter vrefn acmag = 0
+alter vsigp acmag = 0.5
+alter vsign acmag = 0.5
+ac dec 50 1e5 2e9
+let vod = v(padp) - v(padn)
+write tp_main_lo15.raw vod
+
+alter vten dc = 0
+ac dec 50 1e5 2e9
+let vod = v(outp) - v(outn)
+write tp_core_lo15.raw vod
+
+* Off-isolation at 500 MHz, one file a case
+* Each channel's inputs are driven from the pins while another channel, or none, is selected.
+* The post script reads every off case against the same channel's pad output when selected.
+alter vten dc = $high
+
+* bypass channel (1), differential input, low mode, code 15
+* The filter stops 500 MHz at code 15 in low mode, so channel 0 carries no signal here.
+alter vs1 dc = 0
+alter vs0 dc = $high
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+write tp_iso_byp_on.raw vod
+
+alter vs0 dc = 0
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+write tp_iso_byp_off0.raw vod
+
+alter vs1 dc = $high
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+write tp_iso_byp_off2.raw vod
+
+alter vs0 dc = $high
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+write tp_iso_byp_none.raw vod
+
+* tap channel (0), differential input, high mode, code 0
+alter vmode dc = $high
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+alter vs1 dc = 0
+alter vs0 dc = 0
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+let tap = v(xdut.tapp) - v(xdut.tapn)
+write tp_iso_tap_on.raw vod tap
+
+alter vs1 dc = $high
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+let cmd = v(xdut.vcm) - v(xdut.vcmref)
+write tp_iso_tap_off2.raw vod cmd
+
+alter vs0 dc = $high
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+write tp_iso_tap_none.raw vod
+
+* common-mode channel (2), common-mode input, which moves vcm against vcmref
+alter vsign acphase = 0
+alter vs0 dc = 0
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+let cmd = v(xdut.vcm) - v(xdut.vcmref)
+write tp_iso_cm_on.raw vod cmd
+
+alter vs1 dc = 0
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+let tap = v(xdut.tapp) - v(xdut.tapn)
+write tp_iso_cm_off0.raw vod tap
+
+alter vs0 dc = $high
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+write tp_iso_cm_off1.raw vod
+
+alter vs1 dc = $high
+ac lin 1 500e6 500e6
+let vod = v(padp) - v(padn)
+write tp_iso_cm_none.raw vod
+.endc
+.end

@@ -1,0 +1,48 @@
+* nf_cap: bridging MIM array, base C0 plus four binary bits
+.subckt nf_cap p n c0 c1 c2 c3 vss
+
+* base capacitor, C0 = 200 fF at 1.5 fF/um2
+xcb p n cap_cmim w=11.547u l=11.547u
+
+* bit k: two MIMs of 2^(k+1) C0 in series, bottom plates on the switch nodes
+xc0p p x0 cap_cmim w=16.330u l=16.330u
+xc0n n y0 cap_cmim w=16.330u l=16.330u
+xc1p p x1 cap_cmim w=23.094u l=23.094u
+xc1n n y1 cap_cmim w=23.094u l=23.094u
+xc2p p x2 cap_cmim w=32.660u l=32.660u
+xc2n n y2 cap_cmim w=32.660u l=32.660u
+xc3p p x3 cap_cmim w=46.188u l=46.188u
+xc3n n y3 cap_cmim w=46.188u l=46.188u
+
+* bit switches, width doubles with the bit so every bit has the same Ron C
+xs0 x0 c0 y0 vss sg13_lv_nmos w=8u l=0.13u ng=2
+xs1 x1 c1 y1 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xs2 x2 c2 y2 vss sg13_lv_nmos w=32u l=0.13u ng=8
+xs3 x3 c3 y3 vss sg13_lv_nmos w=64u l=0.13u ng=16
+
+* pull-downs hold the switch nodes at vss while the bit is on
+xd0x x0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd0y y0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd1x x1 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd1y y1 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd2x x2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd2y y2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd3x x3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd3y y3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* MIM bottom plate to substrate, estimated at 1 percent of the MIM (Metal5 plate
+* about 5 um above the substrate), since the kit model has none
+cbp n vss 2f
+cbx0 x0 vss 4f
+cby0 y0 vss 4f
+cbx1 x1 vss 8f
+cby1 y1 vss 8f
+cbx2 x2 vss 16f
+cby2 y2 vss 16f
+cbx3 x3 vss 32f
+cby3 y3 vss 32f
+
+* wire load estimate
+cwp p vss 10f
+cwn n vss 10f
+.ends nf_cap

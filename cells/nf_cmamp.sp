@@ -1,0 +1,24 @@
+* nf_cmamp: error amplifier of the low-mode common-mode loop, drives vbn
+.subckt nf_cmamp inp inn out vbp vdd vss
+
+* tail, 2 times Iref
+xpb nb vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xnb nb nb vss vss sg13_lv_nmos w=4u l=1u ng=1
+xnt tail nb vss vss sg13_lv_nmos w=8u l=1u ng=2
+
+* NMOS pair, because a PMOS pair has no headroom at 1.08 V and -40 C
+* out rises with inp and a higher vbn pulls vrep down, so the loop is negative
+* long L for gain, since out sits anywhere from 0.52 V to 0.8 V over the corners
+xn1 d1 inp tail vss sg13_lv_nmos w=4u l=4u ng=1
+xn2 out inn tail vss sg13_lv_nmos w=4u l=4u ng=1
+xp1 d1 d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+xp2 out d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1
+
+* compensation, about 5 pF with a 17 kOhm zero resistor
+* The replica's gain from vbn to vrep spans 0.3 to 15 over the corners, since the
+* NMOS tails come close to saturation at fast and cold. The cap sets the dominant
+* pole at the low end, and the zero holds the phase where the replica node turns
+* into a second integrator at the high end.
+xrz out cz vss rppd w=1u l=65u b=0
+xcc vss cz vss vss sg13_lv_nmos w=20u l=25u ng=1
+.ends nf_cmamp

@@ -1,0 +1,31 @@
+* nectunefilter: filter core, bias and common-mode loop, control, tap, test and reference paths
+.subckt nectunefilter inp inn outp outn mode code3 code2 code1 code0 sel1 sel0 test_en
++ refp refn padp padn rpadp rpadn vdd vddt vss
+
+* control
+xctrl mode code3 code2 code1 code0 sel1 sel0 test_en hi hi_b c3 c2 c1 c0 en0 en1 en2 bufen
++ vdd vss nf_ctrl
+
+* bias and low-mode common-mode loop
+xbias vbp vbt vdd vss nf_bias
+xrep vcmref vrep vbp vbn vdd vss nf_cmrep
+xamp vrep vcmref vbn vbp vdd vss nf_cmamp
+
+* filter core
+xfilt inp inn outp outn hi hi_b c0 c1 c2 c3 vbp vbn vdd vss nf_filter
+
+* output tap, unity gain into a self-connected load, keeps the buffer off the output node
+xtap outp outn tapn tapp hi hi_b vbp vbn vdd vss nf_gm
+xtapl tapp tapn tapp tapn hi hi_b vbp vbn vdd vss nf_gm
+xsense outp outn vcm nf_cmsense
+
+* test path
+xmux tapp tapn inp inn vcm vcmref muxp muxn en0 en1 en2 vdd vss nf_mux
+xbuf muxp muxn padp padn bufen vbt vddt vss nf_buf
+
+* reference path, a copy of the tap, the mux channel and the buffer
+xrtap refp refn rtapn rtapp hi hi_b vbp vbn vdd vss nf_gm
+xrtapl rtapp rtapn rtapp rtapn hi hi_b vbp vbn vdd vss nf_gm
+xrmux rtapp rtapn vcmref vcmref vcmref vcmref rmuxp rmuxn bufen vss vss vdd vss nf_mux
+xrbuf rmuxp rmuxn rpadp rpadn bufen vbt vddt vss nf_buf
+.ends nectunefilter

@@ -1,0 +1,27 @@
+// Pin decode for the filter core and the production test path.
+module nf_ctrl (
+    input  logic       mode,
+    input  logic [3:0] code,
+    input  logic [1:0] sel,
+    input  logic       test_en,
+    output logic       hi,
+    output logic       hi_b,
+    output logic [3:0] c,
+    output logic       en0,
+    output logic       en1,
+    output logic       en2,
+    output logic       bufen
+);
+
+    // Bandwidth mode and capacitor code
+    assign hi   = mode;
+    assign hi_b = ~mode;
+    assign c    = code;
+
+    // Test channel select, all off while test_en is low
+    assign en0   = test_en & (sel == 2'b00);
+    assign en1   = test_en & (sel == 2'b01);
+    assign en2   = test_en & (sel == 2'b10);
+    assign bufen = test_en;
+
+endmodule
