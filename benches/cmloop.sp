@@ -31,7 +31,7 @@ rc0 code_s code0 100
 vsel sel 0 0
 vten test_en 0 0
 xctrl mode code3 code2 code1 code0 sel sel test_en hi hi_b c3 c2 c1 c0 en0 en1 en2 bufen
-+ vdd 0 nf_ctrl
++ rhi rhi_b vdd 0 nf_ctrl
 
 * bias and the loop, broken between the amplifier output (amp) and vbn
 xbias vbp vbt vdd 0 nf_bias
@@ -44,8 +44,9 @@ iprobe 0 vbn dc 0 ac 0
 xfilt inp inn outp outn hi hi_b c0 c1 c2 c3 vbp vbn vdd 0 nf_filter
 xtap outp outn tapn tapp hi hi_b vbp vbn vdd 0 nf_gm
 xtapl tapp tapn tapp tapn hi hi_b vbp vbn vdd 0 nf_gm
-xrtap refp refn rtapn rtapp hi hi_b vbp vbn vdd 0 nf_gm
-xrtapl rtapp rtapn rtapp rtapn hi hi_b vbp vbn vdd 0 nf_gm
+xrhold refp refn vcmref nf_cmsense
+xrtap refp refn rtapn rtapp rhi rhi_b vbp vbn vdd 0 nf_gm
+xrtapl rtapp rtapn rtapp rtapn rhi rhi_b vbp vbn vdd 0 nf_gm
 xsense outp outn vcm nf_cmsense
 cloadp outp 0 100f
 cloadn outn 0 100f

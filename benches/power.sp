@@ -17,9 +17,7 @@ vsigp sp cm dc 0
 vsign sn cm dc 0
 rsp sp inp 50
 rsn sn inn 50
-vrefcm rcm 0 {vdd/2}
-rrp rcm refp 50
-rrn rcm refn 50
+* refp and refn left open, as in a product where only the tester drives them
 
 * pins, mission mode
 vmode mode_s 0 {vdd}

@@ -15,6 +15,7 @@ xc3p p x3 cap_cmim w=46.188u l=46.188u
 xc3n n y3 cap_cmim w=46.188u l=46.188u
 
 * bit switches, width doubles with the bit so every bit has the same Ron C
+* bit 3 is about 10 Ohm against 3.2 pF, a zero near 5 GHz
 xs0 x0 c0 y0 vss sg13_lv_nmos w=8u l=0.13u ng=2
 xs1 x1 c1 y1 vss sg13_lv_nmos w=16u l=0.13u ng=4
 xs2 x2 c2 y2 vss sg13_lv_nmos w=32u l=0.13u ng=8

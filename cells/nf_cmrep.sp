@@ -17,7 +17,7 @@ xtn2 t1 vbn t2 vss sg13_lv_nmos w=2u l=1u ng=1
 xtn3 t2 vbn t3 vss sg13_lv_nmos w=2u l=1u ng=1
 xtn4 t3 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1
 
-* about 1 pF on vrep, which puts the loop's crossover at fast and cold well
+* about 1.2 pF on vrep, which puts the loop's crossover at fast and cold well
 * below the pole of the zero resistor with the tail gates on vbn
 xcr vss vrep vss vss sg13_lv_nmos w=10u l=10u ng=1
 .ends nf_cmrep

@@ -4,7 +4,7 @@
 
 * control
 xctrl mode code3 code2 code1 code0 sel1 sel0 test_en hi hi_b c3 c2 c1 c0 en0 en1 en2 bufen
-+ vdd vss nf_ctrl
++ rhi rhi_b vdd vss nf_ctrl
 
 * bias and low-mode common-mode loop
 xbias vbp vbt vdd vss nf_bias
@@ -24,8 +24,11 @@ xmux tapp tapn inp inn vcm vcmref muxp muxn en0 en1 en2 vdd vss nf_mux
 xbuf muxp muxn padp padn bufen vbt vddt vss nf_buf
 
 * reference path, a copy of the tap, the mux channel and the buffer
-xrtap refp refn rtapn rtapp hi hi_b vbp vbn vdd vss nf_gm
-xrtapl rtapp rtapn rtapp rtapn hi hi_b vbp vbn vdd vss nf_gm
+* With test_en low the reference tap idles on its low-mode tails, which also bound its
+* current when refp and refn are left open; the sense resistors hold them at vcmref.
+xrhold refp refn vcmref nf_cmsense
+xrtap refp refn rtapn rtapp rhi rhi_b vbp vbn vdd vss nf_gm
+xrtapl rtapp rtapn rtapp rtapn rhi rhi_b vbp vbn vdd vss nf_gm
 xrmux rtapp rtapn vcmref vcmref vcmref vcmref rmuxp rmuxn bufen vss vss vdd vss nf_mux
 xrbuf rmuxp rmuxn rpadp rpadn bufen vbt vddt vss nf_buf
 .ends nectunefilter

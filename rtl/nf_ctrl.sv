@@ -10,7 +10,9 @@ module nf_ctrl (
     output logic       en0,
     output logic       en1,
     output logic       en2,
-    output logic       bufen
+    output logic       bufen,
+    output logic       rhi,
+    output logic       rhi_b
 );
 
     // Bandwidth mode and capacitor code
@@ -23,5 +25,9 @@ module nf_ctrl (
     assign en1   = test_en & (sel == 2'b01);
     assign en2   = test_en & (sel == 2'b10);
     assign bufen = test_en;
+
+    // Reference tap follows the mode only in test, and idles on its low-mode tails otherwise
+    assign rhi   = mode & test_en;
+    assign rhi_b = ~rhi;
 
 endmodule

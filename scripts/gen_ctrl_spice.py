@@ -16,7 +16,7 @@ MODULE = "nf_ctrl"
 
 # Subcircuit pins, in the order the top cell connects them
 PINS = ("mode code3 code2 code1 code0 sel1 sel0 test_en "
-        "hi hi_b c3 c2 c1 c0 en0 en1 en2 bufen vdd vss").split()
+        "hi hi_b c3 c2 c1 c0 en0 en1 en2 bufen rhi rhi_b vdd vss").split()
 
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 

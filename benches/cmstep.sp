@@ -1,0 +1,109 @@
+nectunefilter cmstep: output common mode after a 50 mV supply step, both modes at both end codes
+.include $ROOT/netlist/nf_biquad1.sp
+.include $ROOT/netlist/nf_biquad2.sp
+.include $ROOT/netlist/nf_filter.sp
+.include $ROOT/netlist/nectunefilter.sp
+.option method=gear reltol=1e-4
+
+* setting, changed between runs
+.param modeon=0
+.param codeon=0
+.param tstep=50n
+
+* 50 mV step on vdd with a 100 ps edge, through the supply's source resistance
+vsup vsup 0 pwl(0 {vdd} {tstep} {vdd} {tstep+100p} {vdd+0.05})
+rsup vsup vdd 0.5
+vsupt vsupt 0 {vddt}
+rsupt vsupt vddt 0.5
+
+* differential 50 Ohm source at mid-rail
+vcm cm 0 {vdd/2}
+rsp cm inp 50
+rsn cm inn 50
+rrp cm refp 50
+rrn cm refn 50
+
+* pins, test path off
+vmode mode_s 0 {vdd*modeon}
+rmode mode_s mode 100
+vcode code_s 0 {vdd*codeon}
+rc3 code_s code3 100
+rc2 code_s code2 100
+rc1 code_s code1 100
+rc0 code_s code0 100
+vsel sel 0 0
+rs1 sel sel1 100
+rs0 sel sel0 100
+vten ten_s 0 0
+rten ten_s test_en 100
+
+xdut inp inn outp outn mode code3 code2 code1 code0 sel1 sel0 test_en refp refn
++ padp padn rpadp rpadn vdd vddt 0 nectunefilter
+
+* next stage and pad loads
+cloadp outp 0 100f
+cloadn outn 0 100f
+rpp padp vddt 50
+rpn padn vddt 50
+rrpp rpadp vddt 50
+rrpn rpadn vddt 50
+
+.control
+* The excursion is how far the output common mode leaves the band between its level
+* before the step and its settled level, so a kick either way counts in low mode too.
+set ring = 0
+set frac = 0.5
+set fracdev = 0
+
+foreach mode 0 1
+  foreach code 0 1
+    alterparam modeon = $mode
+    alterparam codeon = $code
+    reset
+    tran 0.1n 4.05u 0 2n
+    let ocm = (v(outp) + v(outn)) / 2
+    let share = ocm / v(vdd)
+    meas tran ocm_pre find ocm at=49n
+    meas tran ocm_end find ocm at=4.049u
+    meas tran frac_pre find share at=49n
+    meas tran frac_end find share at=4.049u
+    let top = ocm_pre
+    let bottom = ocm_end
+    if ocm_end > ocm_pre
+      let top = ocm_end
+      let bottom = ocm_pre
+    end
+    let above = ocm - top
+    let below = bottom - ocm
+    meas tran peak_above max above from=50n to=4.05u
+    meas tran peak_below max below from=50n to=4.05u
+    let peak = peak_above
+    if peak_below > peak
+      let peak = peak_below
+    end
+    if peak < 0
+      let peak = 0
+    end
+    let ring_pct = peak / 0.05 * 100
+    let move_mv = (ocm_end - ocm_pre) * 1000
+    echo "mode $mode code $code: ocm $&ocm_pre to $&ocm_end V ($&move_mv mV), ring $&ring_pct %, share $&frac_pre to $&frac_end"
+    if ring_pct > $ring
+      set ring = "$&ring_pct"
+    end
+    let dev_pre = abs(frac_pre - 0.5)
+    let dev_end = abs(frac_end - 0.5)
+    if dev_pre > $fracdev
+      set fracdev = "$&dev_pre"
+      set frac = "$&frac_pre"
+    end
+    if dev_end > $fracdev
+      set fracdev = "$&dev_end"
+      set frac = "$&frac_end"
+    end
+  end
+end
+
+echo "cm_ring_pct = $ring"
+echo "vcm_frac = $frac"
+.endc
+.end
