@@ -126,5 +126,6 @@ Second review
      - Mission mode, typical, with refp and refn unconnected. The reference tap copies the
        always-on tap and has no power-down, and open gates can drift to a rail.
      - Costs up to 3 mW of core power
-     - See the design notes for the state of this fix.
-     - Power bench with refp and refn left open.
+     - The reference tap follows the mode only while test_en is high and idles on its
+       low-mode tails otherwise. An nf_cmsense holds refp and refn at vcmref.
+     - Power bench with refp and refn left open, counting vdd and vddt (core_mw).
