@@ -1,5 +1,5 @@
 * nf_cap: bridging MIM array, base C0 plus four binary bits
-.subckt nf_cap p n c0 c1 c2 c3 vss
+.subckt nf_cap p n c0 c1 c2 c3 vdd vss
 
 * base capacitor, C0 = 200 fF at 1.5 fF/um2
 xcb p n cap_cmim w=11.547u l=11.547u
@@ -30,6 +30,18 @@ xd2x x2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xd2y y2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xd3x x3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xd3y y3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* weak pull-ups hold the switch nodes of an off bit at vdd, so the switch junctions stay
+* reverse-biased and add less to code 0; about 0.5 MOhm, so the off branch leaks under
+* 1 percent of a low-mode gm
+xu0x x0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xu0y y0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xu1x x1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xu1y y1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xu2x x2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xu2y y2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xu3x x3 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xu3y y3 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * MIM bottom plate to substrate, estimated at 1 percent of the MIM (Metal5 plate
 * about 5 um above the substrate), since the kit model has none
