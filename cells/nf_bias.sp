@@ -10,14 +10,14 @@ xn2 d2 n1 ns vss sg13_lv_nmos w=64u l=1u ng=16
 * moved Iref by 5 percent per 100 mV of supply (now under 1 percent)
 * xp3, xc3 and xn3 are one more Iref branch that sets the cascode gate
 xc2 vbp vc d2 vss sg13_lv_nmos w=8u l=1u ng=2
-xp3 vc vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xp3 vc vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xc3 vc vc n3 vss sg13_lv_nmos w=8u l=1u ng=2
 xn3 n3 n3 vss vss sg13_lv_nmos w=16u l=1u ng=4
 
 * PMOS mirror, xp2 is the reference device that every low-mode tail copies
 * (nf_gm's tail is 8 of them)
-xp1 n1 vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xp2 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xp1 n1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xp2 vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * Iref is about 45 mV / R at 27 C and rises with absolute temperature.
 * R = 260 Ohm * l / w + 70 Ohm, about 10.2 kOhm here for 4.4 uA at tt, which puts the
@@ -34,6 +34,6 @@ xsd st n1 vss vss sg13_lv_nmos w=8u l=1u ng=2
 xsi vbp st vss vss sg13_lv_nmos w=1u l=1u ng=1
 
 * test buffer reference, 10 times Iref (about 44 uA at tt)
-xpt vbt vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=10
+xpt vbt vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=20
 xnt vbt vbt vss vss sg13_lv_nmos w=2u l=1u ng=2
 .ends nf_bias

@@ -2,7 +2,7 @@
 .subckt nf_cmamp inp inn out vbp vdd vss
 
 * tail, 2 times Iref
-xpb nb vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xpb nb vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xnb nb nb vss vss sg13_lv_nmos w=4u l=1u ng=1
 xnt tail nb vss vss sg13_lv_nmos w=8u l=1u ng=2
 

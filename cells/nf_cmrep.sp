@@ -2,13 +2,13 @@
 .subckt nf_cmrep vcmref vrep vbp vbn vdd vss
 
 * high-mode replica, a quarter of one signal inverter, finger widths as in nf_gm
-xhn vcmref vcmref vss vss sg13_lv_nmos w=6u l=0.18u ng=3
-xhp vcmref vcmref vdd vdd sg13_lv_pmos w=16.2u l=0.18u ng=8
+xhn vcmref vcmref vss vss sg13_lv_nmos w=6u l=0.4u ng=3
+xhp vcmref vcmref vdd vdd sg13_lv_pmos w=16.2u l=0.24u ng=8
 
 * low-mode replica, half of one signal inverter on a quarter of the nf_gm tails
-xln vrep vrep rn vss sg13_lv_nmos w=12u l=0.18u ng=6
-xlp vrep vrep rp vdd sg13_lv_pmos w=32.4u l=0.18u ng=16
-xtp rp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xln vrep vrep rn vss sg13_lv_nmos w=12u l=0.4u ng=6
+xlp vrep vrep rp vdd sg13_lv_pmos w=32.4u l=0.24u ng=16
+xtp rp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 
 * quarter of the triode tail as four unit devices in series, which tracks the
 * unit tail better than one narrower or longer device

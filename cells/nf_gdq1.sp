@@ -3,15 +3,15 @@
 
 * every width is 1.77 times nf_gm, so Q follows gm through both modes; the factor sits
 * below the ideal 1.848 because each node's own conductance adds to the damping
-xmn_p p p vssi vss sg13_lv_nmos w=42.48u l=0.18u ng=21
-xmp_p p p vddi vdd sg13_lv_pmos w=114.7u l=0.18u ng=57
-xmn_n n n vssi vss sg13_lv_nmos w=42.48u l=0.18u ng=21
-xmp_n n n vddi vdd sg13_lv_pmos w=114.7u l=0.18u ng=57
+xmn_p p p vssi vss sg13_lv_nmos w=42.48u l=0.4u ng=21
+xmp_p p p vddi vdd sg13_lv_pmos w=114.7u l=0.24u ng=57
+xmn_n n n vssi vss sg13_lv_nmos w=42.48u l=0.4u ng=21
+xmp_n n n vddi vdd sg13_lv_pmos w=114.7u l=0.24u ng=57
 
 * shunts and tails as nf_gm, scaled
 xss_p vddi hi_b vdd vdd sg13_lv_pmos w=453.1u l=0.13u ng=113
 xss_n vssi hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=39
-xtail_p vddi vbp vdd vdd sg13_lv_pmos w=56.64u l=1u ng=14
+xtail_p vddi vbp vdd vdd sg13_lv_pmos w=113.28u l=1u ng=28
 xtail_n vssi vbn vss vss sg13_lv_nmos w=3.54u l=1u ng=1
 
 * wire load estimate

@@ -2,20 +2,24 @@
 .subckt nf_gm inp inn outp outn hi hi_b vbp vbn vdd vss
 
 * signal inverters
-* L 0.18 um gives the best inverter gm/Cg at ss, 1.08 V, -40 C (device tables)
-* 24 um NMOS carries 0.65 mA at tt; PMOS 2.7 times wider puts the trip point at mid-rail
-xmn1 outp inp vssi vss sg13_lv_nmos w=24u l=0.18u ng=12
-xmp1 outp inp vddi vdd sg13_lv_pmos w=64.8u l=0.18u ng=32
-xmn2 outn inn vssi vss sg13_lv_nmos w=24u l=0.18u ng=12
-xmp2 outn inn vddi vdd sg13_lv_pmos w=64.8u l=0.18u ng=32
+* NMOS at 0.4 um, because the kit's reverse short-channel effect lowers its Vt there and
+* nearly doubles the mid-rail current at ss, -40 C against 0.18 um; the extra overdrive and
+* area cut the supply-ripple conversion of a Vt offset (design notes, supply rejection)
+* PMOS at 0.24 um, where its mid-rail current per width peaks at ss, -40 C
+* 24 um NMOS carries about 0.6 mA at tt; PMOS 2.7 times wider puts the trip point near mid-rail
+xmn1 outp inp vssi vss sg13_lv_nmos w=24u l=0.4u ng=12
+xmp1 outp inp vddi vdd sg13_lv_pmos w=64.8u l=0.24u ng=32
+xmn2 outn inn vssi vss sg13_lv_nmos w=24u l=0.4u ng=12
+xmp2 outn inn vddi vdd sg13_lv_pmos w=64.8u l=0.24u ng=32
 
 * high-mode shunts, 10 mV drop at 1.3 mA (tt)
 xss_p vddi hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=64
 xss_n vssi hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
 
 * low-mode tails
-* PMOS tail mirrors nf_bias (8 times its reference device), long L for output resistance and matching
-xtail_p vddi vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+* PMOS tail mirrors nf_bias (8 times its reference device), long L for output resistance and
+* matching; 64 um keeps it in saturation with the 0.1 V that low mode leaves it at ss, -40 C
+xtail_p vddi vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 * NMOS tail in triode, gate set by the replica loop
 xtail_n vssi vbn vss vss sg13_lv_nmos w=2u l=1u ng=1
 
