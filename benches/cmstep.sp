@@ -51,18 +51,39 @@ rrpn rpadn vddt 50
 .control
 * The excursion is how far the output common mode leaves the band between its level
 * before the step and its settled level, so a kick either way counts in low mode too.
+* A run that stops early or whose measures fail reads as 1000 percent and a share of 0,
+* and is not counted in runs_done.
 set ring = 0
 set frac = 0.5
 set fracdev = 0
+set runs = 0
 
 foreach mode 0 1
   foreach code 0 1
     alterparam modeon = $mode
     alterparam codeon = $code
     reset
+    set good = 1
+    set before = "$curplot"
     tran 0.1n 4.05u 0 2n
+    strcmp fresh "$curplot" "$before"
+    if $fresh = 0
+      set good = 0
+    end
+    let tdone = vecmax(time)
+    if tdone < 4.049u
+      set good = 0
+    end
+
+    * failing defaults, kept by a measure that fails
     let ocm = (v(outp) + v(outn)) / 2
     let share = ocm / v(vdd)
+    let ocm_pre = -1
+    let ocm_end = -1
+    let frac_pre = -1
+    let frac_end = -1
+    let peak_above = -1
+    let peak_below = -1
     meas tran ocm_pre find ocm at=49n
     meas tran ocm_end find ocm at=4.049u
     meas tran frac_pre find share at=49n
@@ -77,21 +98,53 @@ foreach mode 0 1
     let below = bottom - ocm
     meas tran peak_above max above from=50n to=4.05u
     meas tran peak_below max below from=50n to=4.05u
-    let peak = peak_above
-    if peak_below > peak
-      let peak = peak_below
+    if ocm_pre = -1
+      set good = 0
     end
-    if peak < 0
-      let peak = 0
+    if ocm_end = -1
+      set good = 0
     end
-    let ring_pct = peak / 0.05 * 100
-    let move_mv = (ocm_end - ocm_pre) * 1000
+    if frac_pre = -1
+      set good = 0
+    end
+    if frac_end = -1
+      set good = 0
+    end
+    if peak_above = -1
+      set good = 0
+    end
+    if peak_below = -1
+      set good = 0
+    end
+
+    let ring_pct = 1e3
+    let move_mv = 0
+    let dev_pre = 1
+    let dev_end = 1
+    if $good = 1
+      let peak = peak_above
+      if peak_below > peak
+        let peak = peak_below
+      end
+      if peak < 0
+        let peak = 0
+      end
+      let ring_pct = peak / 0.05 * 100
+      let move_mv = (ocm_end - ocm_pre) * 1000
+      let dev_pre = abs(frac_pre - 0.5)
+      let dev_end = abs(frac_end - 0.5)
+      let runs_now = $runs + 1
+      set runs = "$&runs_now"
+    else
+      let frac_pre = 0
+      let frac_end = 0
+    end
     echo "mode $mode code $code: ocm $&ocm_pre to $&ocm_end V ($&move_mv mV), ring $&ring_pct %, share $&frac_pre to $&frac_end"
+
+    * worst case
     if ring_pct > $ring
       set ring = "$&ring_pct"
     end
-    let dev_pre = abs(frac_pre - 0.5)
-    let dev_end = abs(frac_end - 0.5)
     if dev_pre > $fracdev
       set fracdev = "$&dev_pre"
       set frac = "$&frac_pre"
@@ -105,5 +158,6 @@ end
 
 echo "cm_ring_pct = $ring"
 echo "vcm_frac = $frac"
+echo "runs_done = $runs"
 .endc
 .end
