@@ -20,8 +20,9 @@ rsn cm inn 50
 rrp cm refp 50
 rrn cm refn 50
 
-* pins, low mode and code 0 first
-vmode mode_s 0 0
+* pins, code 0, mode changed between runs
+.param modeon=0
+vmode mode_s 0 {vdd*modeon}
 rmode mode_s mode 100
 vcode code_s 0 0
 rc3 code_s code3 100
@@ -54,65 +55,137 @@ cloadn outn 0 100f
 .control
 * Loop gain by voltage and current injection at the break (Tian's method),
 * which holds with both the amplifier and the vbn load seen at the break.
+* A mode whose analyses or measures fail reads as 0 deg and is not counted in loops_done.
+set loops = 0
 
 * low mode
+alterparam modeon = 0
+reset
+set good = 1
+set before = "$curplot"
 op
-set vhigh = "$&v(vsup)"
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
 let vbn_lo = v(vbn)
 let err_lo_mv = (v(vrep) - v(vcmref)) * 1000
 echo "vbn_lo = $&vbn_lo"
 echo "err_lo_mv = $&err_lo_mv"
+set before = "$curplot"
 ac dec 20 1e3 1e10
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
 let vv = v(vbn)
 let iv = i(vprobe)
 set vinj = $curplot
 alter vprobe ac = 0
 alter iprobe ac = 1
+set before = "$curplot"
 ac dec 20 1e3 1e10
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
 let t = -1/(1 - 1/(2*({$vinj}.iv*v(vbn) - {$vinj}.vv*i(vprobe)) + {$vinj}.vv + i(vprobe)))
 let tdb = db(t)
 let tph = cph(t) * 180 / pi
+let t0_lo_db = -1e3
+let ugf_lo = -1
+let ph_lo = -1e3
 meas ac t0_lo_db find tdb at=1e3
 meas ac ugf_lo when tdb=0 fall=1
 meas ac ph_lo find tph when tdb=0 fall=1
-let pm_lo_deg = 180 + ph_lo
-let ugf_lo_mhz = ugf_lo / 1e6
+if t0_lo_db = -1e3
+  set good = 0
+end
+if ugf_lo = -1
+  set good = 0
+end
+if ph_lo = -1e3
+  set good = 0
+end
+let pm_lo_deg = 0
+let ugf_lo_mhz = 0
+if $good = 1
+  let pm_lo_deg = 180 + ph_lo
+  let ugf_lo_mhz = ugf_lo / 1e6
+  let loops_now = $loops + 1
+  set loops = "$&loops_now"
+end
 echo "pm_lo_deg = $&pm_lo_deg"
 echo "ugf_lo_mhz = $&ugf_lo_mhz"
 set pmlo = "$&pm_lo_deg"
 
 * high mode
-alter vmode dc = $vhigh
-alter vprobe ac = 1
-alter iprobe ac = 0
+alterparam modeon = 1
+reset
+set good = 1
+set before = "$curplot"
 op
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
 let vbn_hi = v(vbn)
 let err_hi_mv = (v(vrep) - v(vcmref)) * 1000
 echo "vbn_hi = $&vbn_hi"
 echo "err_hi_mv = $&err_hi_mv"
+set before = "$curplot"
 ac dec 20 1e3 1e10
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
 let vv = v(vbn)
 let iv = i(vprobe)
 set vinj = $curplot
 alter vprobe ac = 0
 alter iprobe ac = 1
+set before = "$curplot"
 ac dec 20 1e3 1e10
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
 let t = -1/(1 - 1/(2*({$vinj}.iv*v(vbn) - {$vinj}.vv*i(vprobe)) + {$vinj}.vv + i(vprobe)))
 let tdb = db(t)
 let tph = cph(t) * 180 / pi
+let t0_hi_db = -1e3
+let ugf_hi = -1
+let ph_hi = -1e3
 meas ac t0_hi_db find tdb at=1e3
 meas ac ugf_hi when tdb=0 fall=1
 meas ac ph_hi find tph when tdb=0 fall=1
-let pm_hi_deg = 180 + ph_hi
-let ugf_hi_mhz = ugf_hi / 1e6
+if t0_hi_db = -1e3
+  set good = 0
+end
+if ugf_hi = -1
+  set good = 0
+end
+if ph_hi = -1e3
+  set good = 0
+end
+let pm_hi_deg = 0
+let ugf_hi_mhz = 0
+if $good = 1
+  let pm_hi_deg = 180 + ph_hi
+  let ugf_hi_mhz = ugf_hi / 1e6
+  let loops_now = $loops + 1
+  set loops = "$&loops_now"
+end
 echo "pm_hi_deg = $&pm_hi_deg"
 echo "ugf_hi_mhz = $&ugf_hi_mhz"
+set pmhi = "$&pm_hi_deg"
 
 * worst of both modes
 let pm_deg = $pmlo
-if pm_hi_deg < pm_deg
-  let pm_deg = pm_hi_deg
+if $pmhi < pm_deg
+  let pm_deg = $pmhi
 end
 echo "pm_deg = $&pm_deg"
+echo "loops_done = $loops"
 .endc
 .end
