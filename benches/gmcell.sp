@@ -36,24 +36,69 @@ xnext ip2 in2 nx1 nx2 hi hi_b vbp vbn vdd 0 nf_gm
 xnextl nx1 nx2 hi hi_b vbp vbn vdd 0 nf_cml
 
 .control
+* nf_gm inverts, so a healthy node swings in antiphase with the input. A node whose net
+* conductance has gone negative swings in phase, and its gain is printed negative rather
+* than as a large magnitude. A failed analysis prints every figure as 0.
+set good = 1
+
 * high mode
+set before = "$curplot"
 op
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
 let supply = v(vsup)
+set vhigh = "$&supply"
+set before = "$curplot"
 ac lin 1 1e3 1e3
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
 let gm_hi = real(i(von) - i(vop))
-let adc_hi = abs(v(ip2) - v(in2))
+let ratio = (v(ip2) - v(in2)) / (v(ip) - v(in))
+let adc_hi = abs(ratio)
+if real(ratio) >= 0
+  let adc_hi = -abs(ratio)
+end
+set gmhi = "$&gm_hi"
+set adchi = "$&adc_hi"
+
 * low mode
 alter vhi dc = 0
-alter vhib dc = $&op1.supply
+alter vhib dc = $vhigh
+set before = "$curplot"
 op
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
+set before = "$curplot"
 ac lin 1 1e3 1e3
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
 let gm_lo = real(i(von) - i(vop))
-let adc_lo = abs(v(ip2) - v(in2))
-let gm_hi_ms = ac1.gm_hi * 1000
-let gm_lo_ms = gm_lo * 1000
-let gm_ratio = ac1.gm_hi / gm_lo
-let adc_hi_vv = ac1.adc_hi
-let adc_lo_vv = adc_lo
+let ratio = (v(ip2) - v(in2)) / (v(ip) - v(in))
+let adc_lo = abs(ratio)
+if real(ratio) >= 0
+  let adc_lo = -abs(ratio)
+end
+
+let gm_hi_ms = 0
+let gm_lo_ms = 0
+let gm_ratio = 0
+let adc_hi_vv = 0
+let adc_lo_vv = 0
+if $good = 1
+  let gm_hi_ms = $gmhi * 1000
+  let gm_lo_ms = gm_lo * 1000
+  let gm_ratio = $gmhi / gm_lo
+  let adc_hi_vv = $adchi
+  let adc_lo_vv = adc_lo
+end
 echo "gm_hi_ms = $&gm_hi_ms"
 echo "gm_lo_ms = $&gm_lo_ms"
 echo "gm_ratio = $&gm_ratio"
