@@ -17,7 +17,10 @@ vsigp sp cm dc 0
 vsign sn cm dc 0
 rsp sp inp 50
 rsn sn inn 50
-* refp and refn left open, as in a product where only the tester drives them
+* refp and refn left open, as in a product where only the tester drives them, so
+* their pad loads are all that hangs on them
+xrefp refp vddt 0 nf_pad
+xrefn refn vddt 0 nf_pad
 
 * pins, mission mode
 vmode mode_s 0 {vdd}
@@ -63,5 +66,15 @@ let core_mw = (core_vdd + core_vddt) * 1000
 let test_mw = (on_vddt + on_vdd - core_vdd) * 1000
 echo "core_mw = $&core_mw"
 echo "test_mw = $&test_mw"
+
+* open reference inputs against vcmref, mission mode
+let refp_off = v(refp) - v(xdut.vcmref)
+let refn_off = v(refn) - v(xdut.vcmref)
+meas tran refp_hold avg refp_off from=100n to=200n
+meas tran refn_hold avg refn_off from=100n to=200n
+let refp_mv = refp_hold * 1000
+let refn_mv = refn_hold * 1000
+echo "refp_mv = $&refp_mv"
+echo "refn_mv = $&refn_mv"
 .endc
 .end
