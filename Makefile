@@ -1,23 +1,37 @@
 # nectunefilter make targets; run from the project root
-PYTHON ?= python3
 CONFIG := signoff/nectunefilter.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
 
-.PHONY: all ctrl generated devtables response test pytest signoff pending clean
+# Every Python step runs in the venv, and the benches' post scripts (python3 in the
+# configuration) find it first on PATH too.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all ctrl generated devtables response test pytest signoff pending \
+        input-cm testpath-slow crossings results clean
 
 all: ctrl response
 
+# Python packages, built once from requirements.txt
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # nf_ctrl: Yosys onto sg13g2 cells, then the SPICE subcircuit the benches simulate
-ctrl:
+ctrl: $(VENV)/installed
 	TMPDIR=/tmp yosys -q -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/gen_ctrl_spice.py
 
 # device tables against L at every corner
-devtables:
+devtables: $(VENV)/installed
 	$(PYTHON) scripts/device_tables.py
 
 # the filter's response at typical for the four end settings
-response:
-	signoff sim $(CONFIG) ac --corner tt
+response: $(VENV)/installed
+	signoff sim $(CONFIG) ac --corner tt -j $(JOBS)
 	$(PYTHON) scripts/plot_response.py build/signoff/nectunefilter.sim.ac/spec/ac/tt doc/response_tt.png
 
 # the test command of CI
@@ -27,19 +41,38 @@ test: ctrl generated pytest signoff pending
 generated:
 	git diff --exit-code -- cells/nf_ctrl.sp
 
-pytest:
+pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: $(VENV)/installed
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Recorded runs, outside CI. Each writes its page in doc/ from signoff's own output,
+# and a failed run is written down there as well, so these targets fail after the page.
+
+# ac bench with the input common mode moved 50 mV either way, at every corner
+input-cm: $(VENV)/installed
+	$(PYTHON) scripts/recorded_runs.py input-cm --jobs $(JOBS)
+
+# testpath bench at the slow corner, against the typical-corner rows
+testpath-slow: $(VENV)/installed
+	$(PYTHON) scripts/recorded_runs.py testpath-slow --jobs $(JOBS)
+
+# each block's shortest bench where the specification's ranges cross
+crossings: $(VENV)/installed
+	$(PYTHON) scripts/recorded_runs.py crossings --jobs $(JOBS)
+
+# the README's results table from the last `signoff run` of the configuration
+results: $(VENV)/installed
+	$(PYTHON) scripts/results_table.py build/signoff/nectunefilter/spec/values.csv
 
 clean:
 	rm -rf build

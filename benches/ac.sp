@@ -11,8 +11,11 @@ rsup vsup vdd 0.5
 vsupt vsupt 0 {vddt}
 rsupt vsupt vddt 0.5
 
-* differential 50 Ohm source at mid-rail
-vcm cm 0 {vdd/2}
+* input common mode, shifted from mid-rail by cm_offset
+.param cm_offset=0
+
+* differential 50 Ohm source
+vcm cm 0 {vdd/2 + cm_offset}
 vsigp sp cm dc 0 ac 0.5
 vsign sn cm dc 0 ac -0.5
 rsp sp inp 50
