@@ -1,0 +1,3 @@
+* bias: case cell
+.subckt bias vb vdd vss
+.ends bias

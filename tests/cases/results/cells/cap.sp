@@ -1,0 +1,3 @@
+* cap: case cell
+.subckt cap a b
+.ends cap

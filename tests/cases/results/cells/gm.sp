@@ -1,0 +1,3 @@
+* gm: case cell
+.subckt gm inp inn outp outn vb vdd vss
+.ends gm

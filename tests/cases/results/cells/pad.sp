@@ -1,0 +1,3 @@
+* pad: case cell
+.subckt pad pad vdd vss
+.ends pad
