@@ -57,6 +57,19 @@ then the pending list):
 
     make test
 
+Every target builds its own Python environment in build/venv from requirements.txt on first
+use, and the benches' post scripts run in it too. `signoff` runs as many simulations at once as
+the machine has cores. Set `JOBS` to share the machine (`make test JOBS=2`).
+
+Runs too long for CI are recorded in doc/, misses and failed runs included. Each page says which
+command and commit wrote it, and the target exits non-zero after writing a page with a miss.
+
+| Target | Runs | Page |
+|---|---|---|
+| `make input-cm` | ac with the input common mode at vdd/2 and 50 mV either side, every corner | doc/input_common_mode.rst |
+| `make testpath-slow` | testpath at the slow corner, held to the typical-corner rows | doc/testpath_slow.rst |
+| `make crossings` | each block's shortest bench where process, supply, temperature and passives cross | doc/crossings.rst |
+
 ## Files
 
 | Folder | Contents |
@@ -65,5 +78,6 @@ then the pending list):
 | netlist/ | Biquads, nf_filter and the top cell, which only instantiate leaves |
 | benches/ | ngspice decks and their post scripts |
 | nectune/ | Measurement code (raw-file reader, cutoff, attenuation, peaking, THD, de-embedding) |
-| scripts/ | Device tables, nf_ctrl synthesis and SPICE generator, response plot |
-| doc/ | Design notes and the design review |
+| scripts/ | Device tables, nf_ctrl synthesis and SPICE generator, response plot, recorded runs, results table |
+| doc/ | Design notes, the design review and the pages of the recorded runs |
+| tests/ | pytest cases; tests/cases/ holds the decks and files that they run on, tests/faults/ the planted faults |
