@@ -31,8 +31,8 @@ devtables: $(VENV)/installed
 
 # the filter's response at typical for the four end settings
 response: $(VENV)/installed
-	signoff sim $(CONFIG) ac --corner tt -j $(JOBS)
-	$(PYTHON) scripts/plot_response.py build/signoff/nectunefilter.sim.ac/spec/ac/tt doc/response_tt.png
+	signoff sim $(CONFIG) ac --corner tt --at temp=27 -j $(JOBS)
+	$(PYTHON) scripts/plot_response.py build/signoff/nectunefilter.sim.ac/spec/ac/tt_temp_27.0 doc/response_tt.png
 
 # the test command of CI
 test: ctrl generated pytest signoff pending
