@@ -37,64 +37,65 @@ BLOCKS = [
 
 
 class Run:
-    """One `signoff sim` call: its rows, its figures and what failed."""
+    """One `signoff sim` call: the figures that each of its runs printed, and what failed."""
 
     def __init__(self, config, benches, corners, at, out, jobs):
         self.config = config
         self.command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners)]
         self.command += [f"--at={name}={','.join(f'{value:g}' for value in values)}" for name, values in at.items()]
         self.command += ["-j", str(jobs), "--out", str(out.relative_to(ROOT))]
-        self.out = out
+        self.corners = list(corners)
         print("$ " + " ".join(self.command), flush=True)
         start = time.monotonic()
         result = subprocess.run(self.command, cwd=ROOT, capture_output=True, text=True)
         self.seconds = time.monotonic() - start
         self.code = result.returncode
-        self.log = out.with_suffix(".log")
-        self.log.write_text(result.stdout + result.stderr)
-        print(f"  exit {self.code} after {self.seconds / 60:.1f} min, log in {self.log.relative_to(ROOT)}", flush=True)
+        log = out.with_suffix(".log")
+        log.write_text(result.stdout + result.stderr)
+        print(f"  exit {self.code} after {self.seconds / 60:.1f} min, log in {log.relative_to(ROOT)}", flush=True)
 
-        self.rows = {}
-        self.groups = {}
-        self.failures = []
+        # Each line 'BENCH WHERE: summary' is one run (signoff sim's summary); its figures
+        # are read from there, because values.csv leaves out every figure of a row once
+        # any one of its runs fails.
+        self.points = {}
+        self.faults = {}
+        self.errors = []
+        label = re.compile(rf"({'|'.join(map(re.escape, benches))}) (\S+(?: [\w.+-]+=\S+)*): (.*)$")
         for line in result.stdout.splitlines():
-            if found := re.match(r"row (\w[\w.+-]*), ([^:]+): (.*)$", line):
-                self.rows[found[1]] = (found[2], found[3])
-            elif found := re.match(rf"({'|'.join(map(re.escape, benches))}) (\S+(?: [\w.+-]+=\S+)*): (.*)$", line):
-                self.groups[(found[1], found[2])] = found[3]
-        for (bench, where), summary in self.groups.items():
-            figures = summary_figures(summary)
-            if figures is None:
-                self.failures.append(f"{bench} at {where}: {summary}")
-        for name, (status, text) in self.rows.items():
-            if status == "not measured":
-                self.failures.append(f"row {name} not measured: {text}")
-        if self.code not in (0, 1) or not self.groups:
+            if found := re.match(r"row (\w[\w.+-]*), not measured: (.*)$", line):
+                if not re.match(r"\d+ of \d+ runs gave no value", found[2]):
+                    self.errors.append(f"row {found[1]} not measured: {found[2]}")
+            elif found := label.match(line):
+                figures = summary_figures(found[3])
+                if figures is None:
+                    self.faults[(found[1], found[2])] = found[3]
+                else:
+                    self.points[(found[1], found[2])] = figures
+        if self.code not in (0, 1) or not self.points and not self.faults:
             tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
-            self.failures.append(f"signoff sim exited {self.code}: " + " ".join(tail))
-        self.values = self._read_values()
+            self.errors.append(f"signoff sim exited {self.code}: " + " ".join(tail))
 
-    def _read_values(self):
-        path = self.out / "spec" / "values.csv"
-        if not path.is_file():
-            self.failures.append(f"{path.relative_to(ROOT)} was not written")
-            return []
-        lines = path.read_text().splitlines()
-        if not lines or lines[0] != "row,where,value,unit,netlist":
-            self.failures.append(f"{path.relative_to(ROOT)} has no header")
-            return []
-        values = []
-        for number_, line in enumerate(lines[1:], start=2):
-            fields = line.split(",")
-            try:
-                values.append({"row": fields[0], "where": fields[1], "value": float(fields[2]),
-                               "netlist": fields[4], "line": f"{path.relative_to(ROOT)}, line {number_}"})
-            except (IndexError, ValueError):
-                self.failures.append(f"{path.relative_to(ROOT)}, line {number_} cannot be read: {line!r}")
-        return values
+    def items(self, config, spec):
+        """The row's figure from every run of its bench that printed it."""
+        bench, _, quantity = spec["figure"].rpartition(".")
+        found = []
+        for (name, where), figures in self.points.items():
+            if name == bench and is_number(figures.get(quantity)):
+                found.append({"where": where, "value": float(figures[quantity]),
+                              "place": parse_where(where, config.corners, f"the run at {where}")})
+        return found
 
-    def figures(self, bench, where):
-        return summary_figures(self.groups.get((bench, where), "")) or {}
+    def failures(self):
+        failed = [f"{bench} at {where}: {text}" for (bench, where), text in self.faults.items()]
+        return failed + self.errors
+
+
+def is_number(text):
+    try:
+        float(text)
+    except (TypeError, ValueError):
+        return False
+    return True
 
 
 def summary_figures(summary):
@@ -146,23 +147,24 @@ def wrap(text, width=96):
 def generated(target, runs):
     minutes = sum(run.seconds for run in runs) / 60
     lines = paragraph(f"This page is generated by ``make {target}`` (scripts/recorded_runs.py) at "
-                      f"{commit_of(ROOT)}. Do not edit it by hand. The runs took {minutes:.0f} minutes "
+                      f"{commit_of(ROOT)}. Do not edit it by hand. The runs took {minutes:.1f} minutes "
                       f"on {runs[0].command[runs[0].command.index('-j') + 1]} jobs with these commands:")
     lines += ["::", ""] + [f"    {' '.join(run.command)}" for run in runs] + [""]
     return lines
 
 
 def failure_lines(runs):
-    failures = [failure for run in runs for failure in run.failures]
+    failures = [failure for run in runs for failure in run.failures()]
     if not failures:
         return []
     lines = heading("Failed runs")
-    lines += paragraph("These runs gave no figure, so their rows are not judged above. The logs are in build/recorded/.")
+    lines += paragraph("These runs gave no figures, and the rows above are judged on the runs that did. "
+                       "Their logs are in build/recorded/.")
     return lines + [f"* {wrap_bullet(failure)}" for failure in failures] + [""]
 
 
 def wrap_bullet(text):
-    return "\n  ".join(wrap(text.replace("*", r"\*"), 94))
+    return "\n  ".join(wrap(re.sub(r"([\\_*`|])", r"\\\1", text), 94))
 
 
 def status(spec, values):
@@ -183,7 +185,7 @@ def summary_lines(missed, runs, all_met):
     if missed:
         lines = paragraph("These rows are missed:")
         return lines + [f"* {wrap_bullet(text)}" for text in missed] + [""]
-    if any(run.failures for run in runs):
+    if any(run.failures() for run in runs):
         return paragraph("No row is missed where a figure was measured, but some runs failed (see below).")
     return paragraph(all_met)
 
@@ -198,18 +200,13 @@ def bench_specs(config, bench):
     return [spec for spec in config.specs if spec.get("figure", "").rpartition(".")[0] == bench]
 
 
-def placed(run, config):
-    for item in run.values:
-        item["place"] = parse_where(item["where"], config.corners, item["line"])
-    return run.values
-
-
-def netlist_words(config, bench, values):
-    labels = {item["netlist"] for item in values} or {"schematic"}
+def netlist_words(config, bench):
     drawn = sorted(config.bench_cells(bench) & config.extracted)
-    if labels == {"schematic"}:
-        return f"with {', '.join(drawn)} extracted and every other cell on its schematic" if drawn else "on the schematics"
-    return "on the extracted netlists"
+    if not drawn:
+        return "on the schematics"
+    if drawn == sorted(config.bench_cells(bench)):
+        return "on the extracted netlists"
+    return f"with {', '.join(drawn)} extracted and every other cell on its schematic"
 
 
 # input common mode
@@ -218,7 +215,6 @@ def input_cm(jobs):
     offsets = [-0.05, 0.0, 0.05]
     run = Run(CONFIG, ["ac"], CORNERS, {"cm_offset": offsets}, OUT / "input_cm", jobs)
     config = Config(ROOT, ROOT / CONFIG)
-    values = placed(run, config)
     specs = bench_specs(config, "ac")
 
     def offset_of(item):
@@ -227,7 +223,8 @@ def input_cm(jobs):
 
     table, missed = [], []
     for spec in specs:
-        mine = [item for item in values if item["row"] == spec["name"]]
+        mine = run.items(config, spec)
+        temps = spec.get("at", {}).get("temp", [None])
         centred = {(item["place"]["corner"], item["place"]["temp"]): item["value"]
                    for item in mine if offset_of(item) == 0}
         for offset in offsets[::2]:
@@ -235,7 +232,10 @@ def input_cm(jobs):
             per_corner = []
             for corner in CORNERS:
                 here = [item for item in shifted if item["place"]["corner"] == corner]
-                per_corner.append(number(worst(here, spec)["value"]) if here else "none")
+                cell = number(worst(here, spec)["value"]) if here else "failed"
+                if here and len(here) < len(temps):
+                    cell += f" ({len(here)} of {len(temps)} runs)"
+                per_corner.append(cell)
             moves = [abs(item["value"] - centred[key]) for item in shifted
                      if (key := (item["place"]["corner"], item["place"]["temp"])) in centred]
             word = status(spec, shifted)
@@ -253,7 +253,7 @@ def input_cm(jobs):
         "not depend on it, we run the ac testbench with its input source moved by cm_offset to "
         "vdd/2 - 50 mV and vdd/2 + 50 mV at every corner, and once at vdd/2 for reference. Each "
         "corner is run at the temperatures of the ac rows (-40, 27 and 85 C). The reference inputs "
-        f"stay at vdd/2. The filter is simulated {netlist_words(config, 'ac', values)}.")
+        f"stay at vdd/2. The filter is simulated {netlist_words(config, 'ac')}.")
     lines += generated("input-cm", [run])
     lines += heading("Results")
     lines += paragraph(
@@ -265,7 +265,7 @@ def input_cm(jobs):
     lines += summary_lines(missed, [run], "Every row of the ac testbench is met at both offsets and every corner.")
     lines += failure_lines([run])
     write_page("input_common_mode.rst", lines)
-    return not missed and not run.failures
+    return not missed and not run.failures()
 
 
 # test path at the slow corner
@@ -273,20 +273,19 @@ def input_cm(jobs):
 def testpath_slow(jobs):
     run = Run(CONFIG, ["testpath"], ["slow"], {}, OUT / "testpath_slow", jobs)
     config = Config(ROOT, ROOT / CONFIG)
-    values = placed(run, config)
     specs = bench_specs(config, "testpath")
     corner = config.corners["slow"]
 
     table, missed = [], []
     for spec in specs:
-        mine = [item for item in values if item["row"] == spec["name"]]
+        mine = run.items(config, spec)
         word = status(spec, mine)
         if word == "missed":
             missed.append(f"{spec['name']}: {figure_text(spec, mine)}")
         unit = f" {spec['unit']}" if spec.get("unit") else ""
         table.append([spec["name"], spec.get("about", ""), f"{number(worst(mine, spec)['value'])}{unit}" if mine else "none",
                       limit_text(spec), word])
-    figures = [[name, value] for name, value in run.figures("testpath", "slow").items()]
+    figures = [[name, value] for name, value in run.points.get(("testpath", "slow"), {}).items()]
 
     lines = title("Test path at the slow corner")
     lines += paragraph(
@@ -294,7 +293,7 @@ def testpath_slow(jobs):
         "corner only. A tester still meets parts from the slow end of the process, so we run the "
         f"testpath testbench at the slow corner ({corner['process']}, {corner['vdd']:g} V, "
         f"{corner['temp']:g} C, {corner.get('res', 'typ')} passives) and hold it to the same limits. "
-        f"The test path is simulated {netlist_words(config, 'testpath', values)} with the pad loads.")
+        f"The test path is simulated {netlist_words(config, 'testpath')} with the pad loads.")
     lines += generated("testpath-slow", [run])
     lines += heading("Results")
     lines += rst_table(["Row", "Figure", "Slow corner", "Limit", "Status"], table)
@@ -305,7 +304,7 @@ def testpath_slow(jobs):
         lines += rst_table(["Figure", "Slow corner"], figures)
     lines += failure_lines([run])
     write_page("testpath_slow.rst", lines)
-    return not missed and not run.failures
+    return not missed and not run.failures()
 
 
 # crossings
@@ -337,18 +336,18 @@ def crossings(jobs):
         names = [case["name"] for case in CROSSINGS if case["temp"] == temp]
         runs.append(Run(config_name, benches, names, {"temp": [temp]}, OUT / f"crossings_{temp:+d}", jobs))
     config = Config(ROOT, path)
-    values = [item for run in runs for item in placed(run, config)]
 
     table, missed = [], []
     for _, bench in BLOCKS:
         for spec in bench_specs(config, bench):
             cells = []
             for case in CROSSINGS:
-                here = [item for item in values if item["row"] == spec["name"] and item["place"]["corner"] == case["name"]]
+                here = [item for run in runs for item in run.items(config, spec)
+                        if item["place"]["corner"] == case["name"]]
                 word = status(spec, here)
                 if word == "missed":
-                    missed.append(f"{spec['name']} at {case['name']}: {figure_text(spec, here)}")
-                cells.append(f"{number(worst(here, spec)['value'])} {word}" if here else word)
+                    missed.append(f"{spec['name']}: {figure_text(spec, here)}")
+                cells.append(f"{number(worst(here, spec)['value'])} {word}" if here else "failed")
             table.append([spec["name"], bench, limit_text(spec), *cells])
 
     figures = []
@@ -356,11 +355,11 @@ def crossings(jobs):
         row_figures = {spec["figure"].rpartition(".")[2] for spec in bench_specs(config, bench)}
         printed = {}
         for case in CROSSINGS:
-            run = next(run for run in runs if case["name"] in run.command[run.command.index("--corner") + 1].split(","))
-            for name, value in run.figures(bench, f"{case['name']} temp={float(case['temp'])}").items():
+            run = next(run for run in runs if case["name"] in run.corners)
+            for name, value in run.points.get((bench, f"{case['name']} temp={float(case['temp'])}"), {}).items():
                 if name not in row_figures:
                     printed.setdefault(name, {})[case["name"]] = value
-        figures += [[name, bench, *(by_case.get(case["name"], "none") for case in CROSSINGS)]
+        figures += [[name, bench, *(by_case.get(case["name"], "failed") for case in CROSSINGS)]
                     for name, by_case in printed.items()]
 
     lines = title("Crossings of the ranges")
@@ -377,18 +376,18 @@ def crossings(jobs):
         "The crossings are corners of a configuration that the script writes to build/recorded/crossings.toml, "
         "which includes the project's own. Each row is held to its limit at every crossing, including the "
         "rows that the specification holds at the typical corner only. The filter is simulated "
-        f"{netlist_words(config, 'ac', [item for item in values if item['row'].startswith('cutoff')])}.")
+        f"{netlist_words(config, 'ac')}.")
     lines += generated("crossings", runs)
     lines += heading("Rows at each crossing")
     lines += rst_table(["Row", "Testbench", "Limit", *(case["name"] for case in CROSSINGS)], table)
-    lines += summary_lines(missed, [run for run in runs], "Every row is met at every crossing.")
+    lines += summary_lines(missed, runs, "Every row is met at every crossing.")
     if figures:
         lines += heading("Other figures")
         lines += paragraph("The figures that the testbenches printed beside their rows, at each crossing:")
         lines += rst_table(["Figure", "Testbench", *(case["name"] for case in CROSSINGS)], figures)
     lines += failure_lines(runs)
     write_page("crossings.rst", lines)
-    return not missed and not any(run.failures for run in runs)
+    return not missed and not any(run.failures() for run in runs)
 
 
 def main(argv=None):
