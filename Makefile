@@ -2,6 +2,7 @@
 CONFIG := signoff/nectunefilter.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+# simulations that signoff runs at once; pass JOBS=2 on a shared machine
 JOBS ?= $(shell nproc)
 
 # Every Python step runs in the venv, and the benches' post scripts (python3 in the
