@@ -5,8 +5,8 @@ Device tables and the choice of L
 ---------------------------------
 
 scripts/device_tables.py sweeps both sg13_lv devices and the self-biased inverter against L at
-tt, ss and ff at -40 and 85 C (build/devtables, plot in doc/device_tables.png). The inverter
-at its trip point gives these figures.
+tt, ss and ff at -40 and 85 C (written to build/devtables with its plot, which is not
+committed). The inverter at its trip point, both devices at one L, gives these figures.
 
 ========  ==========  ===============  ===================
 L (um)    fT tt GHz   fT ss -40 C GHz  gm ss -40 C over tt
@@ -16,18 +16,182 @@ L (um)    fT tt GHz   fT ss -40 C GHz  gm ss -40 C over tt
 0.25      7.4         3.7              0.45
 ========  ==========  ===============  ===================
 
-We use L = 0.18 um, the best fT at slow and cold. With a slow-to-typical gm ratio of 0.35, the
-typical code-0 target is about 1.45 GHz. The gate capacitance must be read from the AC gate
-current, because the PSP operating point's cgg leaves out overlap and fringe (0.36 against
-1.6 fF per um at L = 0.13 um).
+The first cut used L = 0.18 um for both devices. The gate capacitance must be read from the
+AC gate current, because the PSP operating point's cgg leaves out overlap and fringe (0.36
+against 1.6 fF per um at L = 0.13 um).
+
+Taken one device at a time, the table hides a strong reverse short-channel effect. A 10 um
+device at mid-rail (Vgs 0.54 V, ss, -40 C) carries this much current per um of width.
+
+========  ===========  ===========
+L (um)    NMOS uA/um   PMOS uA/um
+========  ===========  ===========
+0.13      4.2          1.11
+0.18      9.6          1.55
+0.24      14.4         1.62
+0.30      16.8         1.55
+0.40      17.9         1.39
+0.50      17.6         1.23
+========  ===========  ===========
+
+At slow and cold the NMOS gains almost a factor of two of current, and so of overdrive, by
+going from 0.18 to 0.4 um, while the PMOS peaks at 0.24 um. The signal inverters, the node
+loads, the damping loads and the replicas now use NMOS at 0.4 um and PMOS at 0.24 um with
+the first cut's widths. This is what closed supply rejection (next section), and it raised
+the slow-corner cutoff as well.
+
+Supply rejection
+----------------
+
+The psrr bench puts 20 mV at 10 MHz on vdd behind 0.5 Ohm, in high mode at code 0, with the
+inputs driven from a 50 Ohm source at a fixed vdd/2. The row holds the worst of 16 fixed-seed
+mismatch samples at every corner.
+
+Where the ripple turns differential
+   scripts/psrr_offsets.py (``make psrr-offsets``, outside CI) puts a 1 mV delvto on one
+   signal device at a time in the slow-corner psrr deck, reads the differential output
+   ripple, and weights each device by its Pelgrom sigma from the kit's mismatch library
+   (3.9 mV um for NMOS, 2.2 mV um for PMOS). Shunts and tails are shared by both sides and
+   are left out. Length and mobility mismatch are not in the table. For the first cut at
+   slow it gave the shares below, 34.6 dB for the Vt-driven ripple at one sigma.
+
+   ================  ======  ======  =======
+   Instance          NMOS %  PMOS %  Total %
+   ================  ======  ======  =======
+   biquad 1, xg1     19.2    2.2     21.4
+   biquad 1, xl2     15.9    1.7     17.5
+   biquad 1, xg3     14.1    2.6     16.7
+   biquad 1, xgd     8.3     1.5     9.8
+   biquad 2, xl1     5.5     0.9     6.4
+   biquad 1, xl1     4.7     0.9     5.5
+   biquad 2, xg4     3.9     0.5     4.3
+   biquad 2, xgd     3.7     0.5     4.2
+   biquad 1, xg4     3.8     0.4     4.1
+   biquad 2, xg1     3.5     0.4     4.0
+   biquad 2, xg3     2.7     0.4     3.1
+   biquad 2, xl2     2.6     0.3     2.9
+   output tap        0.0     0.0     0.0
+   all               87.7    12.3    100
+   ================  ======  ======  =======
+
+   NMOS offsets make 88 percent of the variance, and biquad 1 makes 75 percent. The cause is
+   the input transconductor. Its gates sit at the source's fixed common mode, so its PMOS sees
+   the whole ripple on Vsg and pushes it into V1 of biquad 1 as common-mode current. Inside
+   the filter every node's common mode follows about half the supply and the inverters stay
+   balanced, but this extra common-mode ripple at V1, and from there at V2, meets every
+   NMOS gm mismatch on the way. A scratch run with 10 mV of ripple on the input common-mode
+   source (following vdd/2) lifted the slow-corner figure from 23.2 to 39.1 dB worst of 16,
+   which confirms it. That source is part of the row's definition and stays fixed.
+
+   The same run on the kept design (below) gives 41.6 dB at one sigma. The input
+   transconductor of biquad 1 is now a third of the variance (its NMOS 28 percent), the V2
+   load and the V1-to-V2 transconductor of biquad 1 13 percent each, and NMOS offsets 82
+   percent in all.
+
+Attempts, each with psrr at slow (worst and rms of the 16 samples), the high-mode code-0
+cutoff at slow and -40 C and the core power at tt, all on the schematic
+(``signoff sim signoff/nectunefilter.toml psrr --corner slow``, ``ac``, ``power``):
+
+===============================================  ===========  =====  ======  =========
+Design                                           psrr worst   rms    fc MHz  power mW
+===============================================  ===========  =====  ======  =========
+First cut, NMOS and PMOS at 0.18 um              23.2         31.2   556     21.2
+A second nf_cml on V1 of biquad 1                26.6         33.8   n/r     n/r
+NMOS 0.24 um, width 1.33 times                   25.4         33.0   729     26.5
+NMOS 0.24 um, same width                         25.3         32.6   641     23.0
+NMOS 0.3 um, same width                          27.0         33.8   666     23.4
+NMOS 0.4 um, same width                          28.1         35.3   654     22.9
+NMOS 0.4 um, PMOS 0.24 um                        28.8         35.8   600     21.2
+NMOS 0.4 um, PMOS 0.18 um at 1.2 times width     28.5         35.7   671     24.4
+NMOS 0.4 um, PMOS 0.24 um, nf_cmload on V1       30.9         38.1   600     22.5
+===============================================  ===========  =====  ======  =========
+
+(n/r: not run.) NMOS at 0.5 um lost the slow operating point, because the node loads then
+over-cancelled the lower output conductance (see the integrator gain below). NMOS at 0.4 um
+with 1.25 times the width and PMOS at 1.1 times did the same.
+
+The design keeps NMOS 0.4 um, PMOS 0.24 um and a common-mode-only load, nf_cmload, on V1
+of biquad 1. nf_cmload holds two self-connected and two cross-coupled inverters of equal
+size, so it doubles the common-mode conductance at V1 while its differential conductances
+cancel. A second nf_cml there gave the same rejection but raised the high-mode peaking at
+slow to 0.96 dB, since its Gmb excess takes damping away. With the node loads at 9 percent
+(below) the schematic gives 31.1, 36.3 and 37.1 dB worst of 16 at slow, tt and fast. The
+row is met at every corner. The design aim of 33 dB at slow is not: 31.1 dB is the best
+reached, and signoff/pending lists it.
+
+The slow-corner psrr deck of sample 14 lost its operating point (NaN in every node) once the
+nf_cap pull-ups changed the random draws. A 1e13 Ohm rshunt in the configuration's spice
+options (0.1 pA per volt on every node) fixed it, and it fixed the same failure at ss and
+-40 C in the ac runs at -50 mV input common mode and with bcs passives.
+
+Integrator DC gain
+------------------
+
+The node's differential conductance is go + gmc - gmb, so the Gmb excess must cancel most
+of go without passing it. The gmcell bench prints the signed gain, which must be positive.
+Attempts (gmcell bench, nominal, high and low mode):
+
+==========================================  ==========  ==========  ==========
+Design                                      slow        tt          fast
+==========================================  ==========  ==========  ==========
+First cut, 0.18 um, Gmb 13 percent over     173, -85    42.5, 43.8  24.7, 19.0
+0.4/0.24 um, Gmb 13 percent over            -287, -60   128, 195    47.3, 41.7
+0.4/0.24 um, Gmb 14.7 percent over          -100, -43   642, -743   66.2, 55.7
+0.4/0.24 um, Gmb 10 percent over            80, 9591    43.4, 47.4  27.8, 25.5
+0.4/0.24 um, Gmb 9 percent over (kept)      57.1, 182   35.8, 38.1  24.6, 22.7
+==========================================  ==========  ==========  ==========
+
+go over gm moves by about 2 percent of gm from slow to fast, since weak inversion at slow
+and cold gives a far higher intrinsic gain than strong inversion at fast and hot. A gain of
+50 needs the net conductance between 0 and 2 percent of gm at every corner, so one Gmb
+ratio cannot meet both ends. With mismatch at slow (16 samples) the spread is wider again:
+Gmb at 9 percent gives 31.5 to 81 in high mode and -110 to 43 in low mode. The kept sizing
+holds every node's nominal net conductance positive at every corner, as the architecture
+asks, and the four integrator-gain rows stay in signoff/pending. The filter's own loops
+tolerate a slightly negative node (Gd keeps biquad 1 stable and Gm3 Gm4 biquad 2), and every
+attenuation row holds at least 21.8 dB at every corner (ac bench, schematic).
+
+Low-mode tails
+--------------
+
+The PMOS tails (32/1 um at about 35 uA) needed about 0.15 V but low mode leaves them about
+0.1 V at slow and cold, so low-mode gm followed the supply there. Every PMOS on vbp is now
+twice as wide (tails 64/1 um, reference devices likewise, so every current is unchanged).
+Four times the width took cm_ringing at fast and -40 C to 22.9 percent (limit 20), because
+the larger drain capacitance on the inner rail slowed the low-mode common mode after a
+supply step, and twice gives 17.7 percent. fc_lo15 at slow and -40 C reads 15.02 MHz at
+1.06 V and 15.38 MHz at 1.10 V (ac bench with --at vdd, schematic, tails at four times).
+
+nf_cap off state
+----------------
+
+The switch nodes of a bit that is off floated, and their level was set by leakage. Eight
+always-off PMOS (1/0.13 um, gate at vdd) now leak the off nodes up to vdd, so the switch
+junctions stay reverse-biased. An on bit's 0.5 um pull-downs override them. cap_ratio at tt,
+27 C went from 6.310 to 6.366 and fc_hi0 from 1451 to 1464 MHz. Two attempts failed first.
+A PMOS pull-up gated by c_k at 0.15/4 um took att_lo0 to 21.1 dB and fc_lo0 to 118.5 MHz,
+because its on-conductance through the MIM loads the low-mode nodes, whose net conductance
+is only about gm_lo/50. At 12 um length its gate capacitance loaded the switch node and
+fc_hi0 fell to 1437 MHz.
+
+Start-up
+--------
+
+Every startup run is judged against the operating point: a run whose bias current or output
+common mode ends more than 10 percent off prints the failing time. With nf_bias's start-up
+device xsi removed (a scratch copy, not a switch in the product), every 100 ns ramp and the
+20 us ramp at -40 C left the bias dead, so startup_fast and startup_slow both read 1000 us
+and failed. At 85 C the 20 us ramp still started on leakage alone, so only the 100 ns ramp
+catches the missing device at that temperature (``signoff sim ... startup --corner tt`` on
+the copy).
 
 Failures met and their fixes
 ----------------------------
 
 Node load overcompensated
    Gmb at 7 and Gmc at 5 of 12 fingers gave a filter DC gain of +2 dB, so the net node
-   conductance was negative. Gmb is now 13 percent wider than Gmc (-0.5 dB at tt, -1.0 dB at
-   fast, -0.1 dB at slow).
+   conductance was negative. Gmb was then set 13 percent wider than Gmc, and with the
+   longer devices 9 percent (see Integrator DC gain).
 
 NMOS tail as a current source
    A 16/0.5 um tail sat below threshold at vbn = 0.35 V and fought the PMOS tail, so the
@@ -44,15 +208,12 @@ Low-mode cutoff at fast
 
 Reference tap in mission mode
    The reference tap drew 2.6 mA with test_en low and had open gates. nf_ctrl now gives it its
-   own rhi and rhi_b (mode and test_en), so it idles on its low-mode tails, and an nf_cmsense
-   holds refp and refn at vcmref. Core power went from 23.9 to 21.2 mW (power bench, tt, refp
-   and refn open).
+   own rhi and rhi_b (mode and test_en), so it idles on its low-mode tails (about 80 uW at tt),
+   and an nf_cmsense holds refp and refn at vcmref, within 0.01 mV at every corner. The power
+   bench leaves refp and refn open with only their pad loads and counts vdd and vddt.
 
 Open
 ----
 
-Supply rejection misses at one of 16 samples at tt (28.7 dB) and at four of 32 at slow and
-fast (22.8 dB at slow). The device area has not been budgeted against the supply ripple yet.
-The integrator DC gain reads 42.5 at tt and 25 at fast against a budget of 50. At typical the
-high-mode code-15 cutoff (229 MHz) lies above the low-mode code-0 cutoff (122 MHz), so the
-32 settings leave a gap that a larger capacitance ratio would close.
+The tuning coverage and the remaining open figures are given with the run that made them in
+the README's results and in signoff/pending.

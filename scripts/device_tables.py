@@ -95,7 +95,7 @@ def parse(log, tag, count):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/devtables")
-    parser.add_argument("--plot", default="doc/device_tables.png")
+    parser.add_argument("--plot", default="build/devtables/device_tables.png")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
