@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all ctrl generated devtables response test pytest signoff pending \
-        input-cm testpath-slow crossings results clean
+        input-cm testpath-slow crossings results psrr-offsets clean
 
 all: ctrl response
 
@@ -70,6 +70,12 @@ testpath-slow: $(VENV)/installed
 # each block's shortest bench where the specification's ranges cross
 crossings: $(VENV)/installed
 	$(PYTHON) scripts/recorded_runs.py crossings --jobs $(JOBS)
+
+# share of the slow-corner psrr ripple from each device's Vt offset
+psrr-offsets: $(VENV)/installed
+	signoff sim $(CONFIG) psrr --corner slow --samples 0 -j 1
+	$(PYTHON) scripts/psrr_offsets.py build/signoff/nectunefilter.sim.psrr/spec/psrr/slow \
+	  --spiceinit build/signoff/nectunefilter.sim.psrr/spice/.spiceinit --jobs $(JOBS)
 
 # the README's results table from the last `signoff run` of the configuration
 results: $(VENV)/installed

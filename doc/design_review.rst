@@ -39,7 +39,7 @@ First review
        gm 0.35 at -40 C). The typical target follows from the measured ratio, and C0 was
        set small enough for 500 MHz at slow and cold.
      - Row cutoff_high at slow, -40, 27 and 85 C (ac bench, schematic until the core is
-       drawn); device tables from scripts/device_tables.py with doc/device_tables.png.
+       drawn); device tables from scripts/device_tables.py (``make devtables``).
    * - R3
      - Code 0 at V1 of biquad 1. One load per transconductor puts about 6.25 inverter gate
        capacitances on the node and the ratio formula left out the off switches.
@@ -62,8 +62,7 @@ First review
        worse.
      - Blocks psrr at about even odds
      - Supply rejection budgeted device by device, PMOS area chosen before C0.
-     - Row psrr with 16 samples at tt; the project's own row psrr_corners with 16 samples
-       at slow and fast (see S1).
+     - Row psrr with 16 samples at tt, slow and fast (see S1 and F2).
    * - R6
      - main_gain at typical. An integrator DC gain of 30 takes 0.78 dB of the 1 dB window.
      - Costs margin on main_gain
@@ -120,12 +119,94 @@ Second review
        exception, and ripple turns differential in proportion to Vt mismatch times
        d(ln gm)/dVgs, which grows two to eight times in weak inversion.
      - Can block psrr at the slow corner
-     - Run the 16 mismatch samples at all three corners.
-     - Project row psrr_corners: psrr.psrr_db at least 30 dB, 16 samples at slow and fast.
+     - Run the 16 mismatch samples at all three corners, and size for the slow corner.
+     - The locked psrr row now holds 16 samples at tt, slow and fast. The per-device offset
+       run (``make psrr-offsets``) and the sizing attempts are in the design notes.
    * - S2
      - Mission mode, typical, with refp and refn unconnected. The reference tap copies the
        always-on tap and has no power-down, and open gates can drift to a rail.
      - Costs up to 3 mW of core power
      - The reference tap follows the mode only while test_en is high and idles on its
        low-mode tails otherwise. An nf_cmsense holds refp and refn at vcmref.
-     - Power bench with refp and refn left open, counting vdd and vddt (core_mw).
+     - Power bench with refp and refn left open with their pad loads, counting vdd and
+       vddt (row core_power, 21.2 mW at tt on the first cut's sizes).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against its own sign-off run (schematic, every corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Startup with a bias that never starts. A stuck nf_bias settles at once, and a failed
+       measure keeps the previous run's value, so the startup rows pass.
+     - Row could not fail
+     - Each run is judged against the operating point (bias current and output common mode
+       within 10 percent at the end) and clears its measures first.
+     - Rows startup_fast, startup_slow and startup_runs. A scratch run without nf_bias's
+       start-up device fails both time rows (design notes, Start-up).
+   * - F2
+     - Supply rejection at slow, 22.8 dB worst of 16. The specification names no corner.
+     - Blocks psrr
+     - Longer NMOS and PMOS and a common-mode-only load on V1 of biquad 1.
+     - Row psrr at every corner (31.1 dB worst at slow on the schematic).
+   * - F3
+     - Attenuation at fast with 0.17 dB of margin, from an integrator DC gain of 19 to 25.
+     - Costs margin on atten_lo0
+     - Longer devices lower go over gm.
+     - The attenuation rows, at least 21.8 dB at every corner on the schematic.
+   * - F4
+     - nf_cap's off bits leave floating switch nodes whose junction capacitance adds to code
+       0 and whose level is set by leakage.
+     - Costs tuning ratio, level undefined
+     - Always-off PMOS leakers hold the off nodes at vdd.
+     - cap_ratio printed by the ac bench (6.310 before, 6.366 after at tt).
+   * - F5
+     - The design notes cited a device-table plot that was not committed.
+     - Minor
+     - The plot is written to build/devtables and the notes no longer cite it.
+     - Read of the design notes.
+   * - F6
+     - The settings leave a gap between the modes at tt and fast. Not a row.
+     - Product gap
+     - Coverage recorded at each corner. cap_ratio must not fall.
+     - README results (fc_lo0 and fc_hi15 per corner).
+   * - F7
+     - On a fresh clone with an empty HOME, ``make response`` and ``make test`` stop without
+       scipy or pytest.
+     - Blocks a new user
+     - The Makefile builds build/venv from requirements.txt and runs every Python step in
+       it; .ci/run calls ``make test`` alone.
+     - CI on a fresh clone with an empty HOME.
+   * - F8
+     - gmcell took abs() of the integrator gain, so a negative node conductance read as a
+       large gain.
+     - Row could pass a latch-prone node
+     - gmcell prints the signed gain; the rows also run 16 samples at slow.
+     - Rows integrator_gain_high, integrator_gain_low and their mismatch rows (pending).
+   * - F9
+     - The worst-case loops in cmstep, startup and cmloop kept the previous worst when a run
+       stopped early.
+     - A dropped case passed silently
+     - Each run starts from a failing default, and the count of completed runs is a figure.
+     - Rows startup_runs, cmstep_runs and cmloop_runs.
+   * - F10
+     - Low mode at slow and cold. The PMOS tails need about 0.15 V but get about 0.1 V, so
+       low-mode gm follows the supply.
+     - Costs margin on cutoff_low
+     - Tails and their reference devices twice as wide.
+     - fc_lo15 at slow, -40 C, at 1.06 and 1.10 V (design notes, Low-mode tails).
+   * - F11
+     - The README's results disagreed with the run.
+     - Misleading datasheet figures
+     - The results table is generated from the run's spec/values.csv by
+       scripts/results_table.py.
+     - ``make results`` and its tests.
