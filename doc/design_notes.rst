@@ -159,8 +159,10 @@ The PMOS tails (32/1 um at about 35 uA) needed about 0.15 V but low mode leaves 
 twice as wide (tails 64/1 um, reference devices likewise, so every current is unchanged).
 Four times the width took cm_ringing at fast and -40 C to 22.9 percent (limit 20), because
 the larger drain capacitance on the inner rail slowed the low-mode common mode after a
-supply step, and twice gives 17.7 percent. fc_lo15 at slow and -40 C reads 15.02 MHz at
-1.06 V and 15.38 MHz at 1.10 V (ac bench with --at vdd, schematic, tails at four times).
+supply step, and twice gives 17.7 percent. fc_lo15 at slow and -40 C now reads 14.86, 15.06
+and 15.21 MHz at 1.06, 1.08 and 1.10 V (``signoff sim ... ac --corner slow --at vdd=V --at
+temp=-40``, schematic), and it moves 3.1 percent from -40 to 85 C at slow, against 6.9
+percent before.
 
 nf_cap off state
 ----------------
