@@ -31,9 +31,9 @@ xd2y y2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xd3x x3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xd3y y3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* weak pull-ups hold the switch nodes of an off bit at vdd, so the switch junctions stay
-* reverse-biased and add less to code 0; about 0.5 MOhm, so the off branch leaks under
-* 1 percent of a low-mode gm
+* always-off PMOS leak the switch nodes of an off bit up to vdd, so the switch junctions
+* stay reverse-biased and add less to code 0; an on bit's pull-downs override their
+* leakage, and a gated pull-up loaded the low-mode nodes through the MIMs
 xu0x x0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xu0y y0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xu1x x1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
