@@ -18,8 +18,4 @@ xss_n vssi hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
 xtail_p vddi vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 * NMOS tail in triode, gate set by the replica loop
 xtail_n vssi vbn vss vss sg13_lv_nmos w=2u l=1u ng=1
-
-* wire load estimate, 5 fF per output for about 40 um of Metal2
-cwp outp vss 5f
-cwn outn vss 5f
 .ends nf_gm

@@ -1,0 +1,402 @@
+"""Layout of nf_gm and nf_cap, hand placed and wired on the kit's PCells."""
+
+import os
+import subprocess
+import sys
+
+import gdstk
+
+# device sizes, copied from cells/nf_gm.sp and cells/nf_cap.sp (W and L in um)
+SIZES = {
+    "nf_gm": {
+        "xmn1": ("nmos", 24, 0.18, 12),
+        "xmp1": ("pmos", 64.8, 0.18, 32),
+        "xmn2": ("nmos", 24, 0.18, 12),
+        "xmp2": ("pmos", 64.8, 0.18, 32),
+        "xss_p": ("pmos", 256, 0.13, 64),
+        "xss_n": ("nmos", 88, 0.13, 22),
+        "xtail_p": ("pmos", 32, 1, 8),
+        "xtail_n": ("nmos", 2, 1, 1),
+    },
+    "nf_cap": {
+        "xcb": ("cmim", 11.547, 11.547),
+        "xc0p": ("cmim", 16.330, 16.330),
+        "xc0n": ("cmim", 16.330, 16.330),
+        "xc1p": ("cmim", 23.094, 23.094),
+        "xc1n": ("cmim", 23.094, 23.094),
+        "xc2p": ("cmim", 32.660, 32.660),
+        "xc2n": ("cmim", 32.660, 32.660),
+        "xc3p": ("cmim", 46.188, 46.188),
+        "xc3n": ("cmim", 46.188, 46.188),
+        "xs0": ("nmos", 8, 0.13, 2),
+        "xs1": ("nmos", 16, 0.13, 4),
+        "xs2": ("nmos", 32, 0.13, 8),
+        "xs3": ("nmos", 64, 0.13, 16),
+        "xd0x": ("nmos", 0.5, 0.13, 1),
+        "xd0y": ("nmos", 0.5, 0.13, 1),
+        "xd1x": ("nmos", 0.5, 0.13, 1),
+        "xd1y": ("nmos", 0.5, 0.13, 1),
+        "xd2x": ("nmos", 0.5, 0.13, 1),
+        "xd2y": ("nmos", 0.5, 0.13, 1),
+        "xd3x": ("nmos", 0.5, 0.13, 1),
+        "xd3y": ("nmos", 0.5, 0.13, 1),
+        "xu0x": ("pmos", 1, 0.13, 1),
+        "xu0y": ("pmos", 1, 0.13, 1),
+        "xu1x": ("pmos", 1, 0.13, 1),
+        "xu1y": ("pmos", 1, 0.13, 1),
+        "xu2x": ("pmos", 1, 0.13, 1),
+        "xu2y": ("pmos", 1, 0.13, 1),
+        "xu3x": ("pmos", 1, 0.13, 1),
+        "xu3y": ("pmos", 1, 0.13, 1),
+    },
+}
+
+OUT = "build/gds"
+
+# GDS layers
+ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TV1, TM1 = (125, 0), (126, 0)
+PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2), M5: (67, 2), TM1: (126, 2)}
+VIA_BELOW = {M2: (M1, V1), M3: (M2, V2), M4: (M3, V3), M5: (M4, V4)}
+
+TRACK = 0.30  # Metal2 track width
+STRAP = 0.30  # Metal3 strap width
+GAP = 0.60  # Activ to Activ between unabutted devices
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, layer, text, x, y, size=0.2):
+    pin = PIN[layer]
+    rect(cell, pin, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=pin[0], texttype=pin[1]))
+
+
+# PCells are made by KLayout one at a time, then read here.
+GENERATOR = """
+import os, sys
+import klayout.db as db
+tech = os.environ["KLAYOUT_PATH"]
+sys.path += [tech + "/python", tech + "/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib
+kind, name, path = sys.argv[1:4]
+params = dict(item.split("=") for item in sys.argv[4:])
+layout = db.Layout()
+layout.dbu = 0.001
+pcell = layout.create_cell(kind, "SG13_dev", params)
+top = layout.create_cell(name)
+top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+top.flatten(True)
+top.write(path)
+"""
+
+_pcells = {}
+_devices = {}
+
+
+def pcell(kind, **params):
+    name = kind + "_" + "_".join(f"{k}{v}".replace(".", "p") for k, v in sorted(params.items()))
+    if name in _pcells:
+        return _pcells[name]
+    os.makedirs(f"{OUT}/pcell", exist_ok=True)
+    path = f"{OUT}/pcell/{name}.gds"
+    env = dict(os.environ, KLAYOUT_PATH=os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout")
+    args = [f"{key}={value}" for key, value in params.items()]
+    subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", GENERATOR, kind, name, path] + args,
+                   env=env, check=True)
+    source = gdstk.read_gds(path).cells[0]
+
+    # labels and pin shapes of the PCell would name nets, so they are dropped
+    cell = gdstk.Cell(name)
+    for polygon in source.polygons:
+        if polygon.datatype != 2 and polygon.layer != 63:
+            cell.add(polygon)
+    _pcells[name] = cell
+    return cell
+
+
+def shapes(cell, layer):
+    return [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+class Device:
+    """One finger group of a MOS PCell and where its columns and gates lie."""
+
+    def __new__(cls, kind, finger_w, length, fingers):
+        key = (kind, snap(finger_w), length, fingers)
+        if key not in _devices:
+            _devices[key] = super().__new__(cls)
+        return _devices[key]
+
+    def __init__(self, kind, finger_w, length, fingers):
+        self.kind, self.finger_w, self.length, self.fingers = kind, finger_w, length, fingers
+        self.cell = pcell(kind, w=f"{snap(finger_w * fingers):.3f}u", l=f"{length:.3f}u", ng=str(fingers))
+        activ = max(shapes(self.cell, ACTIV), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+        (self.x0, self.y0), (self.x1, self.y1) = activ
+        self.columns = sorted({snap((a[0] + b[0]) / 2) for a, b in shapes(self.cell, M1)})
+        self.gates = sorted({(a[0], b[0]) for a, b in shapes(self.cell, POLY)})
+
+
+def via(cell, upper, x, y, horizontal=True):
+    """A via from the layer under upper, with landing pads long in x or y."""
+    lower, cut = VIA_BELOW[upper]
+    half, long_half, short_half = 0.095, 0.145, 0.105
+    rect(cell, cut, x - half, y - half, x + half, y + half)
+    for layer in (lower, upper):
+        if horizontal:
+            rect(cell, layer, x - long_half, y - short_half, x + long_half, y + short_half)
+        else:
+            rect(cell, layer, x - short_half, y - long_half, x + short_half, y + long_half)
+
+
+class Router:
+    """Horizontal Metal2 tracks and vertical Metal3 straps, each on one net."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.tracks = {}
+
+    def declare(self, key, y):
+        self.tracks[key] = [snap(y), []]
+
+    def y(self, key):
+        return self.tracks[key][0]
+
+    def touch(self, key, x):
+        self.tracks[key][1].append(snap(x))
+
+    def strap(self, x, keys, top=None, bottom=None):
+        ys = [self.y(key) for key in keys]
+        for key in keys:
+            self.touch(key, x)
+            via(self.cell, M3, x, self.y(key), horizontal=False)
+        low = min(ys + ([bottom] if bottom is not None else [])) - 0.145
+        high = max(ys + ([top] if top is not None else [])) + 0.145
+        rect(self.cell, M3, x - STRAP / 2, low, x + STRAP / 2, high)
+
+    def draw(self):
+        for y, xs in self.tracks.values():
+            if xs:
+                rect(self.cell, M2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+
+
+def row(cell, router, x, y, units, side, tracks):
+    """Place units left to right from x with their Activ bottom at y.
+
+    Each unit is (device, column nets, gate net). Gates are joined on the side given (+1 above,
+    -1 below) and the columns run to their tracks on the other side; tracks maps a net to its
+    track. A unit abuts the previous one where the shared column has the same net and width."""
+    previous = None
+    for index, (device, nets, gate) in enumerate(units):
+        shared = previous is not None and previous[1][-1] == nets[0] and previous[0].finger_w == device.finger_w
+        if shared:
+            origin = previous_origin + previous[0].columns[-1] - device.columns[0]
+        elif previous:
+            origin = previous_origin + previous[0].x1 + GAP - device.x0
+        else:
+            origin = x - device.x0
+        origin = snap(origin)
+        cell.add(gdstk.Reference(device.cell, (origin, snap(y - device.y0))))
+        bottom, top = y, y + device.y1 - device.y0
+
+        # gate bar with its contacts
+        left = origin + device.gates[0][0]
+        right = origin + device.gates[-1][1]
+        if right - left < 0.30:
+            middle = (left + right) / 2
+            left, right = middle - 0.15, middle + 0.15
+        edge = top if side > 0 else bottom
+        near, far = edge + side * 0.22, edge + side * 0.52
+        for gate_left, gate_right in device.gates:
+            rect(cell, POLY, origin + gate_left, edge, origin + gate_right, near)
+        rect(cell, POLY, left, near, right, far)
+        rect(cell, M1, left, near, right, far)
+        count = max(1, int((right - left - 0.14 + 0.18) / 0.34))
+        start = (left + right) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            cx, cy = start + 0.34 * k, (near + far) / 2
+            rect(cell, CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+        # a dummy's gate goes to its outer column, any other gate to its track
+        if gate in nets:
+            column = origin + (device.columns[0] if index == 0 else device.columns[-1])
+            rect(cell, M1, column - 0.08, edge, column + 0.08, far)
+            rect(cell, M1, min(column - 0.08, left), near, max(column + 0.08, right), far)
+        else:
+            gx, gy = snap((left + right) / 2), router.y(tracks[gate])
+            rect(cell, M1, gx - 0.105, far, gx + 0.105, gy + side * 0.145)
+            via(cell, M2, gx, gy, horizontal=False)
+            router.touch(tracks[gate], gx)
+
+        # source and drain columns to their tracks
+        for column, net in list(zip(device.columns, nets))[1 if shared else 0:]:
+            cx, ty = snap(origin + column), router.y(tracks[net])
+            rect(cell, M1, cx - 0.08, bottom if side > 0 else top, cx + 0.08, ty - side * 0.145)
+            via(cell, M2, cx, ty, horizontal=False)
+            router.touch(tracks[net], cx)
+        previous, previous_origin = (device, nets, gate), origin
+    return snap(previous_origin + previous[0].x1)
+
+
+def tap(cell, router, kind, key, x0, x1, y):
+    """A tap strip 1 um high from x0 to x1, joined to the rail track key at its middle."""
+    length = snap(x1 - x0)
+    strip = pcell(kind, w="1u", l=f"{length:.3f}u")
+    cell.add(gdstk.Reference(strip, (snap(x1), snap(y)), rotation=1.5707963267948966))
+    router.declare(key, y + 0.5)
+    steps = max(1, int(length - 1.0))
+    for k in range(steps + 1):
+        vx = snap(x0 + 0.5 + k * (length - 1.0) / steps)
+        via(cell, M2, vx, y + 0.5)
+        router.touch(key, vx)
+
+
+def units_of(size, source, drain, gate):
+    """A device as two-finger units (drain in the middle) and, for an odd count, one finger."""
+    kind, width, length, fingers = size
+    finger_w = width / fingers
+    result = [(Device(kind, finger_w, length, 2), (source, drain, source), gate)] * (fingers // 2)
+    if fingers % 2:
+        result.append((Device(kind, finger_w, length, 1), (source, drain), gate))
+    return result
+
+
+def centroid(first, second):
+    """Interleave two unit lists as ABBA; exact when both have the same even count."""
+    order, a, b = [], list(first), list(second)
+    for k in range(len(a) + len(b)):
+        if ("ABBA"[k % 4] == "A" and a) or not b:
+            order.append(a.pop(0))
+        else:
+            order.append(b.pop(0))
+    return order
+
+
+def dummy(kind, finger_w, length, net):
+    return (Device(kind, finger_w, length, 1), (net, net), net)
+
+
+def centred_row(cell, router, units, y, side, tracks):
+    """A row centred on x = 0; it is placed once to find its width."""
+    scratch = gdstk.Cell("scratch")
+    scratch_router = Router(scratch)
+    for key in set(tracks.values()):
+        scratch_router.declare(key, 0)
+    width = row(scratch, scratch_router, 0, y, units, side, tracks)
+    return row(cell, router, snap(-width / 2), y, units, side, tracks)
+
+
+def nwell(cell, x0, y0, x1, y1):
+    rect(cell, NWELL, x0, y0, x1, y1)
+
+
+def finger_w(size):
+    return size[1] / size[3]
+
+
+def build_gm():
+    sizes = SIZES["nf_gm"]
+    cell = gdstk.Cell("nf_gm")
+    router = Router(cell)
+    pitch = 0.6
+
+    # rows from the bottom: vss tap, NMOS shunt and tail, NMOS inverters, PMOS inverters,
+    # PMOS shunt and tail, vdd tap
+    y_ns = 4.0
+    router.declare("hi", y_ns - 2.0)
+    router.declare("vbn", y_ns - 2.0 + pitch)
+    top_ns = y_ns + max(finger_w(sizes["xss_n"]), finger_w(sizes["xtail_n"]))
+    for k, key in enumerate(["vss", "vssi_s", "vssi", "outn_n", "outp_n"]):
+        router.declare(key, top_ns + 0.5 + pitch * k)
+    y_ni = router.y("outp_n") + 0.5
+    top_ni = y_ni + finger_w(sizes["xmn1"])
+    for k, key in enumerate(["inp_n", "inn_n", "inp_p", "inn_p"]):
+        router.declare(key, top_ni + 1.1 + pitch * k)
+    y_pi = router.y("inn_p") + 1.0
+    top_pi = y_pi + finger_w(sizes["xmp1"])
+    for k, key in enumerate(["outp_p", "outn_p", "vddi", "vddi_s", "vdd"]):
+        router.declare(key, top_pi + 0.5 + pitch * k)
+    y_ps = router.y("vdd") + 0.5
+    top_ps = y_ps + max(finger_w(sizes["xss_p"]), finger_w(sizes["xtail_p"]))
+    router.declare("hi_b", top_ps + 1.1)
+    router.declare("vbp", top_ps + 1.1 + pitch)
+    y_ntap = router.y("vbp") + 0.6
+
+    # NMOS shunt with the tail beside it, off-centre since the tail has one finger
+    shunt = units_of(sizes["xss_n"], "vss", "vssi", "hi")
+    half = len(shunt) // 2
+    units = shunt[:half] + units_of(sizes["xtail_n"], "vss", "vssi", "vbn") + shunt[half:]
+    right = centred_row(cell, router, units, y_ns, -1,
+                         {"hi": "hi", "vbn": "vbn", "vss": "vss", "vssi": "vssi_s"})
+
+    # NMOS inverters, ABBA between dummies
+    a = units_of(sizes["xmn1"], "vssi", "outp", "inp")
+    b = units_of(sizes["xmn2"], "vssi", "outn", "inn")
+    end = dummy("nmos", finger_w(sizes["xmn1"]), sizes["xmn1"][2], "vssi")
+    right = max(right, centred_row(cell, router, [end] + centroid(a, b) + [end], y_ni, +1,
+                                   {"inp": "inp_n", "inn": "inn_n", "vssi": "vssi",
+                                    "outp": "outp_n", "outn": "outn_n"}))
+
+    # PMOS inverters
+    a = units_of(sizes["xmp1"], "vddi", "outp", "inp")
+    b = units_of(sizes["xmp2"], "vddi", "outn", "inn")
+    end = dummy("pmos", finger_w(sizes["xmp1"]), sizes["xmp1"][2], "vddi")
+    p_right = centred_row(cell, router, [end] + centroid(a, b) + [end], y_pi, -1,
+                          {"inp": "inp_p", "inn": "inn_p", "vddi": "vddi",
+                           "outp": "outp_p", "outn": "outn_p"})
+
+    # PMOS shunt, tail in the middle
+    shunt = units_of(sizes["xss_p"], "vdd", "vddi", "hi_b")
+    half = len(shunt) // 2
+    units = shunt[:half] + units_of(sizes["xtail_p"], "vdd", "vddi", "vbp") + shunt[half:]
+    p_right = max(p_right, centred_row(cell, router, units, y_ps, +1,
+                                       {"hi_b": "hi_b", "vbp": "vbp", "vdd": "vdd", "vddi": "vddi_s"}))
+    right = max(right, p_right)
+
+    # taps and the well
+    tap(cell, router, "ptap1", "vss_rail", -right, right, 0.0)
+    tap(cell, router, "ntap1", "vdd_rail", -p_right, p_right, y_ntap)
+    nwell(cell, -p_right - 0.4, y_pi - 0.4, p_right + 0.4, y_ntap + 1.4)
+
+    # straps between rows
+    spread = [-right / 2, 0.0, right / 2]
+    for x in spread:
+        router.strap(snap(x), ["vss_rail", "vss"])
+        router.strap(snap(x), ["vdd", "vdd_rail"])
+        router.strap(snap(x), ["vssi_s", "vssi"])
+        router.strap(snap(x), ["vddi", "vddi_s"])
+    router.strap(-0.6, ["outp_n", "outp_p"])
+    router.strap(0.6, ["outn_n", "outn_p"])
+    router.strap(-2.0, ["inp_n", "inp_p"])
+    router.strap(2.0, ["inn_n", "inn_p"])
+    router.draw()
+
+    # ports
+    label(cell, M3, "outp", -0.6, (router.y("outp_n") + router.y("outp_p")) / 2)
+    label(cell, M3, "outn", 0.6, (router.y("outn_n") + router.y("outn_p")) / 2)
+    label(cell, M3, "inp", -2.0, (router.y("inp_n") + router.y("inp_p")) / 2)
+    label(cell, M3, "inn", 2.0, (router.y("inn_n") + router.y("inn_p")) / 2)
+    for name, key in (("hi", "hi"), ("hi_b", "hi_b"), ("vbp", "vbp"), ("vbn", "vbn"),
+                      ("vdd", "vdd_rail"), ("vss", "vss_rail")):
+        label(cell, M2, name, min(router.tracks[key][1]), router.y(key))
+    return cell
+
+
+def write(cell):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(f"{OUT}/{cell.name}.gds")
+
+
+if __name__ == "__main__":
+    os.makedirs(OUT, exist_ok=True)
+    write(build_gm())
