@@ -43,19 +43,6 @@ xu2y y2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xu3x x3 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xu3y y3 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* MIM bottom plate to substrate, estimated at 1 percent of the MIM (Metal5 plate
-* about 5 um above the substrate), since the kit model has none
-cbp n vss 2f
-cbx0 x0 vss 4f
-cby0 y0 vss 4f
-cbx1 x1 vss 8f
-cby1 y1 vss 8f
-cbx2 x2 vss 16f
-cby2 y2 vss 16f
-cbx3 x3 vss 32f
-cby3 y3 vss 32f
-
-* wire load estimate
-cwp p vss 10f
-cwn n vss 10f
+* The MIM bottom plates' capacitance to the substrate (about 1 percent of each MIM) is not
+* in the kit's model; it comes with the extracted layout, which carries the Metal5 plates.
 .ends nf_cap

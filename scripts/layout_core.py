@@ -391,6 +391,124 @@ def build_gm():
     return cell
 
 
+def row_width(units, y, side, tracks):
+    scratch = gdstk.Cell("scratch")
+    scratch_router = Router(scratch)
+    for key in set(tracks.values()):
+        scratch_router.declare(key, 0)
+    return row(scratch, scratch_router, 0, y, units, side, tracks)
+
+
+def build_cap():
+    sizes = SIZES["nf_cap"]
+    cell = gdstk.Cell("nf_cap")
+    router = Router(cell)
+    pitch = 0.6
+    bits = range(4)
+
+    # device rows from the bottom: vss tap, NMOS switches and pull-downs, PMOS pull-ups, vdd tap
+    y_n = 3.0
+    top_n = y_n + max(finger_w(sizes[f"xs{k}"]) for k in bits)
+    router.declare("vss", top_n + 0.5)
+    y_p = top_n + 0.5 + 6 * pitch
+    y_ntap = y_p + max(finger_w(sizes[f"xu{k}x"]) for k in bits) + 1.1
+    tracks_n, tracks_p = {"vss": "vss"}, {"vdd": "vdd"}
+    for k in bits:
+        router.declare(f"c{k}", y_n - 1.0)
+        router.declare(f"x{k}_n", top_n + 0.5 + pitch)
+        router.declare(f"y{k}_n", top_n + 0.5 + 2 * pitch)
+        router.declare(f"x{k}_p", top_n + 0.5 + 3 * pitch)
+        router.declare(f"y{k}_p", top_n + 0.5 + 4 * pitch)
+        tracks_n |= {f"c{k}": f"c{k}", f"x{k}": f"x{k}_n", f"y{k}": f"y{k}_n"}
+        tracks_p |= {f"x{k}": f"x{k}_p", f"y{k}": f"y{k}_p"}
+    router.declare("vdd", top_n + 0.5 + 5 * pitch)
+
+    # one slice per bit: pull-down, switch, pull-down, with the pull-ups above them
+    slices = []
+    for k in bits:
+        units = (units_of(sizes[f"xd{k}x"], "vss", f"x{k}", f"c{k}")
+                 + units_of(sizes[f"xs{k}"], f"y{k}", f"x{k}", f"c{k}")
+                 + units_of(sizes[f"xd{k}y"], "vss", f"y{k}", f"c{k}"))
+        slices.append((k, units, row_width(units, y_n, -1, tracks_n)))
+    slice_gap = 3.0
+    x = -(sum(width for _, _, width in slices) + slice_gap * (len(slices) - 1)) / 2
+    edges = []
+    for k, units, width in slices:
+        x = snap(x)
+        row(cell, router, x, y_n, units, -1, tracks_n)
+        pull_x = units_of(sizes[f"xu{k}x"], "vdd", f"x{k}", "vdd")
+        pull_y = units_of(sizes[f"xu{k}y"], "vdd", f"y{k}", "vdd")
+        row(cell, router, x, y_p, pull_x, +1, tracks_p)
+        row(cell, router, snap(x + width - row_width(pull_y, y_p, +1, tracks_p)), y_p, pull_y, +1, tracks_p)
+        edges.append((x, x + width))
+        x += width + slice_gap
+    left, right = edges[0][0] - 1.5, edges[-1][1] + 1.5
+    tap(cell, router, "ptap1", "vss_rail", left, right, 0.0)
+    tap(cell, router, "ntap1", "vdd_rail", left, right, y_ntap)
+    nwell(cell, left - 0.4, y_p - 0.4, right + 0.4, y_ntap + 1.4)
+    for x in [left + 0.75] + [a - slice_gap / 2 for a, _ in edges[1:]] + [right - 0.75]:
+        router.strap(snap(x), ["vss_rail", "vss"])
+        router.strap(snap(x), ["vdd", "vdd_rail"])
+
+    # capacitors in one row, each bit's halves mirrored about the base capacitor
+    y_bus = [y_ntap + 2.5 + 1.5 * (3 - k) for k in bits]
+    widths = {name: sizes[name][1] for name in sizes if sizes[name][0] == "cmim"}
+    largest = max(widths.values())
+    yc = snap(max(y_bus) + 1.5 + 0.6 + largest / 2)
+    gap = 3.0
+    centres = {"xcb": 0.0}
+    offset = widths["xcb"] / 2
+    for k in bits:
+        w = widths[f"xc{k}p"]
+        centres[f"xc{k}n"] = snap(offset + gap + w / 2)
+        centres[f"xc{k}p"] = -snap(offset + gap + w / 2)
+        offset += gap + w
+    for name, cx in centres.items():
+        # MIM sides on the 10 nm grid keep every edge on the 5 nm grid once centred
+        kind, w, l = sizes[name]
+        w, l = round(w, 2), round(l, 2)
+        mim = pcell("cmim", w=f"{w:.2f}u", l=f"{l:.2f}u")
+        (x0, y0), _ = max(shapes(mim, (36, 0)), key=lambda box: box[1][0] - box[0][0])
+        cell.add(gdstk.Reference(mim, (snap(cx - w / 2 - x0), snap(yc - l / 2 - y0))))
+
+    # bottom plates down to their buses, buses to the slices
+    for (k, _, _), (a, b) in zip(slices, edges):
+        ybus = y_bus[k]
+        for side, name, strap_x in (("x", f"xc{k}p", a + 0.3), ("y", f"xc{k}n", b - 0.3)):
+            cx, w = centres[name], widths[name]
+            rect(cell, M5, cx - 1.0, ybus - 0.5, cx + 1.0, yc - w / 2 - 0.3)
+            for dx in (-0.41, 0.0, 0.41):
+                rect(cell, V4, cx + dx - 0.095, ybus - 0.095, cx + dx + 0.095, ybus + 0.095)
+            rect(cell, M4, min(cx - 1.0, strap_x - 0.3), ybus - 0.5, max(cx + 1.0, strap_x + 0.3), ybus + 0.5)
+            strap_x = snap(strap_x)
+            router.strap(strap_x, [f"{side}{k}_n", f"{side}{k}_p"], top=ybus)
+            via(cell, M4, strap_x, ybus, horizontal=False)
+
+    # top plates: p on the left with the base capacitor, n on the right
+    p_left = centres["xc3p"] - widths["xc3p"] / 2 + 0.5
+    n_right = centres["xc3n"] + widths["xc3n"] / 2 - 0.5
+    rect(cell, TM1, p_left, yc - 1.5, 0.0, yc + 1.5)
+    rect(cell, TM1, centres["xc0n"] - widths["xc0n"] / 2 + 0.5, yc - 1.5, n_right, yc + 1.5)
+
+    # base capacitor's bottom plate up to the n side through TopVia1
+    base = widths["xcb"] / 2
+    low, high = yc + base + 1.7, yc + base + 3.7
+    rect(cell, M5, -1.5, yc + base, 1.5, high + 0.1)
+    for dx in (-0.5, 0.5):
+        rect(cell, TV1, dx - 0.21, (low + high) / 2 - 0.21, dx + 0.21, (low + high) / 2 + 0.21)
+    rect(cell, TM1, -1.5, low, centres["xc0n"] - widths["xc0n"] / 2 + 1.5, high)
+    router.draw()
+
+    # ports
+    label(cell, TM1, "p", centres["xc1p"], yc)
+    label(cell, TM1, "n", centres["xc1n"], yc)
+    for k in bits:
+        label(cell, M2, f"c{k}", min(router.tracks[f"c{k}"][1]), router.y(f"c{k}"))
+    label(cell, M2, "vdd", left + 0.5, router.y("vdd_rail"))
+    label(cell, M2, "vss", left + 0.5, router.y("vss_rail"))
+    return cell
+
+
 def write(cell):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
@@ -400,3 +518,4 @@ def write(cell):
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
     write(build_gm())
+    write(build_cap())
