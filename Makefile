@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/nectunefilter.toml
 
-.PHONY: all ctrl generated devtables response test pytest signoff pending clean
+.PHONY: all ctrl generated devtables response layout layout-png test pytest signoff pending clean
 
 all: ctrl response
 
@@ -20,8 +20,20 @@ response:
 	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) scripts/plot_response.py build/signoff/nectunefilter.sim.ac/spec/ac/tt doc/response_tt.png
 
+# nf_gm and nf_cap, drawn on the kit's PCells into build/gds
+# PYTHON_EXE is the interpreter that has KLayout's module, for the PCells and the pictures
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON) scripts/layout_core.py
+
+# pictures of the drawn cells for the documents
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/nf_gm.gds doc/layout_nf_gm.png
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/nf_cap.gds doc/layout_nf_cap.png
+
 # the test command of CI
-test: ctrl generated pytest signoff pending
+test: ctrl generated layout pytest signoff pending
 
 # the committed nf_ctrl.sp must be what the generator writes from the RTL
 generated:
