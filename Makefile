@@ -33,7 +33,7 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/nf_cap.gds doc/layout_nf_cap.png
 
 # the test command of CI
-test: ctrl generated layout pytest signoff pending
+test: ctrl generated pytest signoff pending
 
 # the committed nf_ctrl.sp must be what the generator writes from the RTL
 generated:
@@ -42,7 +42,7 @@ generated:
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

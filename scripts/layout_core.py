@@ -1,57 +1,52 @@
 """Layout of nf_gm and nf_cap, hand placed and wired on the kit's PCells."""
 
 import os
+import pathlib
 import subprocess
 import sys
 
 import gdstk
 
-# device sizes, copied from cells/nf_gm.sp and cells/nf_cap.sp (W and L in um)
-SIZES = {
-    "nf_gm": {
-        "xmn1": ("nmos", 24, 0.18, 12),
-        "xmp1": ("pmos", 64.8, 0.18, 32),
-        "xmn2": ("nmos", 24, 0.18, 12),
-        "xmp2": ("pmos", 64.8, 0.18, 32),
-        "xss_p": ("pmos", 256, 0.13, 64),
-        "xss_n": ("nmos", 88, 0.13, 22),
-        "xtail_p": ("pmos", 32, 1, 8),
-        "xtail_n": ("nmos", 2, 1, 1),
-    },
-    "nf_cap": {
-        "xcb": ("cmim", 11.547, 11.547),
-        "xc0p": ("cmim", 16.330, 16.330),
-        "xc0n": ("cmim", 16.330, 16.330),
-        "xc1p": ("cmim", 23.094, 23.094),
-        "xc1n": ("cmim", 23.094, 23.094),
-        "xc2p": ("cmim", 32.660, 32.660),
-        "xc2n": ("cmim", 32.660, 32.660),
-        "xc3p": ("cmim", 46.188, 46.188),
-        "xc3n": ("cmim", 46.188, 46.188),
-        "xs0": ("nmos", 8, 0.13, 2),
-        "xs1": ("nmos", 16, 0.13, 4),
-        "xs2": ("nmos", 32, 0.13, 8),
-        "xs3": ("nmos", 64, 0.13, 16),
-        "xd0x": ("nmos", 0.5, 0.13, 1),
-        "xd0y": ("nmos", 0.5, 0.13, 1),
-        "xd1x": ("nmos", 0.5, 0.13, 1),
-        "xd1y": ("nmos", 0.5, 0.13, 1),
-        "xd2x": ("nmos", 0.5, 0.13, 1),
-        "xd2y": ("nmos", 0.5, 0.13, 1),
-        "xd3x": ("nmos", 0.5, 0.13, 1),
-        "xd3y": ("nmos", 0.5, 0.13, 1),
-        "xu0x": ("pmos", 1, 0.13, 1),
-        "xu0y": ("pmos", 1, 0.13, 1),
-        "xu1x": ("pmos", 1, 0.13, 1),
-        "xu1y": ("pmos", 1, 0.13, 1),
-        "xu2x": ("pmos", 1, 0.13, 1),
-        "xu2y": ("pmos", 1, 0.13, 1),
-        "xu3x": ("pmos", 1, 0.13, 1),
-        "xu3y": ("pmos", 1, 0.13, 1),
-    },
-}
-
 OUT = "build/gds"
+
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
+
+
+def micrometres(value):
+    """A SPICE length (24u, 180n or 2.4e-05) in um."""
+    scale = {"u": 1.0, "n": 1e-3}
+    if value[-1] in scale:
+        return float(value[:-1]) * scale[value[-1]]
+    return float(value) * 1e6
+
+
+def read_sizes(cell):
+    """Each device of the cell's schematic as (kind, W, L, fingers), a MIM as (kind, W, L), in um."""
+    lines = []
+    for line in pathlib.Path(f"cells/{cell}.sp").read_text().splitlines():
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    sizes = {}
+    for line in lines:
+        words = line.lower().split()
+        if not words[0].startswith("x"):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        model = [word for word in words if "=" not in word][-1]
+        if model not in KINDS or params.get("m", "1") != "1":
+            raise SystemExit(f"{cell}: cannot draw {line}")
+        kind = KINDS[model]
+        w, l = micrometres(params["w"]), micrometres(params["l"])
+        if kind == "cmim":
+            sizes[words[0]] = (kind, w, l)
+        else:
+            sizes[words[0]] = (kind, w, l, int(params.get("ng", "1")))
+    return sizes
+
 
 # GDS layers
 ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
@@ -63,6 +58,7 @@ VIA_BELOW = {M2: (M1, V1), M3: (M2, V2), M4: (M3, V3), M5: (M4, V4)}
 TRACK = 0.30  # Metal2 track width
 STRAP = 0.30  # Metal3 strap width
 GAP = 0.60  # Activ to Activ between unabutted devices
+SIGNAL_PITCH = 1.2  # Metal2 track pitch beside a signal track, half the coupling of the rails' 0.6
 
 
 def snap(value):
@@ -189,6 +185,14 @@ class Router:
                 rect(self.cell, M2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
 
 
+def stack(router, y, steps):
+    """Declare tracks upwards from y, each a given step above the one before; returns the last y."""
+    for key, step in steps:
+        y += step
+        router.declare(key, y)
+    return y
+
+
 def row(cell, router, x, y, units, side, tracks):
     """Place units left to right from x with their Activ bottom at y.
 
@@ -285,13 +289,17 @@ def dummy(kind, finger_w, length, net):
     return (Device(kind, finger_w, length, 1), (net, net), net)
 
 
-def centred_row(cell, router, units, y, side, tracks):
-    """A row centred on x = 0; it is placed once to find its width."""
+def row_width(units, y, side, tracks):
+    """Width of a row, found by placing it in a scratch cell."""
     scratch = gdstk.Cell("scratch")
     scratch_router = Router(scratch)
     for key in set(tracks.values()):
         scratch_router.declare(key, 0)
-    width = row(scratch, scratch_router, 0, y, units, side, tracks)
+    return row(scratch, scratch_router, 0, y, units, side, tracks)
+
+
+def centred_row(cell, router, units, y, side, tracks):
+    width = row_width(units, y, side, tracks)
     return row(cell, router, snap(-width / 2), y, units, side, tracks)
 
 
@@ -304,31 +312,31 @@ def finger_w(size):
 
 
 def build_gm():
-    sizes = SIZES["nf_gm"]
+    sizes = read_sizes("nf_gm")
     cell = gdstk.Cell("nf_gm")
     router = Router(cell)
-    pitch = 0.6
+    pitch, wide = 0.6, SIGNAL_PITCH
 
     # rows from the bottom: vss tap, NMOS shunt and tail, NMOS inverters, PMOS inverters,
     # PMOS shunt and tail, vdd tap
     y_ns = 4.0
-    router.declare("hi", y_ns - 2.0)
-    router.declare("vbn", y_ns - 2.0 + pitch)
+    stack(router, y_ns - 2.0, [("hi", 0), ("vbn", pitch)])
     top_ns = y_ns + max(finger_w(sizes["xss_n"]), finger_w(sizes["xtail_n"]))
-    for k, key in enumerate(["vss", "vssi_s", "vssi", "outn_n", "outp_n"]):
-        router.declare(key, top_ns + 0.5 + pitch * k)
-    y_ni = router.y("outp_n") + 0.5
+
+    # Each inverter row has its inner rail as the track nearest its devices, with the two
+    # outputs beyond it, so both outputs get the same neighbours and the same capacitance.
+    y = stack(router, top_ns + 0.5, [("vss", 0), ("vssi_s", pitch), ("outn_n", wide), ("outp_n", wide),
+                                     ("vssi", wide)])
+    y_ni = y + 0.5
     top_ni = y_ni + finger_w(sizes["xmn1"])
-    for k, key in enumerate(["inp_n", "inn_n", "inp_p", "inn_p"]):
-        router.declare(key, top_ni + 1.1 + pitch * k)
-    y_pi = router.y("inn_p") + 1.0
+    y = stack(router, top_ni + 1.1, [("inp_n", 0), ("inn_n", wide), ("inp_p", wide), ("inn_p", wide)])
+    y_pi = y + 1.0
     top_pi = y_pi + finger_w(sizes["xmp1"])
-    for k, key in enumerate(["outp_p", "outn_p", "vddi", "vddi_s", "vdd"]):
-        router.declare(key, top_pi + 0.5 + pitch * k)
-    y_ps = router.y("vdd") + 0.5
+    y = stack(router, top_pi + 0.5, [("vddi", 0), ("outn_p", wide), ("outp_p", wide), ("vddi_s", wide),
+                                     ("vdd", pitch)])
+    y_ps = y + 0.5
     top_ps = y_ps + max(finger_w(sizes["xss_p"]), finger_w(sizes["xtail_p"]))
-    router.declare("hi_b", top_ps + 1.1)
-    router.declare("vbp", top_ps + 1.1 + pitch)
+    stack(router, top_ps + 1.1, [("hi_b", 0), ("vbp", pitch)])
     y_ntap = router.y("vbp") + 0.6
 
     # NMOS shunt with the tail beside it, off-centre since the tail has one finger
@@ -391,16 +399,8 @@ def build_gm():
     return cell
 
 
-def row_width(units, y, side, tracks):
-    scratch = gdstk.Cell("scratch")
-    scratch_router = Router(scratch)
-    for key in set(tracks.values()):
-        scratch_router.declare(key, 0)
-    return row(scratch, scratch_router, 0, y, units, side, tracks)
-
-
 def build_cap():
-    sizes = SIZES["nf_cap"]
+    sizes = read_sizes("nf_cap")
     cell = gdstk.Cell("nf_cap")
     router = Router(cell)
     pitch = 0.6
@@ -429,17 +429,20 @@ def build_cap():
         units = (units_of(sizes[f"xd{k}x"], "vss", f"x{k}", f"c{k}")
                  + units_of(sizes[f"xs{k}"], f"y{k}", f"x{k}", f"c{k}")
                  + units_of(sizes[f"xd{k}y"], "vss", f"y{k}", f"c{k}"))
-        slices.append((k, units, row_width(units, y_n, -1, tracks_n)))
-    slice_gap = 3.0
-    x = -(sum(width for _, _, width in slices) + slice_gap * (len(slices) - 1)) / 2
-    edges = []
-    for k, units, width in slices:
-        x = snap(x)
-        row(cell, router, x, y_n, units, -1, tracks_n)
         pull_x = units_of(sizes[f"xu{k}x"], "vdd", f"x{k}", "vdd")
         pull_y = units_of(sizes[f"xu{k}y"], "vdd", f"y{k}", "vdd")
+        pull_y_width = row_width(pull_y, y_p, +1, tracks_p)
+        width = max(row_width(units, y_n, -1, tracks_n),
+                    row_width(pull_x, y_p, +1, tracks_p) + GAP + pull_y_width)
+        slices.append((k, units, pull_x, pull_y, pull_y_width, width))
+    slice_gap = 3.0
+    x = -(sum(entry[-1] for entry in slices) + slice_gap * (len(slices) - 1)) / 2
+    edges = []
+    for k, units, pull_x, pull_y, pull_y_width, width in slices:
+        x = snap(x)
+        row(cell, router, x, y_n, units, -1, tracks_n)
         row(cell, router, x, y_p, pull_x, +1, tracks_p)
-        row(cell, router, snap(x + width - row_width(pull_y, y_p, +1, tracks_p)), y_p, pull_y, +1, tracks_p)
+        row(cell, router, snap(x + width - pull_y_width), y_p, pull_y, +1, tracks_p)
         edges.append((x, x + width))
         x += width + slice_gap
     left, right = edges[0][0] - 1.5, edges[-1][1] + 1.5
@@ -472,7 +475,7 @@ def build_cap():
         cell.add(gdstk.Reference(mim, (snap(cx - w / 2 - x0), snap(yc - l / 2 - y0))))
 
     # bottom plates down to their buses, buses to the slices
-    for (k, _, _), (a, b) in zip(slices, edges):
+    for (k, *_), (a, b) in zip(slices, edges):
         ybus = y_bus[k]
         for side, name, strap_x in (("x", f"xc{k}p", a + 0.3), ("y", f"xc{k}n", b - 0.3)):
             cx, w = centres[name], widths[name]
