@@ -57,7 +57,7 @@ VIA_BELOW = {M2: (M1, V1), M3: (M2, V2), M4: (M3, V3), M5: (M4, V4)}
 
 TRACK = 0.30  # Metal2 track width
 STRAP = 0.30  # Metal3 strap width
-GAP = 0.60  # Activ to Activ between unabutted devices
+GAP = 0.70  # Activ to Activ between unabutted devices, for pSD (0.18 past a PMOS Activ, 0.31 space)
 SIGNAL_PITCH = 1.2  # Metal2 track pitch beside a signal track, half the coupling of the rails' 0.6
 
 
