@@ -499,7 +499,9 @@ def build_cap():
     rect(cell, M5, -1.5, yc + base, 1.5, high + 0.1)
     for dx in (-0.5, 0.5):
         rect(cell, TV1, dx - 0.21, (low + high) / 2 - 0.21, dx + 0.21, (low + high) / 2 + 0.21)
-    rect(cell, TM1, -1.5, low, centres["xc0n"] - widths["xc0n"] / 2 + 1.5, high)
+    n_edge = centres["xc0n"] - widths["xc0n"] / 2
+    rect(cell, TM1, -1.5, low, n_edge + 2.5, high)
+    rect(cell, TM1, n_edge + 0.5, yc, n_edge + 2.5, high)
     router.draw()
 
     # ports
