@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 # configuration) find it first on PATH too.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all ctrl generated devtables response test pytest signoff pending \
+.PHONY: all ctrl generated devtables response layout layout-png test pytest signoff pending \
         input-cm testpath-slow crossings results psrr-offsets clean
 
 all: ctrl response
@@ -35,6 +35,18 @@ response: $(VENV)/installed
 	signoff sim $(CONFIG) ac --corner tt --at temp=27 -j $(JOBS)
 	$(PYTHON) scripts/plot_response.py build/signoff/nectunefilter.sim.ac/spec/ac/tt_temp_27.0 doc/response_tt.png
 
+# nf_gm and nf_cap, drawn on the kit's PCells into build/gds
+# PYTHON_EXE is the interpreter that has KLayout's module, for the PCells and the pictures
+PYTHON_EXE ?= python3
+
+layout: $(VENV)/installed
+	$(PYTHON) scripts/layout_core.py
+
+# pictures of the drawn cells for the documents
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/nf_gm.gds doc/layout_nf_gm.png
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/nf_cap.gds doc/layout_nf_cap.png
+
 # the test command of CI
 test: ctrl generated pytest signoff pending
 
@@ -45,7 +57,7 @@ generated:
 pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
