@@ -31,7 +31,7 @@ devtables: $(VENV)/installed
 	$(PYTHON) scripts/device_tables.py
 
 # the filter's response at typical for the four end settings
-response: $(VENV)/installed
+response: $(VENV)/installed layout
 	signoff sim $(CONFIG) ac --corner tt --at temp=27 -j $(JOBS)
 	$(PYTHON) scripts/plot_response.py build/signoff/nectunefilter.sim.ac/spec/ac/tt_temp_27.0 doc/response_tt.png
 

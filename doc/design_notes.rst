@@ -187,6 +187,38 @@ and failed. At 85 C the 20 us ramp still started on leakage alone, so only the 1
 catches the missing device at that temperature (``signoff sim ... startup --corner tt`` on
 the copy).
 
+Layout
+------
+
+nf_gm and nf_cap are drawn by scripts/layout_core.py with gdstk on the kit's PCells, which
+KLayout makes one at a time. The script reads every device's W, L and finger count from the
+cells' SPICE files, so a resize needs only ``make layout``. Each signal transistor of nf_gm
+is split into two-finger units with the drain in the middle. The two sides are interleaved
+ABBA in one row per polarity, between one-finger dummies tied to the inner rail, which is
+exactly common-centroid when the finger count is a multiple of four. Each inverter row has
+its inner rail as the nearest Metal2 track and both outputs beyond it, 1.2 um apart, so outp
+and outn carry the same wiring (23.5 and 22.2 fF extracted). In nf_cap each bit's two MIMs
+are mirrored about the base capacitor, so every pair shares its centroid with it.
+
+=======  ===================  ==========  ====  =========  ================
+Cell     Size (um)            Area (um2)  DRC   LVS        Wiring C (fF)
+=======  ===================  ==========  ====  =========  ================
+nf_gm    55.82 x 35.86        2001        0     match      183.2
+nf_cap   273.29 x 69.12       18890       0     match      244.4
+=======  ===================  ==========  ====  =========  ================
+
+(``signoff run signoff/nf_core.toml``.) Every nf_gm and nf_cap in the filter simulates the
+extracted netlist. The high-mode code-0 cutoff at slow and -40 C is 545.8 MHz extracted
+against 624.7 MHz on the schematic without the wire-load estimates (ac bench), and 985.6
+against 1124.1 MHz at tt, 27 C.
+
+Three layout faults were met on the way. The first nf_gm wiring put 31 fF on outn against
+23 fF on outp, fixed by the track order above. A larger base capacitor left its bottom
+plate reaching n only through the first n-side MIM, now tied straight to the n top-plate
+bar. Unabutted PMOS broke the pSD spacing at some sizes, so devices now sit 0.7 um apart.
+The base capacitor's bottom plate still gives n 2 fF more to the substrate than p (15.3
+against 13.3 fF); splitting it into two halves of opposite orientation would balance it.
+
 Failures met and their fixes
 ----------------------------
 
