@@ -212,6 +212,15 @@ extracted netlist. The high-mode code-0 cutoff at slow and -40 C is 545.8 MHz ex
 against 624.7 MHz on the schematic without the wire-load estimates (ac bench), and 985.6
 against 1124.1 MHz at tt, 27 C.
 
+The extracted nf_gm holds every finger as its own device (195 against the schematic's 8), so
+each filter run takes about five times as long as on the schematic (62 against 12.6 s for
+one ac run at tt). A planted fault on a filter row makes signoff rerun every row of the
+filter for the clean baseline, which took the whole run past an hour on 8 cores. The
+circuit fault base_cap_doubled therefore stands in signoff/nf_core.toml, where the row
+cap_code0 (nf_cap's differential capacitance at code 0, 304 fF extracted at tt) catches the
+doubled base capacitor on the redrawn array. Before the move it failed cutoff_high at
+417.9 MHz (slow, -40 C, extracted).
+
 Three layout faults were met on the way. The first nf_gm wiring put 31 fF on outn against
 23 fF on outp, fixed by the track order above. A larger base capacitor left its bottom
 plate reaching n only through the first n-side MIM, now tied straight to the n top-plate
