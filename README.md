@@ -12,7 +12,8 @@ pad, and a matched reference path lets the tester subtract pad and buffer effect
 ```
  inp,inn --> biquad 1 (Q 0.54) --> biquad 2 (Q 1.31) --> outp,outn --> tap --+
                nf_gm x3, nf_gdq1,      nf_gm x3, nf_gdq2,                    |
-               nf_cml x2, nf_cap x2    nf_cml x2, nf_cap x2                  v
+               nf_cml x2, nf_cmload,   nf_cml x2, nf_cap x2                  v
+               nf_cap x2
  nf_bias, nf_cmrep, nf_cmamp (vbp, vbn)    nf_ctrl (pins)   bypass, cm --> nf_mux --> nf_buf --> padp,padn
  refp,refn --> tap copy --> nf_mux copy --> nf_buf copy --> rpadp,rpadn
 ```
