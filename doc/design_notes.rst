@@ -116,8 +116,9 @@ size, so it doubles the common-mode conductance at V1 while its differential con
 cancel. A second nf_cml there gave the same rejection but raised the high-mode peaking at
 slow to 0.96 dB, since its Gmb excess takes damping away. With the node loads at 9 percent
 (below) the schematic gives 31.1, 36.3 and 37.1 dB worst of 16 at slow, tt and fast. The
-row is met at every corner. The design aim of 33 dB at slow is not: 31.1 dB is the best
-reached, and signoff/pending lists it.
+row is met at every corner. With nf_gm and nf_cap extracted, where every finger draws its
+own mismatch, the CI run gives 33.6, 40.6 and 41.1 dB, so the design aim of 33 dB holds at
+every corner there, while the schematic misses it at slow by 1.9 dB.
 
 The slow-corner psrr deck of sample 14 lost its operating point (NaN in every node) once the
 nf_cap pull-ups changed the random draws. A 1e13 Ohm rshunt in the configuration's spice
