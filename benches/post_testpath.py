@@ -60,13 +60,16 @@ def isolation(folder):
     # A pin drives more than one channel, so what the selected channel carries on its own is
     # subtracted: its gain, taken with it selected, times its input in the off run. The bypass
     # input also feeds the filter, which converts a little of a differential input to common
-    # mode (seen on vcm) and of a common-mode input to differential (seen on the tap).
+    # mode (seen on vcm) and of a common-mode input to differential (seen on the tap). The
+    # drawn input transconductor's two gates do not load the pins exactly alike, so a
+    # common-mode input also leaves a small difference on the pins (seen by the bypass).
     tap_gain = pad["tap_on"] / point(folder, "tap_on", "tap")
     cm_gain = pad["cm_on"] / point(folder, "cm_on", "cmd")
+    bypass_gain = pad["byp_on"] / point(folder, "byp_on", "vin")
     leak_tap = [pad["tap_off2"] - pad["byp_off2"] - cm_gain * point(folder, "tap_off2", "cmd"),
                 pad["tap_none"] - pad["byp_none"]]
     leak_cm = [pad["cm_off0"] - tap_gain * point(folder, "cm_off0", "tap"),
-               pad["cm_off1"], pad["cm_none"]]
+               pad["cm_off1"] - bypass_gain * point(folder, "cm_off1", "vin"), pad["cm_none"]]
 
     leaks = {
         "bypass": (pad["byp_on"], [pad["byp_off0"], pad["byp_off2"], pad["byp_none"]]),

@@ -118,7 +118,8 @@ alter vs1 dc = 0
 alter vs0 dc = $high
 ac lin 1 500e6 500e6
 let vod = v(padp) - v(padn)
-write tp_iso_byp_on.raw vod
+let vin = v(inp) - v(inn)
+write tp_iso_byp_on.raw vod vin
 
 alter vs0 dc = 0
 ac lin 1 500e6 500e6
@@ -176,7 +177,8 @@ write tp_iso_cm_off0.raw vod tap
 alter vs0 dc = $high
 ac lin 1 500e6 500e6
 let vod = v(padp) - v(padn)
-write tp_iso_cm_off1.raw vod
+let vin = v(inp) - v(inn)
+write tp_iso_cm_off1.raw vod vin
 
 alter vs1 dc = $high
 ac lin 1 500e6 500e6

@@ -7,14 +7,19 @@
 * area cut the supply-ripple conversion of a Vt offset (design notes, supply rejection)
 * PMOS at 0.24 um, where its mid-rail current per width peaks at ss, -40 C
 * 24 um NMOS carries about 0.6 mA at tt; PMOS 2.7 times wider puts the trip point near mid-rail
-xmn1 outp inp vssi vss sg13_lv_nmos w=24u l=0.4u ng=12
-xmp1 outp inp vddi vdd sg13_lv_pmos w=64.8u l=0.24u ng=32
-xmn2 outn inn vssi vss sg13_lv_nmos w=24u l=0.4u ng=12
-xmp2 outn inn vddi vdd sg13_lv_pmos w=64.8u l=0.24u ng=32
+* 3 um NMOS and 4 um PMOS fingers give four and eight two-finger units a side, which interleave
+* exactly in common centroid and keep the drawn cell's device count low
+xmn1 outp inp vssi vss sg13_lv_nmos w=24u l=0.4u ng=8
+xmp1 outp inp vddi vdd sg13_lv_pmos w=64.8u l=0.24u ng=16
+xmn2 outn inn vssi vss sg13_lv_nmos w=24u l=0.4u ng=8
+xmp2 outn inn vddi vdd sg13_lv_pmos w=64.8u l=0.24u ng=16
 
-* high-mode shunts, 10 mV drop at 1.3 mA (tt)
-xss_p vddi hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=64
-xss_n vssi hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
+* high-mode shunts, 10 mV drop at 1.3 mA (tt); they are switches that need no matching, so
+* wide fingers (8 um and 11 um) keep the drawn cell's device count, and the run time of every
+* bench that simulates it extracted, low; 8 um PMOS fingers keep the PMOS inverters within the
+* latch-up rule's 20 um of the well tie
+xss_p vddi hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=32
+xss_n vssi hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
 
 * low-mode tails
 * PMOS tail mirrors nf_bias (8 times its reference device), long L for output resistance and

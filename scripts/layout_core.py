@@ -4,6 +4,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tempfile
 
 import gdstk
 
@@ -58,6 +59,7 @@ VIA_BELOW = {M2: (M1, V1), M3: (M2, V2), M4: (M3, V3), M5: (M4, V4)}
 TRACK = 0.30  # Metal2 track width
 STRAP = 0.30  # Metal3 strap width
 GAP = 0.70  # Activ to Activ between unabutted devices, for pSD (0.18 past a PMOS Activ, 0.31 space)
+CUT = 0.25  # half the gap where a signal track is cut at x = 0
 SIGNAL_PITCH = 1.2  # Metal2 track pitch beside a signal track, half the coupling of the rails' 0.6
 
 
@@ -105,10 +107,14 @@ def pcell(kind, **params):
         return _pcells[name]
     os.makedirs(f"{OUT}/pcell", exist_ok=True)
     path = f"{OUT}/pcell/{name}.gds"
-    env = dict(os.environ, KLAYOUT_PATH=os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout")
     args = [f"{key}={value}" for key, value in params.items()]
-    subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", GENERATOR, kind, name, path] + args,
-                   env=env, check=True)
+    # The kit's PCell library writes and deletes fixed file names in the temporary folder, so
+    # two layouts built at once (fault builds run in parallel) would delete each other's files.
+    with tempfile.TemporaryDirectory() as private:
+        env = dict(os.environ, KLAYOUT_PATH=os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout",
+                   TMPDIR=private)
+        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", GENERATOR, kind, name, path] + args,
+                       env=env, check=True)
     source = gdstk.read_gds(path).cells[0]
 
     # labels and pin shapes of the PCell would name nets, so they are dropped
@@ -160,6 +166,7 @@ class Router:
     def __init__(self, cell):
         self.cell = cell
         self.tracks = {}
+        self.spans = {}
 
     def declare(self, key, y):
         self.tracks[key] = [snap(y), []]
@@ -169,6 +176,13 @@ class Router:
 
     def touch(self, key, x):
         self.tracks[key][1].append(snap(x))
+
+    def span(self, key, x0, x1):
+        """Draw the track from x0 to x1 whatever it touches; every touch must lie inside."""
+        xs = self.tracks[key][1]
+        if xs and (min(xs) - 0.3 < x0 or max(xs) + 0.3 > x1):
+            raise SystemExit(f"track {key} touches outside {x0:g} to {x1:g}")
+        self.spans[key] = (snap(x0), snap(x1))
 
     def strap(self, x, keys, top=None, bottom=None):
         ys = [self.y(key) for key in keys]
@@ -180,9 +194,19 @@ class Router:
         rect(self.cell, M3, x - STRAP / 2, low, x + STRAP / 2, high)
 
     def draw(self):
-        for y, xs in self.tracks.values():
-            if xs:
+        for key, (y, xs) in self.tracks.items():
+            if key in self.spans:
+                rect(self.cell, M2, *self.spans[key][:1], y - TRACK / 2, self.spans[key][1], y + TRACK / 2)
+            elif xs:
                 rect(self.cell, M2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+
+
+def track_of(tracks, net, x):
+    """A net's track, or for a pair of keys the left one left of x = 0 and the right one right of it."""
+    key = tracks[net]
+    if isinstance(key, tuple):
+        return key[0] if x < 0 else key[1]
+    return key
 
 
 def stack(router, y, steps):
@@ -236,17 +260,21 @@ def row(cell, router, x, y, units, side, tracks):
             rect(cell, M1, column - 0.08, edge, column + 0.08, far)
             rect(cell, M1, min(column - 0.08, left), near, max(column + 0.08, right), far)
         else:
-            gx, gy = snap((left + right) / 2), router.y(tracks[gate])
+            gx = snap((left + right) / 2)
+            key = track_of(tracks, gate, gx)
+            gy = router.y(key)
             rect(cell, M1, gx - 0.105, far, gx + 0.105, gy + side * 0.145)
             via(cell, M2, gx, gy, horizontal=False)
-            router.touch(tracks[gate], gx)
+            router.touch(key, gx)
 
         # source and drain columns to their tracks
         for column, net in list(zip(device.columns, nets))[1 if shared else 0:]:
-            cx, ty = snap(origin + column), router.y(tracks[net])
+            cx = snap(origin + column)
+            key = track_of(tracks, net, cx)
+            ty = router.y(key)
             rect(cell, M1, cx - 0.08, bottom if side > 0 else top, cx + 0.08, ty - side * 0.145)
             via(cell, M2, cx, ty, horizontal=False)
-            router.touch(tracks[net], cx)
+            router.touch(key, cx)
         previous, previous_origin = (device, nets, gate), origin
     return snap(previous_origin + previous[0].x1)
 
@@ -293,8 +321,9 @@ def row_width(units, y, side, tracks):
     """Width of a row, found by placing it in a scratch cell."""
     scratch = gdstk.Cell("scratch")
     scratch_router = Router(scratch)
-    for key in set(tracks.values()):
-        scratch_router.declare(key, 0)
+    for value in tracks.values():
+        for key in value if isinstance(value, tuple) else (value,):
+            scratch_router.declare(key, 0)
     return row(scratch, scratch_router, 0, y, units, side, tracks)
 
 
@@ -323,17 +352,32 @@ def build_gm():
     stack(router, y_ns - 2.0, [("hi", 0), ("vbn", pitch)])
     top_ns = y_ns + max(finger_w(sizes["xss_n"]), finger_w(sizes["xtail_n"]))
 
-    # Each inverter row has its inner rail as the track nearest its devices, with the two
-    # outputs beyond it, so both outputs get the same neighbours and the same capacitance.
-    y = stack(router, top_ns + 0.5, [("vss", 0), ("vssi_s", pitch), ("outn_n", wide), ("outp_n", wide),
-                                     ("vssi", wide)])
+    # Each inverter row has its inner rail as the track nearest its devices and two signal
+    # tracks beyond it. A signal track is cut at x = 0 and its two halves carry the two sides,
+    # so each side reaches the near track from one half of its units and the far track from
+    # the other half: both sides get the same wire lengths and the same capacitance.
+    def pair(name, y):
+        router.declare(name + "L", y)
+        router.declare(name + "R", y)
+        return [(name + "L", y), (name + "R", y)]
+
+    def pairs(y, steps):
+        for name, step in steps:
+            y += step
+            pair(name, y)
+        return y
+
+    y = stack(router, top_ns + 0.5, [("vss", 0), ("vssi_s", pitch)])
+    y = pairs(y, [("on2", wide), ("on1", wide)])
+    y = stack(router, y, [("vssi", wide)])
     y_ni = y + 0.5
     top_ni = y_ni + finger_w(sizes["xmn1"])
-    y = stack(router, top_ni + 1.1, [("inp_n", 0), ("inn_n", wide), ("inp_p", wide), ("inn_p", wide)])
+    y = pairs(top_ni + 1.1, [("gn1", 0), ("gn2", wide), ("gp2", wide), ("gp1", wide)])
     y_pi = y + 1.0
     top_pi = y_pi + finger_w(sizes["xmp1"])
-    y = stack(router, top_pi + 0.5, [("vddi", 0), ("outn_p", wide), ("outp_p", wide), ("vddi_s", wide),
-                                     ("vdd", pitch)])
+    y = stack(router, top_pi + 0.5, [("vddi", 0)])
+    y = pairs(y, [("op1", wide), ("op2", wide)])
+    y = stack(router, y, [("vddi_s", wide), ("vdd", pitch)])
     y_ps = y + 0.5
     top_ps = y_ps + max(finger_w(sizes["xss_p"]), finger_w(sizes["xtail_p"]))
     stack(router, top_ps + 1.1, [("hi_b", 0), ("vbp", pitch)])
@@ -351,16 +395,16 @@ def build_gm():
     b = units_of(sizes["xmn2"], "vssi", "outn", "inn")
     end = dummy("nmos", finger_w(sizes["xmn1"]), sizes["xmn1"][2], "vssi")
     right = max(right, centred_row(cell, router, [end] + centroid(a, b) + [end], y_ni, +1,
-                                   {"inp": "inp_n", "inn": "inn_n", "vssi": "vssi",
-                                    "outp": "outp_n", "outn": "outn_n"}))
+                                   {"inp": ("gn1L", "gn2R"), "inn": ("gn2L", "gn1R"), "vssi": "vssi",
+                                    "outp": ("on1L", "on2R"), "outn": ("on2L", "on1R")}))
 
     # PMOS inverters
     a = units_of(sizes["xmp1"], "vddi", "outp", "inp")
     b = units_of(sizes["xmp2"], "vddi", "outn", "inn")
     end = dummy("pmos", finger_w(sizes["xmp1"]), sizes["xmp1"][2], "vddi")
     p_right = centred_row(cell, router, [end] + centroid(a, b) + [end], y_pi, -1,
-                          {"inp": "inp_p", "inn": "inn_p", "vddi": "vddi",
-                           "outp": "outp_p", "outn": "outn_p"})
+                          {"inp": ("gp1L", "gp2R"), "inn": ("gp2L", "gp1R"), "vddi": "vddi",
+                           "outp": ("op1L", "op2R"), "outn": ("op2L", "op1R")})
 
     # PMOS shunt, tail in the middle
     shunt = units_of(sizes["xss_p"], "vdd", "vddi", "hi_b")
@@ -382,17 +426,37 @@ def build_gm():
         router.strap(snap(x), ["vdd", "vdd_rail"])
         router.strap(snap(x), ["vssi_s", "vssi"])
         router.strap(snap(x), ["vddi", "vddi_s"])
-    router.strap(-0.6, ["outp_n", "outp_p"])
-    router.strap(0.6, ["outn_n", "outn_p"])
-    router.strap(-2.0, ["inp_n", "inp_p"])
-    router.strap(2.0, ["inn_n", "inn_p"])
+    # Each side has a strap on the near tracks' half and one on the far tracks' half, joined
+    # over the cut by Metal4; the two sides' straps and joins are placed as mirror images.
+    def side(near, far, near_x, far_x, join_key):
+        router.strap(near_x, near, bottom=router.y(join_key), top=router.y(join_key))
+        router.strap(far_x, far, bottom=router.y(join_key), top=router.y(join_key))
+        join_y = router.y(join_key)
+        for x in (near_x, far_x):
+            via(cell, M4, x, join_y, horizontal=False)
+        rect(cell, M4, min(near_x, far_x) - 0.15, join_y - 0.15, max(near_x, far_x) + 0.15, join_y + 0.15)
+
+    out_near, out_far = 1.8, 0.6
+    in_near, in_far = 2.4, 3.0
+    side(["on1L", "op1L"], ["on2R", "op2R"], -out_near, out_far, "on1L")
+    side(["on1R", "op1R"], ["on2L", "op2L"], out_near, -out_far, "op1L")
+    side(["gn1L", "gp1L"], ["gn2R", "gp2R"], -in_near, in_far, "gn1L")
+    side(["gn1R", "gp1R"], ["gn2L", "gp2L"], in_near, -in_far, "gp1L")
+
+    # every signal half-track runs from the cut to the same outer end as its partners
+    for names in (("on1", "on2"), ("gn1", "gn2"), ("gp1", "gp2"), ("op1", "op2")):
+        keys = [name + half for name in names for half in "LR"]
+        outer = max(abs(x) for key in keys for x in router.tracks[key][1]) + 0.3
+        for name in names:
+            router.span(name + "L", -outer, -CUT)
+            router.span(name + "R", CUT, outer)
     router.draw()
 
     # ports
-    label(cell, M3, "outp", -0.6, (router.y("outp_n") + router.y("outp_p")) / 2)
-    label(cell, M3, "outn", 0.6, (router.y("outn_n") + router.y("outn_p")) / 2)
-    label(cell, M3, "inp", -2.0, (router.y("inp_n") + router.y("inp_p")) / 2)
-    label(cell, M3, "inn", 2.0, (router.y("inn_n") + router.y("inn_p")) / 2)
+    label(cell, M3, "outp", -out_near, router.y("on1L"))
+    label(cell, M3, "outn", out_near, router.y("on1R"))
+    label(cell, M3, "inp", -in_near, router.y("gn1L"))
+    label(cell, M3, "inn", in_near, router.y("gn1R"))
     for name, key in (("hi", "hi"), ("hi_b", "hi_b"), ("vbp", "vbp"), ("vbn", "vbn"),
                       ("vdd", "vdd_rail"), ("vss", "vss_rail")):
         label(cell, M2, name, min(router.tracks[key][1]), router.y(key))
