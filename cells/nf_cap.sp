@@ -1,8 +1,10 @@
 * nf_cap: bridging MIM array, base C0 plus four binary bits
 .subckt nf_cap p n c0 c1 c2 c3 vdd vss
 
-* base capacitor, C0 = 200 fF at 1.5 fF/um2
-xcb p n cap_cmim w=11.547u l=11.547u
+* base capacitor, C0 = 200 fF at 1.5 fF/um2, as two halves of opposite orientation, so p and
+* n each carry one bottom plate and see the same capacitance to the substrate
+xcba p n cap_cmim w=8.165u l=8.165u
+xcbb n p cap_cmim w=8.165u l=8.165u
 
 * bit k: two MIMs of 2^(k+1) C0 in series, bottom plates on the switch nodes
 xc0p p x0 cap_cmim w=16.330u l=16.330u

@@ -517,14 +517,16 @@ def build_cap():
         router.strap(snap(x), ["vss_rail", "vss"])
         router.strap(snap(x), ["vdd", "vdd_rail"])
 
-    # capacitors in one row, each bit's halves mirrored about the base capacitor
+    # capacitors in one row, each bit's halves mirrored about the base capacitor, whose two
+    # halves sit side by side with p's top plate on the left and n's on the right
     y_bus = [y_ntap + 2.5 + 1.5 * (3 - k) for k in bits]
     widths = {name: sizes[name][1] for name in sizes if sizes[name][0] == "cmim"}
     largest = max(widths.values())
     yc = snap(max(y_bus) + 1.5 + 0.6 + largest / 2)
     gap = 3.0
-    centres = {"xcb": 0.0}
-    offset = widths["xcb"] / 2
+    half = widths["xcba"]
+    centres = {"xcba": -snap((half + gap) / 2), "xcbb": snap((half + gap) / 2)}
+    offset = half + gap / 2
     for k in bits:
         w = widths[f"xc{k}p"]
         centres[f"xc{k}n"] = snap(offset + gap + w / 2)
@@ -551,21 +553,24 @@ def build_cap():
             router.strap(strap_x, [f"{side}{k}_n", f"{side}{k}_p"], top=ybus)
             via(cell, M4, strap_x, ybus, horizontal=False)
 
-    # top plates: p on the left with the base capacitor, n on the right
+    # top plates: p on the left, n on the right, each over its own half of the base
     p_left = centres["xc3p"] - widths["xc3p"] / 2 + 0.5
     n_right = centres["xc3n"] + widths["xc3n"] / 2 - 0.5
-    rect(cell, TM1, p_left, yc - 1.5, 0.0, yc + 1.5)
-    rect(cell, TM1, centres["xc0n"] - widths["xc0n"] / 2 + 0.5, yc - 1.5, n_right, yc + 1.5)
+    rect(cell, TM1, p_left, yc - 1.5, -gap / 2 - 0.5, yc + 1.5)
+    rect(cell, TM1, gap / 2 + 0.5, yc - 1.5, n_right, yc + 1.5)
 
-    # base capacitor's bottom plate up to the n side through TopVia1
-    base = widths["xcb"] / 2
-    low, high = yc + base + 1.7, yc + base + 3.7
-    rect(cell, M5, -1.5, yc + base, 1.5, high + 0.1)
-    for dx in (-0.5, 0.5):
-        rect(cell, TV1, dx - 0.21, (low + high) / 2 - 0.21, dx + 0.21, (low + high) / 2 + 0.21)
+    # Each base half's bottom plate reaches the other side through TopVia1 and a TopMetal1 bar,
+    # the left half's (n) above the array and the right half's (p) below it, so the two routes
+    # are images of each other under a half turn about the array's centre.
     n_edge = centres["xc0n"] - widths["xc0n"] / 2
-    rect(cell, TM1, -1.5, low, n_edge + 2.5, high)
-    rect(cell, TM1, n_edge + 0.5, yc, n_edge + 2.5, high)
+    for sign, cx in ((+1, centres["xcba"]), (-1, centres["xcbb"])):
+        edge = yc + sign * half / 2
+        near, far = edge + sign * 1.7, edge + sign * 3.7
+        rect(cell, M5, cx - 1.5, edge, cx + 1.5, far + sign * 0.1)
+        for dx in (-0.5, 0.5):
+            rect(cell, TV1, cx + dx - 0.21, (near + far) / 2 - 0.21, cx + dx + 0.21, (near + far) / 2 + 0.21)
+        rect(cell, TM1, cx - sign * 1.5, near, sign * (n_edge + 2.5), far)
+        rect(cell, TM1, sign * (n_edge + 0.5), yc, sign * (n_edge + 2.5), far)
     router.draw()
 
     # ports
