@@ -125,6 +125,14 @@ nf_cap pull-ups changed the random draws. A 1e13 Ohm rshunt in the configuration
 options (0.1 pA per volt on every node) fixed it, and it fixed the same failure at ss and
 -40 C in the ac runs at -50 mV input common mode and with bcs passives.
 
+After the base capacitor was split, samples 9 and 10 at slow failed again: every gmin and
+source step failed, and the solver named the ESD diode of a pad as the trouble. The same
+decks converged with the pads' ESD diodes taken out, or with a relative pivot threshold
+(pivrel) of 1e-2 instead of 1e-3, so the sparse solver was choosing poor pivots among the
+pads' diodes and the 1e13 Ohm shunts. pivrel=1e-2 is now in the spice options; it moves the
+psrr of those samples by less than 0.001 dB against the runs that converged without it (45.44
+and 48.75 dB).
+
 Integrator DC gain
 ------------------
 
@@ -194,40 +202,57 @@ Layout
 nf_gm and nf_cap are drawn by scripts/layout_core.py with gdstk on the kit's PCells, which
 KLayout makes one at a time. The script reads every device's W, L and finger count from the
 cells' SPICE files, so a resize needs only ``make layout``. Each signal transistor of nf_gm
-is split into two-finger units with the drain in the middle. The two sides are interleaved
-ABBA in one row per polarity, between one-finger dummies tied to the inner rail, which is
-exactly common-centroid when the finger count is a multiple of four. Each inverter row has
-its inner rail as the nearest Metal2 track and both outputs beyond it, 1.2 um apart, so outp
-and outn carry the same wiring (23.5 and 22.2 fF extracted). In nf_cap each bit's two MIMs
-are mirrored about the base capacitor, so every pair shares its centroid with it.
+is split into two-finger units with the drain in the middle (four units a side for the NMOS,
+eight for the PMOS). The two sides are interleaved ABBA in one row per polarity, between
+one-finger dummies tied to the inner rail, which is exactly common-centroid when the finger
+count is a multiple of four. Each inverter row has its inner rail as the nearest Metal2
+track and two signal tracks beyond it. Every signal track is cut at the middle of the row,
+and the two sides swap tracks there, so each side reaches the near track from half of its
+units and the far track from the other half. The two halves of a side are joined by Metal3
+straps and a short Metal4 bar, placed as mirror images for the two sides. In nf_cap each
+bit's two MIMs are mirrored about the base capacitor, so every pair shares its centroid with
+it, and the base capacitor is two halves of opposite orientation, so p and n each carry
+one bottom plate.
 
-=======  ===================  ==========  ====  =========  ================
-Cell     Size (um)            Area (um2)  DRC   LVS        Wiring C (fF)
-=======  ===================  ==========  ====  =========  ================
-nf_gm    55.82 x 35.86        2001        0     match      183.2
-nf_cap   273.29 x 69.12       18890       0     match      244.4
-=======  ===================  ==========  ====  =========  ================
+=======  ===================  ==========  ====  =========  ================  =======
+Cell     Size (um)            Area (um2)  DRC   LVS        Wiring C (fF)     Devices
+=======  ===================  ==========  ====  =========  ================  =======
+nf_gm    41.50 x 49.88        2070        0     match      156.6             109
+nf_cap   281.08 x 69.12       19428       0     match      250.5             56
+=======  ===================  ==========  ====  =========  ================  =======
 
-(``signoff run signoff/nf_core.toml``.) Every nf_gm and nf_cap in the filter simulates the
-extracted netlist. The high-mode code-0 cutoff at slow and -40 C is 545.8 MHz extracted
-against 624.7 MHz on the schematic without the wire-load estimates (ac bench), and 985.6
-against 1124.1 MHz at tt, 27 C.
+(``signoff run signoff/nf_core.toml``, with the sizes above; the device count is that of
+the extracted netlist.) Extracted, inp and inn carry 15.31 and 14.94 fF of wiring,
+outp and outn 20.50 and 20.34 fF. Every nf_gm and nf_cap in the filter simulates the
+extracted netlist.
 
-The extracted nf_gm holds every finger as its own device (195 against the schematic's 8), so
-each filter run takes about five times as long as on the schematic (62 against 12.6 s for
-one ac run at tt). A planted fault on a filter row makes signoff rerun every row of the
-filter for the clean baseline, which took the whole run past an hour on 8 cores. The
+The extracted netlist holds every finger as its own device. With 2 um fingers and 4 um
+shunt fingers nf_gm had 195 devices against the schematic's 8, each filter run took about
+five times as long as on the schematic, and the whole sign-off ran 41 minutes on 8 cores.
+The signal devices now have 3 um (NMOS) and 4 um (PMOS) fingers and the shunts 11 um and
+8 um, which gives 109 devices. The main bench at tt fell from 1798 to 785 s and the ac bench
+at slow from 226 to 42 s a run, and the high-mode code-0 cutoff at slow rose from 542.7 to
+568.3 MHz at the worst temperature (``signoff sim ... ac --corner slow``), because the
+fewer drain columns and shorter tracks carry less capacitance. PMOS shunt fingers of 16 um
+broke the latch-up rule (P+ Activ in the well more than 20 um from a well tie), so they are
+8 um.
+
+A planted fault on a filter row makes signoff rerun every row of the filter for the clean
+baseline, which took the whole run past an hour on 8 cores with the first drawn core. The
 circuit fault base_cap_doubled therefore stands in signoff/nf_core.toml, where the row
 cap_code0 (nf_cap's differential capacitance at code 0, 304 fF extracted at tt) catches the
 doubled base capacitor on the redrawn array. Before the move it failed cutoff_high at
 417.9 MHz (slow, -40 C, extracted).
 
-Three layout faults were met on the way. The first nf_gm wiring put 31 fF on outn against
-23 fF on outp, fixed by the track order above. A larger base capacitor left its bottom
-plate reaching n only through the first n-side MIM, now tied straight to the n top-plate
-bar. Unabutted PMOS broke the pSD spacing at some sizes, so devices now sit 0.7 um apart.
-The base capacitor's bottom plate still gives n 2 fF more to the substrate than p (15.3
-against 13.3 fF); splitting it into two halves of opposite orientation would balance it.
+Five layout faults were met on the way. The first nf_gm wiring put 31 fF on outn against 23
+fF on outp. A later track order gave 23.5 and 22.2 fF, and still 20.52 fF on inp against
+19.26 fF on inn, which the cut tracks above fix (see the common-mode channel's isolation
+under Failures). A larger base capacitor left its bottom plate reaching n only through the
+first n-side MIM, now tied straight to the n top-plate bar. Unabutted PMOS broke the pSD
+spacing at some sizes, so devices now sit 0.7 um apart. The base capacitor's bottom plate
+gave n 2 fF more to the substrate than p (15.3 against 13.3 fF); it is now two halves of
+opposite orientation, side by side, whose bottom-plate routes are images of each other under
+a half turn, and p and n both carry 29.46 fF of wiring, 15.32 fF of it to the substrate.
 
 Failures met and their fixes
 ----------------------------
@@ -255,6 +280,17 @@ Reference tap in mission mode
    own rhi and rhi_b (mode and test_en), so it idles on its low-mode tails (about 80 uW at tt),
    and an nf_cmsense holds refp and refn at vcmref, within 0.01 mV at every corner. The power
    bench leaves refp and refn open with only their pad loads and counts vdd and vddt.
+
+Common-mode channel isolation with the drawn core
+   With nf_gm extracted, mux_isolation fell from 63.2 dB (schematic) to 23.2 dB at tt, all in
+   the common-mode channel. Its off case with the bypass selected drives a common-mode input,
+   and the drawn input transconductor loaded inp with 1.26 fF more than inn, so the pins
+   carried a difference of about 1e-4 of the input at 500 MHz, which the selected bypass
+   passed to the pad. The post script counted that as leakage of the common-mode channel.
+   Two fixes: the post script now subtracts the bypass gain times the pin difference in that
+   case, as it already did for the tap, and the cut signal tracks of nf_gm (Layout) bring the
+   imbalance to 0.37 fF. The testpath bench at tt gives 57.2 dB with the first fix alone and
+   67.9 dB with both (``signoff sim ... testpath --corner tt``, extracted).
 
 Tuning coverage
 ---------------
