@@ -295,20 +295,20 @@ Common-mode channel isolation with the drawn core
 Tuning coverage
 ---------------
 
-The ac bench of the CI run (extracted nf_gm and nf_cap) gives these cutoffs in MHz over
--40 to 85 C.
+The ac bench of ``signoff run signoff/nectunefilter.toml`` at commit 59ad8c2 (extracted
+nf_gm and nf_cap) gives these cutoffs in MHz over -40 to 85 C.
 
 =======  ===============  ===============  ===============  ===============  ===========
 Corner   Low, code 15     Low, code 0      High, code 15    High, code 0     cap_ratio
 =======  ===============  ===============  ===============  ===============  ===========
-slow     14.5 to 14.9     86.6 to 88.4     98.2 to 99.0     546 to 555       5.56 to 5.63
-tt       17.7 to 18.2     99.7 to 101.6    174 to 209       910 to 1080      5.16 to 5.24
-fast     21.7 to 22.5     114 to 117       264 to 348       1286 to 1666     4.79 to 4.87
+slow     14.6 to 15.2     88.2 to 90.8     100.2 to 102.9   566 to 574       5.57 to 5.66
+tt       17.8 to 18.4     101.0 to 103.3   173 to 213       914 to 1104      5.18 to 5.27
+fast     21.8 to 22.7     115 to 119       261 to 348       1278 to 1678     4.82 to 4.90
 =======  ===============  ===============  ===============  ===============  ===========
 
 The two modes leave a gap between the low-mode code 0 and the high-mode code 15 at every
-corner, narrowest at slow (88 to 98 MHz) and widest at fast (117 to 264 MHz). cap_ratio fell
-from 6.37 (first cut, schematic, tt) to 5.21, because the longer devices and the drawn
+corner, narrowest at slow (91 to 100 MHz) and widest at fast (119 to 261 MHz). cap_ratio fell
+from 6.37 (first cut, schematic, tt) to 5.24, because the longer devices and the drawn
 wiring add parasitic capacitance to every node. It is not a row of the specification and
 stands in signoff/pending.
 
