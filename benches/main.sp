@@ -57,7 +57,9 @@ rrpn rpadn vddt 50
 
 .control
 set filetype=binary
-tran 100p 2u 0 100p
+* steps of at most 200 ps, 50 to a period of the 100 MHz tone; against 100 ps, at tt, the
+* figures moved by 0.001 dB (gains) and 0.14 dB (rej_db, 58.4 dB), and the run took 30 percent less
+tran 100p 2u 0 200p
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 write main.raw vid vod

@@ -148,17 +148,21 @@ First cut, 0.18 um, Gmb 13 percent over     173, -85    42.5, 43.8  24.7, 19.0
 0.4/0.24 um, Gmb 14.7 percent over          -100, -43   642, -743   66.2, 55.7
 0.4/0.24 um, Gmb 10 percent over            80, 9591    43.4, 47.4  27.8, 25.5
 0.4/0.24 um, Gmb 9 percent over (kept)      57.1, 182   35.8, 38.1  24.6, 22.7
+Kept, nf_gm extracted, 3/4 um fingers       53.6, 46.8  35.0, 37.3  24.2, 22.3
 ==========================================  ==========  ==========  ==========
 
 go over gm moves by about 2 percent of gm from slow to fast, since weak inversion at slow
 and cold gives a far higher intrinsic gain than strong inversion at fast and hot. A gain of
 50 needs the net conductance between 0 and 2 percent of gm at every corner, so one Gmb
 ratio cannot meet both ends. With mismatch at slow (16 samples) the spread is wider again:
-Gmb at 9 percent gives 31.5 to 81 in high mode and -110 to 43 in low mode. The kept sizing
+Gmb at 9 percent gives 31.5 to 81 in high mode and -110 to 43 in low mode on the schematic,
+and 37.6 to 67.6 and 18.7 to 108.8 with nf_gm and nf_cap extracted (last row of the table,
+``signoff run`` at commit 59ad8c2; in the extracted cell only nf_gm's own devices and wiring
+change, while the node loads stay on their schematics). The kept sizing
 holds every node's nominal net conductance positive at every corner, as the architecture
 asks, and the four integrator-gain rows stay in signoff/pending. The filter's own loops
 tolerate a slightly negative node (Gd keeps biquad 1 stable and Gm3 Gm4 biquad 2), and every
-attenuation row holds at least 21.8 dB at every corner (ac bench, schematic).
+attenuation row holds at least 21.7 dB at every corner (ac bench of the same run).
 
 Low-mode tails
 --------------

@@ -54,31 +54,25 @@ class Run:
         log.write_text(result.stdout + result.stderr)
         print(f"  exit {self.code} after {self.seconds / 60:.1f} min, log in {log.relative_to(ROOT)}", flush=True)
 
-        # Each line 'BENCH WHERE: summary' is one run (signoff sim's summary); its figures
-        # are read from there, because values.csv leaves out every figure of a row once
-        # any one of its runs fails.
-        self.points = {}
-        self.faults = {}
-        self.errors = []
-        label = re.compile(rf"({'|'.join(map(re.escape, benches))}) (\S+(?: [\w.+-]+=\S+)*): (.*)$")
-        for line in result.stdout.splitlines():
-            if found := re.match(r"row (\w[\w.+-]*), not measured: (.*)$", line):
-                if not re.match(r"\d+ of \d+ runs gave no value", found[2]):
-                    self.errors.append(f"row {found[1]} not measured: {found[2]}")
-            elif found := label.match(line):
-                figures = summary_figures(found[3])
-                if figures is None:
-                    self.faults[(found[1], found[2])] = found[3]
-                else:
-                    self.points[(found[1], found[2])] = figures
+        self.points, self.ranges, self.faults, self.errors = parse_summaries(result.stdout, benches)
         if self.code not in (0, 1) or not self.points and not self.faults:
             tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
             self.errors.append(f"signoff sim exited {self.code}: " + " ".join(tail))
 
     def items(self, config, spec):
-        """The row's figure from every run of its bench that printed it."""
+        """The row's figure from every run of its bench that printed it.
+
+        A row with mismatch samples is judged on its samples alone, as the sign-off does: the
+        least and greatest sample of each place, from the summary's range."""
         bench, _, quantity = spec["figure"].rpartition(".")
         found = []
+        if spec.get("samples"):
+            for (name, where), ranges in self.ranges.items():
+                if name == bench and quantity in ranges:
+                    place = parse_where(where, config.corners, f"the run at {where}")
+                    found += [{"where": f"{where} mismatch", "value": value, "place": place}
+                              for value in ranges[quantity]]
+            return found
         for (name, where), figures in self.points.items():
             if name == bench and is_number(figures.get(quantity)):
                 found.append({"where": where, "value": float(figures[quantity]),
@@ -88,6 +82,48 @@ class Run:
     def failures(self):
         failed = [f"{bench} at {where}: {text}" for (bench, where), text in self.faults.items()]
         return failed + self.errors
+
+
+def parse_summaries(stdout, benches):
+    """The figures of `signoff sim`'s summary lines.
+
+    'BENCH WHERE: a=1, b=2' is one run; 'BENCH WHERE mismatch: a=1..3(sigma 0.5), ...' gives the
+    range over the mismatch samples at that place. The figures are read from there, because
+    values.csv leaves out every figure of a row once any one of its runs fails. Returns the
+    points {(bench, where): {name: text}}, the ranges {(bench, where): {name: (low, high)}},
+    the failed runs {(bench, where): text} and other errors."""
+    points, ranges, faults, errors = {}, {}, {}, []
+    label = re.compile(rf"({'|'.join(map(re.escape, benches))}) (\S+(?: [\w.+-]+=\S+)*)( mismatch)?: (.*)$")
+    for line in stdout.splitlines():
+        if found := re.match(r"row (\w[\w.+-]*), not measured: (.*)$", line):
+            if not re.match(r"\d+ of \d+ runs gave no value", found[2]):
+                errors.append(f"row {found[1]} not measured: {found[2]}")
+        elif found := label.match(line):
+            key = (found[1], found[2])
+            if found[3]:
+                spread = summary_ranges(found[4])
+                if spread is None:
+                    faults[(found[1], found[2] + " mismatch")] = found[4]
+                else:
+                    ranges[key] = spread
+                continue
+            figures = summary_figures(found[4])
+            if figures is None:
+                faults[key] = found[4]
+            else:
+                points[key] = figures
+    return points, ranges, faults, errors
+
+
+def summary_ranges(summary):
+    """name=(low, high) pairs of a mismatch summary, or None where it reports failed runs."""
+    spread = {}
+    for part in summary.split(", "):
+        found = re.fullmatch(r"(\w+)=([-+.\w]+)\.\.([-+.\w]+)\(sigma [^)]*\)", part)
+        if not found or not (is_number(found[2]) and is_number(found[3])):
+            return None
+        spread[found[1]] = (float(found[2]), float(found[3]))
+    return spread or None
 
 
 def is_number(text):

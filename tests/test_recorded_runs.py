@@ -1,0 +1,57 @@
+"""scripts/recorded_runs.py: reading the summary lines of `signoff sim`."""
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import recorded_runs  # noqa: E402
+
+# summary lines in the form that signoff sim prints them, with made-up figures
+STDOUT = """\
+gmcell slow_cold temp=-40.0: gm_hi_ms=5.17, adc_hi=53.6, adc_lo=142.7
+gmcell slow_cold temp=-40.0 mismatch: gm_hi_ms=5.13..5.19(sigma 0.02), adc_hi=37.5..67.6(sigma 9.1), adc_lo=-18.7..106.4(sigma 21.9)
+ac tt temp=27: fc_hi0_mhz=997.2, cap_ratio=5.24
+ac slow temp=-40: ngspice: Error: The operating point could not be simulated successfully.
+row cutoff_high, not measured: 1 of 3 runs gave no value
+row psrr, not measured: the deck printed no psrr_db
+"""
+
+
+def test_nominal_and_mismatch_lines_are_kept_apart():
+    points, ranges, faults, errors = recorded_runs.parse_summaries(STDOUT, ["gmcell", "ac"])
+    assert points[("gmcell", "slow_cold temp=-40.0")]["adc_hi"] == "53.6"
+    assert ranges[("gmcell", "slow_cold temp=-40.0")]["adc_hi"] == (37.5, 67.6)
+    assert ranges[("gmcell", "slow_cold temp=-40.0")]["adc_lo"] == (-18.7, 106.4)
+    assert points[("ac", "tt temp=27")]["cap_ratio"] == "5.24"
+    assert ("ac", "slow temp=-40") in faults
+    # a row whose runs gave no value is seen in its runs; any other unmeasured row is an error
+    assert errors == ["row psrr not measured: the deck printed no psrr_db"]
+
+
+def test_a_mismatch_line_that_is_not_a_range_is_a_failure():
+    stdout = "gmcell slow mismatch: 3 of 16 runs gave no value\n"
+    points, ranges, faults, _ = recorded_runs.parse_summaries(stdout, ["gmcell"])
+    assert not points and not ranges
+    assert ("gmcell", "slow mismatch") in faults
+
+
+class FakeRun(recorded_runs.Run):
+    """A Run with its summaries given, without calling signoff."""
+
+    def __init__(self, stdout, benches):
+        self.points, self.ranges, self.faults, self.errors = recorded_runs.parse_summaries(stdout, benches)
+
+
+class FakeConfig:
+    corners = {"slow_cold": {"process": "ss", "vdd": 1.08, "temp": -40}}
+
+
+def test_a_row_with_samples_is_judged_on_its_samples_alone():
+    run = FakeRun(STDOUT, ["gmcell"])
+    sampled = {"name": "integrator_gain_high_mismatch", "figure": "gmcell.adc_hi", "min": 50, "samples": 16}
+    nominal = {"name": "integrator_gain_high", "figure": "gmcell.adc_hi", "min": 50}
+    values = run.items(FakeConfig, sampled)
+    assert sorted(item["value"] for item in values) == [37.5, 67.6]
+    assert recorded_runs.status(sampled, values) == "missed"
+    assert [item["value"] for item in run.items(FakeConfig, nominal)] == [53.6]
+    assert recorded_runs.status(nominal, run.items(FakeConfig, nominal)) == "met"
