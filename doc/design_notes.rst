@@ -296,6 +296,13 @@ Common-mode channel isolation with the drawn core
    imbalance to 0.37 fF. The testpath bench at tt gives 57.2 dB with the first fix alone and
    67.9 dB with both (``signoff sim ... testpath --corner tt``, extracted).
 
+Mismatch rows in the recorded runs
+   The crossings page read only the nominal summary line of each run, so a row with mismatch
+   samples (integrator_gain_high_mismatch and integrator_gain_low_mismatch) showed its nominal
+   figure and read as met at slow_cold and ss_bcs, while its worst samples missed (37.6 in
+   high mode and 18.7 in low mode). scripts/recorded_runs.py now judges such a row on its samples alone, as the sign-off
+   does, and a pytest case holds it.
+
 Tuning coverage
 ---------------
 

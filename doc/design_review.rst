@@ -28,8 +28,9 @@ First review
        level equals the high-mode trip point. The NMOS tail is a small long device that
        stays in triode.
      - Rows cm_level and cmloop_margin at every corner and both temperature ends (cmstep
-       and cmloop benches); the startup rows settle vbn too. The recorded ac run with the
-       input common mode at vdd/2 plus and minus 50 mV is not built yet.
+       and cmloop benches); the startup rows settle vbn too. ``make input-cm`` records the
+       ac bench with the input common mode at vdd/2 plus and minus 50 mV
+       (doc/input_common_mode.rst).
    * - R2
      - High mode, code 0, ss, 1.08 V, -40 C. The two thresholds add up to about the supply,
        so the inverters are close to weak inversion and gm falls far below the plan's
@@ -82,7 +83,7 @@ First review
      - Costs margin; the rows are at typical
      - Gates and buffer input devices at L of 0.5 um, where the reverse short-channel effect
        lowers Vt.
-     - A recorded slow-corner testpath run outside CI. Not built yet as a make target.
+     - ``make testpath-slow``, the testpath bench at slow outside CI (doc/testpath_slow.rst).
    * - R9
      - main_tuning compared the 100 MHz tone in high mode against low mode, so a dead low
        mode also passed.
@@ -129,7 +130,7 @@ Second review
      - The reference tap follows the mode only while test_en is high and idles on its
        low-mode tails otherwise. An nf_cmsense holds refp and refn at vcmref.
      - Power bench with refp and refn left open with their pad loads, counting vdd and
-       vddt (row core_power, 21.2 mW at tt on the first cut's sizes).
+       vddt (row core_power, 22.6 mW at tt with the core extracted).
 
 Review of the first cut
 -----------------------
@@ -175,10 +176,10 @@ The first cut was reviewed against its own sign-off run (schematic, every corner
      - The plot is written to build/devtables and the notes no longer cite it.
      - Read of the design notes.
    * - F6
-     - The settings leave a gap between the modes at tt and fast. Not a row.
+     - The settings leave a gap between the modes at every corner. Not a row.
      - Product gap
      - Coverage recorded at each corner. cap_ratio must not fall.
-     - README results (fc_lo0 and fc_hi15 per corner).
+     - Design notes, Tuning coverage (fc_lo0 and fc_hi15 per corner); signoff/pending.
    * - F7
      - On a fresh clone with an empty HOME, ``make response`` and ``make test`` stop without
        scipy or pytest.
