@@ -117,8 +117,12 @@ cancel. A second nf_cml there gave the same rejection but raised the high-mode p
 slow to 0.96 dB, since its Gmb excess takes damping away. With the node loads at 9 percent
 (below) the schematic gives 31.1, 36.3 and 37.1 dB worst of 16 at slow, tt and fast. The
 row is met at every corner. With nf_gm and nf_cap extracted, where every finger draws its
-own mismatch, the CI run gives 33.6, 40.6 and 41.1 dB, so the design aim of 33 dB holds at
-every corner there, while the schematic misses it at slow by 1.9 dB.
+own mismatch, the CI run with 2 um fingers gave 33.6, 40.6 and 41.1 dB. With the present
+3 um and 4 um fingers (Layout) the CI run at commit b7a4bc5 gives 34.4, 36.4 and 37.0 dB at
+slow, tt and fast, so the design aim of 33 dB holds at every corner there, while the
+schematic misses it at slow by 1.9 dB. The worst of 16 at tt and fast fell by about 4 dB
+against the run with 2 um fingers; every device draws new offsets when the finger count
+changes, and with 16 samples that was not told apart from a change of the design.
 
 The slow-corner psrr deck of sample 14 lost its operating point (NaN in every node) once the
 nf_cap pull-ups changed the random draws. A 1e13 Ohm rshunt in the configuration's spice
@@ -230,16 +234,22 @@ the extracted netlist.) Extracted, inp and inn carry 15.31 and 14.94 fF of wirin
 outp and outn 20.50 and 20.34 fF. Every nf_gm and nf_cap in the filter simulates the
 extracted netlist.
 
-The extracted netlist holds every finger as its own device. With 2 um fingers and 4 um
-shunt fingers nf_gm had 195 devices against the schematic's 8, each filter run took about
-five times as long as on the schematic, and the whole sign-off ran 41 minutes on 8 cores.
-The signal devices now have 3 um (NMOS) and 4 um (PMOS) fingers and the shunts 11 um and
-8 um, which gives 109 devices. The main bench at tt fell from 1798 to 785 s and the ac bench
-at slow from 226 to 42 s a run, and the high-mode code-0 cutoff at slow rose from 542.7 to
-568.3 MHz at the worst temperature (``signoff sim ... ac --corner slow``), because the
-fewer drain columns and shorter tracks carry less capacitance. PMOS shunt fingers of 16 um
-broke the latch-up rule (P+ Activ in the well more than 20 um from a well tie), so they are
-8 um.
+The extracted netlist holds every finger as its own device. With 2 um fingers and 4 um shunt
+fingers nf_gm had 195 devices against the schematic's 8, each filter run took about five
+times as long as on the schematic, and the whole sign-off ran 41 minutes on 8 cores. The
+signal devices now have 3 um (NMOS) and 4 um (PMOS) fingers and the shunts 11 um and 8 um,
+which gives 109 devices. In whole runs on 8 cores, where every core is busy, the main bench
+at tt fell from 1798 s (the run of 41 minutes) to 1455 s (``signoff run`` at commit 59ad8c2)
+and the ac bench at slow and -40 C from 226 to 90 s; alone on the machine the main bench
+took 785 s. The high-mode code-0 cutoff at slow rose from 542.7 to 566.5 MHz at the worst
+temperature, because the fewer drain columns and shorter tracks carry less capacitance. PMOS
+shunt fingers of 16 um broke the latch-up rule (P+ Activ in the well more than 20 um from a
+well tie), so they are 8 um. The main bench's steps then went from at most 100 ps to at most
+200 ps, 50 to a period of its 100 MHz tone: at tt its run took 556 s against 785 s with 100
+ps steps (neither run had the machine to itself), and its figures moved by 0.001 dB
+(main_gain) and 0.14 dB (main_rejection, at 58.4 dB against a limit of 30 dB). ``bash
+.ci/run`` on a fresh clone of commit b7a4bc5 with an empty HOME now takes 20 minutes on 8
+cores, 1130 s of it in the filter's spec check.
 
 A planted fault on a filter row makes signoff rerun every row of the filter for the clean
 baseline, which took the whole run past an hour on 8 cores with the first drawn core. The
