@@ -58,7 +58,7 @@ rrpn rpadn vddt 50
 .control
 set filetype=binary
 * steps of at most 200 ps, 50 to a period of the 100 MHz tone; against 100 ps, at tt, the
-* figures moved by 0.001 dB (gains) and 0.14 dB (rej_db, 58.4 dB), and the run took 30 percent less
+* figures moved by 0.001 dB (gains) and 0.14 dB (rej_db, 58.4 dB); run times in the design notes
 tran 100p 2u 0 200p
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)

@@ -196,7 +196,8 @@ class Router:
     def draw(self):
         for key, (y, xs) in self.tracks.items():
             if key in self.spans:
-                rect(self.cell, M2, *self.spans[key][:1], y - TRACK / 2, self.spans[key][1], y + TRACK / 2)
+                x0, x1 = self.spans[key]
+                rect(self.cell, M2, x0, y - TRACK / 2, x1, y + TRACK / 2)
             elif xs:
                 rect(self.cell, M2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
 
@@ -356,15 +357,11 @@ def build_gm():
     # tracks beyond it. A signal track is cut at x = 0 and its two halves carry the two sides,
     # so each side reaches the near track from one half of its units and the far track from
     # the other half: both sides get the same wire lengths and the same capacitance.
-    def pair(name, y):
-        router.declare(name + "L", y)
-        router.declare(name + "R", y)
-        return [(name + "L", y), (name + "R", y)]
-
     def pairs(y, steps):
         for name, step in steps:
             y += step
-            pair(name, y)
+            router.declare(name + "L", y)
+            router.declare(name + "R", y)
         return y
 
     y = stack(router, top_ns + 0.5, [("vss", 0), ("vssi_s", pitch)])
@@ -429,9 +426,9 @@ def build_gm():
     # Each side has a strap on the near tracks' half and one on the far tracks' half, joined
     # over the cut by Metal4; the two sides' straps and joins are placed as mirror images.
     def side(near, far, near_x, far_x, join_key):
-        router.strap(near_x, near, bottom=router.y(join_key), top=router.y(join_key))
-        router.strap(far_x, far, bottom=router.y(join_key), top=router.y(join_key))
         join_y = router.y(join_key)
+        router.strap(near_x, near, bottom=join_y, top=join_y)
+        router.strap(far_x, far, bottom=join_y, top=join_y)
         for x in (near_x, far_x):
             via(cell, M4, x, join_y, horizontal=False)
         rect(cell, M4, min(near_x, far_x) - 0.15, join_y - 0.15, max(near_x, far_x) + 0.15, join_y + 0.15)
