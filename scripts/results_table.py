@@ -85,7 +85,8 @@ class Config:
             if entry is None:
                 raise ResultsError(f"{self.path} has no [[bench]] {bench}")
             if "deck" not in entry:
-                self._bench_cells[bench] = {entry["cell"]} if entry.get("cell") else set()
+                cells = entry.get("cell") or []
+                self._bench_cells[bench] = {cells} if isinstance(cells, str) else set(cells)
             else:
                 found = set()
                 self._scan(self.root / entry["deck"], found, set())
@@ -259,14 +260,27 @@ def pending_rows(path, config_name):
     return patterns
 
 
+# what a command bench's figures come from, since no deck names its netlist
+COMMAND_SOURCES = {
+    "model": "model, from block runs with {cells}",
+    "logic": "RTL and synthesised netlist in Icarus",
+    "flow": "routed layout of the stock flow",
+}
+
+
 def netlist_text(config, bench, labels, place):
     """Schematic or extracted, from the run's label and the configured cells that the bench holds."""
     if len(labels) != 1:
         raise ResultsError(f"{place}: one row has figures on more than one netlist ({', '.join(sorted(labels))})")
     held = config.bench_cells(bench)
     drawn = sorted(held & config.extracted)
+    cells = f"extracted {', '.join(drawn)}, others schematic" if drawn else "schematic"
+    if "command" in config.benches[bench]:
+        if bench not in COMMAND_SOURCES:
+            raise ResultsError(f"{place}: command bench {bench} has no entry in COMMAND_SOURCES")
+        return COMMAND_SOURCES[bench].format(cells=cells)
     if labels == {"schematic"}:
-        return f"extracted {', '.join(drawn)}, others schematic" if drawn else "schematic"
+        return cells
     if not drawn:
         raise ResultsError(f"{place}: the run took bench {bench} from layouts, but none of its cells has a layout key")
     return "extracted"

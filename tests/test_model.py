@@ -1,0 +1,162 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from nectune import model
+from nectune.model import ModelError
+
+GM = 2 * math.pi * 1e9 * 1e-12
+CAP = 1e-12
+Q1, Q2 = 0.5412, 1.3066
+IDEAL = {"source_ohms": 1e-3, "next_stage_f": 0.0}
+
+
+def ideal_table(noise_density=1e-30, sense_density=1e-30, cubic=0.0):
+    """Parameter table of a lossless Butterworth: every parasitic zero, damping gm/Q."""
+    freq = np.logspace(5, 11, 13).tolist()
+    volts = np.linspace(-1, 1, 401)
+    zero = {"g": 0.0, "c": 0.0, "r": 0.0}
+    quiet = [noise_density] * len(freq)
+    mode = {
+        "gm": {"gm": GM, "fp_hz": 1e15, "go": 0.0, "c_out": 0.0, "g_in": 0.0, "c_in": 0.0, "c_gd": 0.0},
+        "loads": {"cml": zero, "cmload": zero, "tap": zero, "sense": zero,
+                  "gdq1": {"g": GM / Q1, "c": 0.0, "r": 0.0},
+                  "gdq2": {"g": GM / Q2, "c": 0.0, "r": 0.0}},
+        "caps": [{"g": 0.0, "c": CAP * (1 + code), "r": 0.0} for code in range(16)],
+        "dc": {"volts": volts.tolist(), "gm": (GM * volts + cubic * volts ** 3).tolist(),
+               "cml": [0.0] * volts.size, "cmload": [0.0] * volts.size,
+               "gdq1": (GM / Q1 * volts).tolist(), "gdq2": (GM / Q2 * volts).tolist()},
+        "noise": {"freq": freq, **{name: quiet for name in
+                                   ("gm", "cml", "cmload", "gdq1", "gdq2", "cap0", "cap15")},
+                  "sense": [sense_density] * len(freq)},
+        "path": {"freq": freq, "re": [1.0] * len(freq), "im": [0.0] * len(freq)},
+    }
+    return {"modes": {"hi": mode, "lo": json.loads(json.dumps(mode))}}
+
+
+def ideal(tmp_path, **options):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(ideal_table(**options)))
+    return model.load_parameters(path)["hi"]
+
+
+# response
+
+def test_ideal_butterworth_cutoff_and_q(tmp_path):
+    params = ideal(tmp_path)
+    assert model.cutoff(params, 0, **IDEAL) == pytest.approx(1e9, rel=0.002)
+    assert model.cutoff(params, 1, **IDEAL) == pytest.approx(0.5e9, rel=0.002)
+    first, second = model.biquad_view(params, 0, next_stage_f=0.0)
+    assert first["q"] == pytest.approx(Q1, rel=1e-6)
+    assert second["q"] == pytest.approx(Q2, rel=1e-6)
+    assert first["f0_hz"] == pytest.approx(1e9, rel=1e-6)
+
+
+def test_ideal_butterworth_shape(tmp_path):
+    params = ideal(tmp_path)
+    freq = np.array([1e6, 1e9, 2e9])
+    gain = 20 * np.log10(np.abs(model.response(freq, params, 0, **IDEAL)))
+    assert gain[0] == pytest.approx(0, abs=1e-3)
+    assert gain[1] == pytest.approx(-3.0103, abs=1e-3)
+    assert gain[2] == pytest.approx(-10 * math.log10(1 + 2 ** 8), abs=1e-3)
+
+
+def test_output_loss_lowers_cutoff(tmp_path):
+    params = ideal(tmp_path)
+    loaded = model.cutoff(params, 0, source_ohms=1e-3, next_stage_f=2e-12)
+    assert loaded < 0.9 * model.cutoff(params, 0, **IDEAL)
+
+
+# worst pick
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_either_order(order):
+    keys = ["hi0", "lo15", "hi15"][::order]
+    predicted = dict(zip(keys, [105.0, 90.0, 101.0][::order]))
+    measured = dict.fromkeys(keys, 100.0)
+    key, error = model.worst_error_pct(predicted, measured)
+    assert key == "lo15"
+    assert error == pytest.approx(-10.0)
+
+
+def test_worst_error_needs_same_settings():
+    with pytest.raises(ModelError):
+        model.worst_error_pct({"hi0": 1.0}, {"lo0": 1.0})
+
+
+# noise and distortion
+
+def test_output_noise_of_a_current_at_the_output(tmp_path):
+    density = 1e-22
+    params = ideal(tmp_path, sense_density=density)
+    # at DC the second biquad's loop turns a current into its output node into i / (gm Q2)
+    low = model.output_noise_density(np.array([1e3]), params, 0, **IDEAL)[0]
+    assert low == pytest.approx(density / (GM * Q2) ** 2, rel=0.01)
+
+
+def test_third_harmonic_of_a_cubic():
+    volts = np.linspace(-1, 1, 2001)
+    curve = model.Curve(volts, 2.0 * volts ** 3 + 0.5 * volts)
+    assert curve.third_harmonic(0.5) == pytest.approx(2.0 * 0.5 ** 3 / 4, rel=1e-3)
+    with pytest.raises(ModelError, match="beyond"):
+        curve.third_harmonic(1.5)
+
+
+def test_amplitude_at_thd_limit(tmp_path):
+    params = ideal(tmp_path, cubic=-0.2 * GM)
+    f0 = 0.25e9
+    amplitude = model.amplitude_at_thd(params, 0, f0, -40.0)
+    assert model.third_harmonic_dbc(params, 0, amplitude, f0) == pytest.approx(-40.0, abs=0.01)
+    # third order: 6 dB less drive lowers the THD by 12 dB
+    assert model.third_harmonic_dbc(params, 0, amplitude / 2, f0) == pytest.approx(-52.04, abs=0.05)
+
+
+# de-embedding
+
+def test_reference_subtraction_removes_the_path(tmp_path):
+    table = ideal_table()
+    freq = np.array(table["modes"]["hi"]["path"]["freq"])
+    pole = 1 / (1 + 1j * freq / 1.5e9)
+    for mode in table["modes"].values():
+        mode["path"]["re"] = pole.real.tolist()
+        mode["path"]["im"] = pole.imag.tolist()
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(table))
+    params = model.load_parameters(path)["hi"]
+    tester = model.tester_cutoffs(params, 0)
+    assert tester["pad"] < 0.95 * tester["core"]
+    assert tester["deembedded"] == pytest.approx(tester["core"], rel=0.003)
+
+
+# parameter file
+
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        model.load_parameters(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(ideal_table())[:-40])
+    with pytest.raises(ModelError, match="not JSON"):
+        model.load_parameters(path)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda table: table["modes"].pop("lo"),
+    lambda table: table["modes"]["hi"]["gm"].pop("fp_hz"),
+    lambda table: table["modes"]["hi"]["gm"].update(gm="fast"),
+    lambda table: table["modes"]["hi"]["caps"].pop(),
+    lambda table: table["modes"]["hi"]["loads"]["gdq1"].update(g=float("nan")),
+    lambda table: table["modes"]["hi"]["noise"]["gm"].pop(),
+    lambda table: table["modes"]["hi"]["dc"]["volts"].reverse(),
+])
+def test_damaged_parameter_file(tmp_path, damage):
+    table = ideal_table()
+    damage(table)
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(table).replace("NaN", '"NaN"'))
+    with pytest.raises(ModelError):
+        model.load_parameters(path)
