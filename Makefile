@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all ctrl generated devtables response layout layout-png test pytest signoff pending \
-        input-cm testpath-slow crossings results psrr-offsets clean
+        input-cm testpath-slow crossings results psrr-offsets logic flow clean
 
 all: ctrl response
 
@@ -25,6 +25,14 @@ $(VENV)/installed: requirements.txt
 ctrl: $(VENV)/installed
 	TMPDIR=/tmp yosys -q -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/gen_ctrl_spice.py
+
+# nf_ctrl's Icarus benches on the RTL and the gate netlist, into build/logic
+logic: ctrl
+	$(PYTHON) benches/logic.py
+
+# nf_ctrl through the stock OpenROAD flow and OpenSTA, into build/flow
+flow:
+	scripts/flow_ctrl.sh
 
 # device tables against L at every corner
 devtables: $(VENV)/installed

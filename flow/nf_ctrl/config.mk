@@ -1,0 +1,28 @@
+# nf_ctrl in the stock flow; NF_ROOT is the project's root, set by scripts/flow_ctrl.sh
+export DESIGN_NAME = nf_ctrl
+export DESIGN_NICKNAME = nf_ctrl
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(NF_ROOT)/rtl/nf_ctrl.sv
+export SDC_FILE = $(NF_ROOT)/flow/nf_ctrl/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Repair at both timing corners, with the platform's slow and fast Liberty
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan. The platform's grid puts TopMetal1 straps 13.6 um into the core at a 75.6 um
+# pitch and needs about 54 um of core width for them, far more than the cells' 140 um2, so
+# the core is set by hand.
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 17.5 17.5 82.5 82.5
+export PLACE_DENSITY = 0.6
+
+# Routing grid on the cells' pitch
+export MAKE_TRACKS = $(NF_ROOT)/flow/nf_ctrl/make_tracks.tcl
+export FASTROUTE_TCL = $(NF_ROOT)/flow/nf_ctrl/fastroute.tcl
+
+# The platform's decap fillers are left out, and the fillers go in before detailed routing
+# so that its DRC covers them
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(NF_ROOT)/flow/nf_ctrl/fill.tcl

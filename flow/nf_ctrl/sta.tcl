@@ -1,0 +1,15 @@
+# OpenSTA of the routed nf_ctrl; the caller has read one corner's Liberty
+read_verilog $::env(NF_NETLIST)
+link_design nf_ctrl
+read_sdc $::env(NF_SDC)
+read_spef $::env(NF_SPEF)
+
+report_parasitic_annotation
+check_setup -verbose
+report_checks -path_delay max -fields {slew cap fanout} -digits 4
+report_checks -path_delay min -fields {slew cap fanout} -digits 4
+
+# Lines that scripts/flow_figures.py reads
+puts "corner $::env(NF_CORNER)"
+puts "setup_slack_ns [format %.4f [worst_slack -max]]"
+puts "hold_slack_ns [format %.4f [worst_slack -min]]"
