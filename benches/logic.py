@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Run nf_ctrl's Icarus benches on the RTL and on the Yosys gate netlist.
-
-Prints failures (decode mismatches) and reset_unknown (x or z output bits after reset),
-each summed over both views. Exits non-zero if a bench cannot be compiled, run or read.
-"""
+"""nf_ctrl's Icarus benches on the RTL and on the Yosys gate netlist."""
 
 import os
 import re
@@ -127,6 +123,7 @@ def main():
     except LogicError as error:
         sys.exit(f"logic: {error}")
 
+    # Both views summed
     print(f"failures = {totals['decode']}")
     print(f"reset_unknown = {totals['reset']}")
 

@@ -17,8 +17,8 @@ module nf_ctrl_tb;
         .bufen(bufen), .rhi(rhi), .rhi_b(rhi_b)
     );
 
-    // Reference decode, written out row by row from the architecture's pin functions.
-    // Index {test_en, sel, mode}, entry {hi, hi_b, en0, en1, en2, bufen, rhi, rhi_b}.
+    // Reference decode as a truth table
+    // Index {test_en, sel, mode}, entry {hi, hi_b, en0, en1, en2, bufen, rhi, rhi_b}
     function automatic logic [7:0] reference(input logic test_en, input logic [1:0] sel,
                                              input logic mode);
         case ({test_en, sel, mode})

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of nf_ctrl's run through the stock flow, from the flow's reports and OpenSTA's.
-
-Prints violations (routing DRC and antenna violations after detailed routing) and the worst
-of setup and hold slack at each corner. Exits non-zero if a report is missing or unread.
-"""
+"""Violations and slack of nf_ctrl's run through the stock flow, from its reports."""
 
 import argparse
 import math

@@ -1,4 +1,4 @@
-# nf_ctrl in the stock flow; NF_ROOT is the project's root, set by scripts/flow_ctrl.sh
+# nf_ctrl in the stock flow, run by scripts/flow_ctrl.sh, which sets NF_ROOT
 export DESIGN_NAME = nf_ctrl
 export DESIGN_NICKNAME = nf_ctrl
 export PLATFORM = ihp-sg13g2
@@ -11,9 +11,9 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floorplan. The platform's grid puts TopMetal1 straps 13.6 um into the core at a 75.6 um
-# pitch and needs about 54 um of core width for them, far more than the cells' 140 um2, so
-# the core is set by hand.
+# Floorplan. The platform's grid starts its TopMetal1 straps 13.6 um into the core and needs
+# about 54 um of core width for them, while the cells take about 400 um2, so the core is set
+# by hand.
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY = 0.6

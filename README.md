@@ -77,8 +77,9 @@ signoff/nectunefilter.toml` (as in `make test`), `make results` writes the table
 
 ## Use
 
-The project needs the `signoff` sign-off command, ngspice 45, Yosys and the IHP SG13G2 PDK in
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows
+The project needs the `signoff` sign-off command, ngspice 45, Yosys, Icarus Verilog, the IHP
+SG13G2 PDK in `$PDK_ROOT` and the stock OpenROAD flow (OpenROAD, OpenSTA, KLayout) in
+`$FLOW_HOME`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows
 stand in signoff/pending, it ends `SIGNOFF OPEN`.
 
 The filter's response at typical for the four end settings, printed and plotted to
@@ -90,6 +91,14 @@ The tests, as CI runs them (pytest, then `signoff run` on every configuration in
 then the pending list):
 
     make test
+
+nf_ctrl's Icarus benches (the decode against its truth table and the reset test, on the RTL
+and on the gate netlist) and its run through the stock flow with OpenSTA at the slow and fast
+corners can be run by hand. They are the benches logic and flow of the sign-off, and write to
+build/logic and build/flow:
+
+    make logic
+    make flow
 
 Every target builds its own Python environment in build/venv from requirements.txt on first
 use, and the benches' post scripts run in it too. `signoff` runs as many simulations at once as
@@ -110,8 +119,9 @@ command and commit wrote it, and the target exits non-zero after writing a page 
 |---|---|
 | cells/ | Leaf subcircuits, one cell a file; nf_ctrl.sp is generated from rtl/ |
 | netlist/ | Biquads, nf_filter and the top cell, which only instantiate leaves |
-| benches/ | ngspice decks and their post scripts |
+| benches/ | ngspice decks and their post scripts, nf_ctrl's Icarus benches and their runner |
+| flow/ | nf_ctrl's configuration, constraints and OpenSTA script for the stock OpenROAD flow |
 | nectune/ | Measurement code (raw-file reader, cutoff, attenuation, peaking, THD, de-embedding) |
-| scripts/ | Device tables, nf_ctrl synthesis and SPICE generator, response plot, recorded runs, results table |
+| scripts/ | Device tables, nf_ctrl synthesis and SPICE generator, nf_ctrl's flow script and its report reader, response plot, recorded runs, results table |
 | doc/ | Design notes, the design review and the pages of the recorded runs |
 | tests/ | pytest cases; tests/cases/ holds the decks and files that they run on, tests/faults/ the planted faults |
