@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all ctrl generated devtables response layout layout-png test pytest signoff pending \
-        input-cm testpath-slow crossings results psrr-offsets logic flow clean
+        input-cm testpath-slow crossings results datasheet psrr-offsets logic flow clean
 
 all: ctrl response
 
@@ -100,6 +100,10 @@ psrr-offsets: $(VENV)/installed
 # the README's results table from the last `signoff run` of the configuration
 results: $(VENV)/installed
 	$(PYTHON) scripts/results_table.py build/signoff/nectunefilter/spec/values.csv
+
+# the datasheet's plots and tables from the same run
+datasheet: $(VENV)/installed
+	$(PYTHON) scripts/datasheet.py build/signoff/nectunefilter
 
 clean:
 	rm -rf build

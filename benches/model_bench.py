@@ -67,15 +67,25 @@ def mismatch_header(header):
     return mismatched
 
 
-def run(folder, name, text):
+def start(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+        return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped on {name}.sp (exit {result.returncode}); see {name}.log")
-    return (folder / f"{name}.log").read_text()
+
+
+def finish(folder, name, process, done=None):
+    """Wait for one ngspice run, and fail unless it ended cleanly and printed `done = 1`."""
+    code = process.wait()
+    if code != 0:
+        raise BenchError(f"ngspice stopped on {name}.sp (exit {code}); see {name}.log")
+    if done and f"{done} = 1" not in (folder / f"{name}.log").read_text():
+        raise BenchError(f"an analysis of {name}.sp failed; see {name}.log")
+
+
+def run(folder, name, text, done=None):
+    finish(folder, name, start(folder, name, text), done)
 
 
 def only_plot(path):
@@ -186,23 +196,22 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     write_spiceinit(folder)
 
-    log = run(folder, "blocks", deck("benches/model_blocks.sp", header, netlist))
-    if "blocks_done = 1" not in log:
-        raise BenchError("a block analysis failed; see blocks.log")
+    # the block runs take longest, so the mismatch copies and the filter run beside them
+    blocks = start(folder, "blocks", deck("benches/model_blocks.sp", header, netlist))
+    try:
+        (folder / "header_mismatch.spice").write_text(mismatch_header(header))
+        run(folder, "mismatch", deck("benches/model_mismatch.sp", folder / "header_mismatch.spice", netlist),
+            "mismatch_done")
+        run(folder, "filter", deck("benches/ac.sp", header, netlist))
+    finally:
+        finish(folder, "blocks", blocks, "blocks_done")
+
     table = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
              "modes": {mode: mode_parameters(folder, mode) for mode in model.MODES}}
     parameter_file = folder / "model_parameters.json"
     parameter_file.write_text(json.dumps(table))
     params = model.load_parameters(parameter_file)
-
-    (folder / "header_mismatch.spice").write_text(mismatch_header(header))
-    log = run(folder, "mismatch", deck("benches/model_mismatch.sp",
-                                       folder / "header_mismatch.spice", netlist))
-    if "mismatch_done = 1" not in log:
-        raise BenchError("a mismatch analysis failed; see mismatch.log")
     spreads = {mode: mismatch_spread(folder, mode) for mode in model.MODES}
-
-    run(folder, "filter", deck("benches/ac.sp", header, netlist))
     transistors = transistor_cutoffs(folder)
     predicted = {setting: model.cutoff(params[mode], code)
                  for setting, (mode, code) in SETTINGS.items()}
@@ -212,26 +221,29 @@ def main():
     for mode in model.MODES:
         for code in model.CODES:
             fc = model.cutoff(params[mode], code) / 1e6
-            print(f"fc_{mode}{code}_mhz = {fc:.6g}")
+            figure(f"fc_{mode}{code}_mhz", fc)
             measured = transistors.get(f"{mode}{code}")
             rows.append(f"{mode},{code},{fc:.6g},{'' if measured is None else f'{measured / 1e6:.6g}'}")
     (folder / "settings.csv").write_text("\n".join(rows) + "\n")
     for setting in SETTINGS:
-        print(f"tr_fc_{setting}_mhz = {transistors[setting] / 1e6:.6g}")
-    key, error = model.worst_error_pct(predicted, transistors)
-    print(f"fc_err_pct = {abs(error):.6g}")
+        figure(f"tr_fc_{setting}_mhz", transistors[setting] / 1e6)
+    _, error = model.worst_error_pct(predicted, transistors)
+    figure("fc_err_pct", abs(error))
 
     # noise, linearity and dynamic range at code 0, high mode
     high = params["hi"]
     sense = high.noise["sense"].density[0] / (4 * model.BOLTZMANN * kelvin() * high.loads["sense"].g)
-    print(f"sense_noise_ratio = {sense:.6g}")
+    figure("sense_noise_ratio", sense)
     if not 0.5 < sense < 2:
         raise BenchError(f"the sense resistors make {sense:.3g} times their thermal noise in .noise")
-    print(f"thd_dbc = {model.third_harmonic_dbc(high, 0, THD_VPPD / 2, predicted['hi0'] / 4):.6g}")
+    figure("thd_dbc", model.third_harmonic_dbc(high, 0, THD_VPPD / 2, predicted["hi0"] / 4))
     dynamic = model.dynamic_range_db(high, 0)
-    print(f"noise_uvrms = {dynamic['noise_rms_v'] * 1e6:.6g}")
-    print(f"thd40_vppd = {dynamic['input_vppd']:.6g}")
-    print(f"dr_db = {dynamic['dr_db']:.6g}")
+    figure("noise_uvrms", dynamic["noise_rms_v"] * 1e6)
+    figure("thd40_vppd", dynamic["input_vppd"])
+    figure("dr_db", dynamic["dr_db"])
+    low = model.dynamic_range_db(params["lo"], 0)
+    figure("noise_lo0_uvrms", low["noise_rms_v"] * 1e6)
+    figure("dr_lo0_db", low["dr_db"])
 
     # tester's view, raw and with the reference path subtracted, over all 32 settings
     worst_pad = worst_deembed = 0.0
@@ -240,16 +252,26 @@ def main():
             tester = model.tester_cutoffs(params[mode], code)
             worst_pad = max(worst_pad, abs(100 * (tester["pad"] / tester["core"] - 1)))
             worst_deembed = max(worst_deembed, abs(100 * (tester["deembedded"] / tester["core"] - 1)))
-    print(f"pad_err_pct = {worst_pad:.6g}")
-    print(f"deembed_err_pct = {worst_deembed:.6g}")
+    figure("pad_err_pct", worst_pad)
+    figure("deembed_err_pct", worst_deembed)
 
     # mismatch
     for mode, (gm_sigma, cap_sigma) in spreads.items():
-        print(f"gm_sigma_{mode}_pct = {100 * gm_sigma:.6g}")
-        print(f"cap_sigma_{mode}_pct = {100 * cap_sigma:.6g}")
+        figure(f"gm_sigma_{mode}_pct", 100 * gm_sigma)
+        figure(f"cap_sigma_{mode}_pct", 100 * cap_sigma)
     for setting, (mode, code) in SETTINGS.items():
         spread = model.cutoff_spread_pct(params[mode], code, *spreads[mode])
-        print(f"fc_sigma_{setting}_pct = {spread:.6g}")
+        figure(f"fc_sigma_{setting}_pct", spread)
+    (folder / "figures.json").write_text(json.dumps(FIGURES, indent=1) + "\n")
+
+
+FIGURES = {}
+
+
+def figure(name, value):
+    """Print a figure for signoff and keep it for figures.json, which the datasheet reads."""
+    FIGURES[name] = float(value)
+    print(f"{name} = {value:.6g}")
 
 
 def kelvin():

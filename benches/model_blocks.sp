@@ -204,7 +204,7 @@ foreach mode hi lo
 
   * output noise current of each block with its ports held, V per root Hz at one volt an ampere
   foreach block gm cml cmload gdq1 gdq2 sense cap0 cap15
-    noise v(np_$block, nn_$block) vgaip dec 20 1e5 2e10
+    noise v(np_$block, nn_$block) vgaip dec 10 1e5 2e10
     setplot previous
     write noise_{$mode}_{$block}.raw onoise_spectrum
   end

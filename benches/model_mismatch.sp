@@ -47,22 +47,6 @@ x13 gp gn hold hi hi_b vbp vbn vdd copy
 x14 gp gn hold hi hi_b vbp vbn vdd copy
 x15 gp gn hold hi hi_b vbp vbn vdd copy
 x16 gp gn hold hi hi_b vbp vbn vdd copy
-x17 gp gn hold hi hi_b vbp vbn vdd copy
-x18 gp gn hold hi hi_b vbp vbn vdd copy
-x19 gp gn hold hi hi_b vbp vbn vdd copy
-x20 gp gn hold hi hi_b vbp vbn vdd copy
-x21 gp gn hold hi hi_b vbp vbn vdd copy
-x22 gp gn hold hi hi_b vbp vbn vdd copy
-x23 gp gn hold hi hi_b vbp vbn vdd copy
-x24 gp gn hold hi hi_b vbp vbn vdd copy
-x25 gp gn hold hi hi_b vbp vbn vdd copy
-x26 gp gn hold hi hi_b vbp vbn vdd copy
-x27 gp gn hold hi hi_b vbp vbn vdd copy
-x28 gp gn hold hi hi_b vbp vbn vdd copy
-x29 gp gn hold hi hi_b vbp vbn vdd copy
-x30 gp gn hold hi hi_b vbp vbn vdd copy
-x31 gp gn hold hi hi_b vbp vbn vdd copy
-x32 gp gn hold hi hi_b vbp vbn vdd copy
 .control
 set filetype=binary
 set good = 1

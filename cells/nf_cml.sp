@@ -9,8 +9,6 @@ xmcp_n n n vddi vdd sg13_lv_pmos w=30.38u l=0.24u ng=16
 
 * Gmb, cross-coupled, 9 percent wider than Gmc, so gmb - gmc cancels most of
 * the node's output conductance while the nominal net stays positive at every corner
-* (integrator gain 287 at slow, 47 at fast in high mode); mismatch at slow can still
-* turn a node negative, which the filter's own loops tolerate
 xmbn_p n p vssi vss sg13_lv_nmos w=12.26u l=0.4u ng=6
 xmbp_p n p vddi vdd sg13_lv_pmos w=33.11u l=0.24u ng=16
 xmbn_n p n vssi vss sg13_lv_nmos w=12.26u l=0.4u ng=6

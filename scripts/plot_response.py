@@ -34,7 +34,7 @@ def main():
     axis.set_ylim(-60, 5)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left")
-    axis.set_title("nectunefilter at tt, 1.2 V, 27 C (schematic, ac bench)")
+    axis.set_title("nectunefilter at tt, 1.2 V, 27 C (nf_gm and nf_cap extracted, ac bench)")
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)

@@ -368,16 +368,21 @@ def note(config, values_path, commit, verdict):
             "or one of its runs failed, and the run's report.json says which."]
 
 
-def write_readme(readme, lines):
+def replace_between(path, begin, end, lines, gap=""):
+    """Put lines between the one begin line and the one end line of a document."""
     try:
-        text = readme.read_text()
+        text = path.read_text()
     except OSError as error:
-        raise ResultsError(f"cannot read {readme}: {error}") from error
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ResultsError(f"{readme} needs exactly one '{BEGIN}' line before one '{END}' line")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+        raise ResultsError(f"cannot read {path}: {error}") from error
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ResultsError(f"{path} needs exactly one '{begin}' line before one '{end}' line")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + begin + "\n" + gap + "\n".join(lines) + "\n" + gap + end + tail)
+
+
+def write_readme(readme, lines):
+    replace_between(readme, BEGIN, END, lines)
 
 
 def main(argv=None):

@@ -18,6 +18,9 @@ pad, and a matched reference path lets the tester subtract pad and buffer effect
  refp,refn --> tap copy --> nf_mux copy --> nf_buf copy --> rpadp,rpadn
 ```
 
+The datasheet for users of the IP is doc/datasheet.rst, and the design notes are in
+doc/design_notes.rst.
+
 ## Results
 
 The table below comes from `bash .ci/run` on a fresh clone of commit b7a4bc5 with an empty
@@ -92,6 +95,11 @@ then the pending list):
 
     make test
 
+The datasheet, doc/datasheet.rst, takes its plots and tables from the last `signoff run
+signoff/nectunefilter.toml` (as in `make test`):
+
+    make datasheet
+
 nf_ctrl's Icarus benches (the decode against its truth table and the reset test, on the RTL
 and on the gate netlist) and its run through the stock flow with OpenSTA at the slow and fast
 corners can be run by hand. They are the benches logic and flow of the sign-off, and write to
@@ -119,9 +127,14 @@ command and commit wrote it, and the target exits non-zero after writing a page 
 |---|---|
 | cells/ | Leaf subcircuits, one cell a file; nf_ctrl.sp is generated from rtl/ |
 | netlist/ | Biquads, nf_filter and the top cell, which only instantiate leaves |
-| benches/ | ngspice decks and their post scripts, nf_ctrl's Icarus benches and their runner |
+| benches/ | ngspice decks and their post scripts, The datasheet, doc/datasheet.rst, takes its plots and tables from the last `signoff run
+signoff/nectunefilter.toml` (as in `make test`):
+
+    make datasheet
+
+nf_ctrl's Icarus benches and their runner |
 | flow/ | nf_ctrl's configuration, constraints and OpenSTA script for the stock OpenROAD flow |
-| nectune/ | Measurement code (raw-file reader, cutoff, attenuation, peaking, THD, de-embedding) |
-| scripts/ | Device tables, nf_ctrl synthesis and SPICE generator, nf_ctrl's flow script and its report reader, response plot, recorded runs, results table |
-| doc/ | Design notes, the design review and the pages of the recorded runs |
+| nectune/ | Measurement code (raw-file reader, cutoff, attenuation, peaking, THD, de-embedding) and the model of errors and noise |
+| scripts/ | Device tables, nf_ctrl synthesis and SPICE generator, nf_ctrl's flow script and its report reader, response plot, recorded runs, results table, datasheet |
+| doc/ | Datasheet, design notes, the design review and the pages of the recorded runs |
 | tests/ | pytest cases; tests/cases/ holds the decks and files that they run on, tests/faults/ the planted faults |
