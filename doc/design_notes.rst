@@ -313,6 +313,111 @@ Mismatch rows in the recorded runs
    high mode and 18.7 in low mode). scripts/recorded_runs.py now judges such a row on its samples alone, as the sign-off
    does, and a pytest case holds it.
 
+Model of errors and noise
+-------------------------
+
+nectune/model.py predicts the filter from block runs that the model bench makes at the same
+corner (benches/model_blocks.sp and benches/model_mismatch.sp, through the corner's header and
+the configured netlist, so nf_gm and nf_cap are their extracted layouts). Each block is
+simulated alone with every signal port held at vcmref by a follower in the fixture, which is
+where the integrator nodes are designed to sit. From the runs the bench takes:
+
+- nf_gm's two-port admittances, as gm with its parasitic pole (the excess phase at the code-0
+  pole frequency once the Cgd feedthrough is taken off), go, Cin, Cout and Cgd;
+- each node load (nf_cml, nf_cmload, nf_gdq1, nf_gdq2, nf_cmsense and the output tap) and the
+  array at all 16 codes, each as a conductance beside a capacitance with its series resistance;
+- each block's output noise current from .noise with its ports held, and its DC transfer curve;
+- the test path's response from the tap to the pads;
+- the spread of gm and of the code-0 capacitance over 16 copies with the kit's mismatch models.
+
+The model stamps these into one nodal matrix of the two biquads with the 50 Ohm source and the
+100 fF next stage, and solves it at every frequency. The same bench runs the ac bench's deck on
+the whole filter and compares the cutoffs at both end codes in both modes.
+
+Cutoffs in MHz, model against transistors, from the fresh-clone CI run at commit b28dd4d
+(model bench, each corner at its own temperature):
+
+======  ===============  ===============  ===============  ===============  ==========
+Corner  High, code 0     High, code 15    Low, code 0      Low, code 15     Worst (%)
+======  ===============  ===============  ===============  ===============  ==========
+tt      1005 / 997.2     191.6 / 190.4    102.9 / 102.7    18.12 / 18.16    0.74
+slow    577.5 / 573.9    103.4 / 102.9    90.71 / 90.82    15.13 / 15.23    0.68
+fast    1287 / 1278      262.3 / 260.9    116.2 / 115.4    21.85 / 21.81    0.70
+======  ===============  ===============  ===============  ===============  ==========
+
+The model bench takes about 1.5 minutes a corner, with the block runs beside the mismatch
+copies and the filter's sweep.
+
+Noise is integrated from 0.1 MHz to twenty times the cutoff. The bench checks at every run
+that the rppd resistors of nf_cmsense make 4kT/R in .noise (ratio 1.000) and stops if they do
+not. Linearity comes from each block's third harmonic at its own node swing. At tt the model
+gives -63.2 dBc at 150 mVppd, where the thd row on the transistors gives -63.6 dBc.
+
+In low mode the model puts -40 dBc THD at only 51 mVppd of input at tt (high mode 571
+mVppd), so the low mode's dynamic range is 34.4 dB against 55.0 dB (same run). The
+low-mode tails bound each transconductor's differential output current (about 37 uA at tt in
+the DC curve), and its linear input range with it. No row of the specification holds
+low-mode linearity, and the item stands in signoff/pending as low_mode_range.
+
+Failures of the model while it was built:
+
+Lossless capacitances
+   The first fit took each load as a conductance and a capacitance read at the code-0 pole
+   frequency. High mode, code 15 then came out 3.8 percent high at tt (197.8 against 190.4
+   MHz), with less droop below cutoff than the transistors showed, since the array's bits sit
+   behind their switches. Each load is now a capacitance with its series resistance, fitted
+   at the pole frequency of its own code, and the error fell to 0.6 percent.
+
+DC curves at half scale
+   The sweep source moves p up and n down by its value, so the pair sees twice that. Read
+   against the source, the curves gave -45.3 dBc at 150 mVppd against -63.6 dBc on the
+   transistors. With the differential voltage on the axis the model gives -63.1 dBc.
+
+One mode twice
+   The deck's mode loop first compared the mode name with `if`, which ngspice evaluates as a
+   number, so the low-mode pass stayed in high mode and both modes gave the same cutoffs.
+   The loop now uses strcmp.
+
+Planted model fault
+   The fault must move the model away from the transistors. Two slips that we tried first
+   moved both together, and were not kept (model bench at tt, with the slip in a scratch copy):
+
+   - nf_cml's self-connected PMOS at 3.038 instead of 30.38 um: 1120 MHz in the model
+     against 1068 MHz on the transistors, an error of 4.9 percent;
+   - nf_cmrep's high-mode replica PMOS drawn as its NMOS (6/0.4 um): vcmref fell from 0.564 to
+     0.472 V, yet nf_gm's gm at the held ports moved by 0.05 percent, because the inverter's
+     gmn + gmp is nearly flat over that range; an error of 1.5 percent.
+
+   The kept fault, cml_gmc_width_slip, enters nf_cml's self-connected NMOS at 112.5 instead
+   of 11.25 um. The filter's nodes then settle 30 to 120 mV below vcmref and the model misses
+   the transistors by 27.3 percent at tt. It stands in signoff/nf_model.toml with a copy of
+   the agreement row at tt, because a fault in the filter's configuration reruns all of its
+   rows for the clean baseline.
+
+nf_ctrl
+-------
+
+nf_ctrl is checked in Icarus on its RTL and on the Yosys gate netlist with the kit's cell
+models (benches/logic.py). A decode bench compares all 256 input combinations with a truth
+table, and a reset test starts with the inputs unknown, sets every pin low and fails on any
+x or z output after that and after each of the 256 vectors. We take every pin low as the
+reset state (low mode, code 0, test off), since nothing upstream defines another. The planted
+fault ctrl_sel_swap exchanges the sel codes of the bypass and common-mode channels and gives
+128 mismatches. It stands in signoff/nf_ctrl.toml for the same reason as the model fault.
+
+The same RTL goes through the kit's stock OpenROAD flow (scripts/flow_ctrl.sh, about 50 s on
+one core) against a 10 ns virtual clock with 4 ns of input delay, 1 ns of output delay and
+2 pF on every output. OpenSTA then times the routed block with its parasitics at the
+platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with
+a 5 percent derate. The flow's netlist drives the outputs with buf_8 cells, so the edges into
+2 pF take about 1.6 ns at slow, while the SPICE benches simulate the separate Yosys netlist in
+cells/nf_ctrl.sp, whose outputs are buf_16.
+
+In the same CI run the flow took 88 s, with no routing or antenna violation, and the worst
+slack of setup and hold was 3.02 ns at slow and 4.16 ns at fast. Note that the flow's
+Liberty corners put slow at 125 C and fast at -40 C, the reverse of the filter's corners in
+temperature.
+
 Tuning coverage
 ---------------
 
@@ -328,7 +433,8 @@ fast     21.8 to 22.7     115 to 119       261 to 348       1278 to 1678     4.8
 =======  ===============  ===============  ===============  ===============  ===========
 
 The two modes leave a gap between the low-mode code 0 and the high-mode code 15 at every
-corner, narrowest at slow (91 to 100 MHz) and widest at fast (119 to 261 MHz). cap_ratio fell
+corner, narrowest at slow (91 to 100 MHz) and widest at fast (119 to 261 MHz). The datasheet
+shows all 32 settings at the three corners (Tuning). cap_ratio fell
 from 6.37 (first cut, schematic, tt) to 5.24, because the longer devices and the drawn
 wiring add parasitic capacitance to every node. It is not a row of the specification and
 stands in signoff/pending.

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and saw
 only the requirements and the plan. A second review of the plan followed after the first
 circuits landed. Every finding that held is listed below with the case that breaks the
-design, how bad it is, the fix and the test or run that covers it. Where that run is not
-built yet, the table says so.
+design, how bad it is, the fix and the test or run that covers it.
 
 First review
 ------------
@@ -96,7 +95,9 @@ First review
        for 300 uVrms, which costs power.
      - Costs margin (stretch row)
      - kT/C floor in the budget, L chosen on power per gm as well.
-     - Stretch row dynamic_range from the model. Not built yet.
+     - Stretch row dynamic_range from the model bench: 55.0 dB at tt in high mode, code 0
+       (fresh-clone CI at b28dd4d). Low mode reaches 34.4 dB, which no row holds; see the
+       datasheet.
    * - R11
      - Start-up with a 100 us ramp may approach the per-run time-out.
      - Minor
@@ -179,7 +180,8 @@ The first cut was reviewed against its own sign-off run (schematic, every corner
      - The settings leave a gap between the modes at every corner. Not a row.
      - Product gap
      - Coverage recorded at each corner. cap_ratio must not fall.
-     - Design notes, Tuning coverage (fc_lo0 and fc_hi15 per corner); signoff/pending.
+     - Datasheet, Tuning (all 32 settings from the model with the transistor end points,
+       and the gap at each corner); design notes, Tuning coverage; signoff/pending.
    * - F7
      - On a fresh clone with an empty HOME, ``make response`` and ``make test`` stop without
        scipy or pytest.
@@ -192,7 +194,8 @@ The first cut was reviewed against its own sign-off run (schematic, every corner
        large gain.
      - Row could pass a latch-prone node
      - gmcell prints the signed gain; the rows also run 16 samples at slow.
-     - Rows integrator_gain_high, integrator_gain_low and their mismatch rows (pending).
+     - Rows integrator_gain_high, integrator_gain_low and their mismatch rows, pending
+       with three recorded attempts each as out of reach.
    * - F9
      - The worst-case loops in cmstep, startup and cmloop kept the previous worst when a run
        stopped early.
