@@ -67,7 +67,7 @@ pytest: $(VENV)/installed
 
 signoff: $(VENV)/installed layout
 	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+	  case $$config in *.limits.toml|*.part.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done

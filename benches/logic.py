@@ -13,10 +13,7 @@ VECTORS = 256
 # the reset test checks once at the reset levels and once for every vector
 RESET_CHECKS = VECTORS + 1
 
-BENCHES = {
-    "decode": ("benches/nf_ctrl_tb.sv", "nf_ctrl_tb"),
-    "reset": ("benches/nf_ctrl_reset_tb.sv", "nf_ctrl_reset_tb"),
-}
+BENCH = ("benches/nf_ctrl_tb.sv", "nf_ctrl_tb")
 
 GATE_NETLIST = Path("build/ctrl/nf_ctrl.v")
 
@@ -31,12 +28,17 @@ class LogicError(Exception):
     pass
 
 
+def summary(text, pattern, what):
+    """The two counts of a bench's one closing line."""
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise LogicError(f"{what} did not reach its end")
+    return tuple(int(value) for value in found[0])
+
+
 def read_decode(text):
-    """Mismatch count from the decode bench's log."""
-    done = re.findall(r"^decode_done vectors=(\d+) mismatches=(\d+)$", text, re.M)
-    if len(done) != 1:
-        raise LogicError("decode bench did not reach its end")
-    vectors, mismatches = (int(value) for value in done[0])
+    """Mismatch count from the bench's decode lines."""
+    vectors, mismatches = summary(text, r"^decode_done vectors=(\d+) mismatches=(\d+)$", "decode bench")
     if vectors != VECTORS:
         raise LogicError(f"decode bench checked {vectors} vectors, not {VECTORS}")
     listed = len(re.findall(r"^mismatch ", text, re.M))
@@ -46,11 +48,8 @@ def read_decode(text):
 
 
 def read_reset(text):
-    """Unknown output bits from the reset test's log."""
-    done = re.findall(r"^reset_done checks=(\d+) unknown=(\d+)$", text, re.M)
-    if len(done) != 1:
-        raise LogicError("reset test did not reach its end")
-    checks, unknown = (int(value) for value in done[0])
+    """Unknown output bits from the bench's reset lines."""
+    checks, unknown = summary(text, r"^reset_done checks=(\d+) unknown=(\d+)$", "reset test")
     if checks != RESET_CHECKS:
         raise LogicError(f"reset test made {checks} checks, not {RESET_CHECKS}")
     listed = len(re.findall(r"^unknown ", text, re.M))
@@ -84,22 +83,22 @@ def views():
     return sources
 
 
-def simulate(bench, view, sources, folder):
-    tb, top = BENCHES[bench]
-    image = folder / f"{bench}_{view}.vvp"
-    log = folder / f"{bench}_{view}.log"
+def simulate(view, sources, folder):
+    bench, top = BENCH
+    image = folder / f"{view}.vvp"
+    log = folder / f"{view}.log"
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), tb] + [str(s) for s in sources],
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), bench] + [str(s) for s in sources],
                               capture_output=True, text=True)
-    (folder / f"{bench}_{view}.compile.log").write_text(compiled.stdout + compiled.stderr)
+    (folder / f"{view}.compile.log").write_text(compiled.stdout + compiled.stderr)
     messages = compiler_messages(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or messages:
-        raise LogicError(f"iverilog failed on the {bench} bench, {view} view:\n" + "\n".join(messages))
+        raise LogicError(f"iverilog failed on the {view} view:\n" + "\n".join(messages))
 
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     log.write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise LogicError(f"vvp stopped with code {run.returncode} on the {bench} bench, {view} view")
+        raise LogicError(f"vvp stopped with code {run.returncode} on the {view} view")
     return run.stdout
 
 
@@ -112,14 +111,14 @@ def main():
             if shutil.which(tool) is None:
                 raise LogicError(f"{tool} is not installed")
         for view, sources in views().items():
-            for bench, reader in READERS.items():
-                text = simulate(bench, view, sources, folder)
+            text = simulate(view, sources, folder)
+            for line in text.splitlines():
+                if line.startswith(("mismatch ", "unknown ")):
+                    print(f"{view}: {line}")
+            for check, reader in READERS.items():
                 count = reader(text)
-                totals[bench] += count
-                for line in text.splitlines():
-                    if line.startswith(("mismatch ", "unknown ")):
-                        print(f"{view}: {line}")
-                print(f"{view} {bench}: {count} {'mismatches' if bench == 'decode' else 'unknown bits'}")
+                totals[check] += count
+                print(f"{view} {check}: {count} {'mismatches' if check == 'decode' else 'unknown bits'}")
     except LogicError as error:
         sys.exit(f"logic: {error}")
 

@@ -97,27 +97,20 @@ def only_plot(path):
 
 # block parameters
 
-def interpolate(freq, values, at):
-    log_freq = np.log(freq)
-    return (np.interp(math.log(at), log_freq, values.real)
-            + 1j * np.interp(math.log(at), log_freq, values.imag))
-
-
 def mode_parameters(folder, mode):
     plot = only_plot(folder / f"y_{mode}.raw")
     freq = plot["frequency"].real
-    lowest = 0
 
     def conductance(name):
-        return float(plot[name][lowest].real)
+        return float(plot[name][0].real)
 
     def capacitance(name, at):
-        return float(interpolate(freq, plot[name], at).imag / (2 * math.pi * at))
+        return float(model.log_interpolate(freq, plot[name], at).imag / (2 * math.pi * at))
 
     def load(name, at):
         """Conductance at the lowest frequency, and the rest at `at` as C with its series R."""
         g = conductance(name)
-        rest = 1 / (interpolate(freq, plot[name], at) - g)
+        rest = 1 / (model.log_interpolate(freq, plot[name], at) - g)
         return {"g": g, "c": float(-1 / (2 * math.pi * at * rest.imag)), "r": float(rest.real)}
 
     # capacitances at the code-0 pole frequency, found from a first guess at 100 MHz
@@ -126,7 +119,7 @@ def mode_parameters(folder, mode):
     fit = gm / (2 * math.pi * node)
 
     c_gd = -capacitance("y12", fit)
-    lagging = interpolate(freq, plot["y21"], fit) + 2j * math.pi * fit * c_gd
+    lagging = model.log_interpolate(freq, plot["y21"], fit) + 2j * math.pi * fit * c_gd
     excess = -math.atan2(lagging.imag, lagging.real)
     fp_hz = fit / math.tan(excess) if excess > 0 else 1e15
 

@@ -204,7 +204,12 @@ foreach mode hi lo
 
   * output noise current of each block with its ports held, V per root Hz at one volt an ampere
   foreach block gm cml cmload gdq1 gdq2 sense cap0 cap15
+    set before = "$curplot"
     noise v(np_$block, nn_$block) vgaip dec 10 1e5 2e10
+    strcmp fresh "$curplot" "$before"
+    if $fresh = 0
+      set good = 0
+    end
     setplot previous
     write noise_{$mode}_{$block}.raw onoise_spectrum
   end

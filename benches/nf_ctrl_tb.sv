@@ -1,4 +1,4 @@
-// Self-checking bench of nf_ctrl against the pin decode table, every input combination
+// Self-checking bench of nf_ctrl: the reset test, then every input combination against the decode table
 `timescale 1ns/1ps
 
 module nf_ctrl_tb;
@@ -50,14 +50,32 @@ module nf_ctrl_tb;
     logic [11:0] got, want;
     int vectors = 0;
     int mismatches = 0;
+    int checks = 0;
+    int unknown = 0;
+
+    task automatic check_known(input string when);
+        got = {hi, hi_b, en0, en1, en2, bufen, rhi, rhi_b, c};
+        checks++;
+        for (int bit_index = 0; bit_index < 12; bit_index++)
+            if ($isunknown(got[bit_index])) unknown++;
+        if ($isunknown(got))
+            $display("unknown %s: {hi hi_b en0 en1 en2 bufen rhi rhi_b c} = %b", when, got);
+    endtask
 
     initial begin
+        // Power-up: the pins stay x until the chip's digital logic leaves reset with every
+        // configuration bit low, which is low mode, code 0 and the test path off
+        #5;
+        {mode, code, sel, test_en} = '0;
+        #1;
+        check_known("after reset");
+
         for (int vector = 0; vector < 256; vector++) begin
             {test_en, sel, mode, code} = vector[7:0];
             #1;
+            check_known($sformatf("at test_en=%b sel=%b mode=%b code=%b", test_en, sel, mode, code));
 
-            // Compare with !== so that an x or z output counts as a mismatch
-            got  = {hi, hi_b, en0, en1, en2, bufen, rhi, rhi_b, c};
+            // Compare with !== so that an x or z output counts as a mismatch too
             want = {reference(test_en, sel, mode), code};
             vectors++;
             if (got !== want) begin
@@ -67,6 +85,7 @@ module nf_ctrl_tb;
             end
         end
 
+        $display("reset_done checks=%0d unknown=%0d", checks, unknown);
         $display("decode_done vectors=%0d mismatches=%0d", vectors, mismatches);
         $finish;
     end

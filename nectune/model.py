@@ -24,7 +24,8 @@ from nectune import measure
 MODES = ("hi", "lo")
 CODES = range(16)
 NODES = ("in", "v1a", "v2a", "v1b", "v2b")
-OUTPUT = NODES.index("v2b")
+INDEX = {node: number for number, node in enumerate(NODES)}
+OUTPUT = INDEX["v2b"]
 
 # Transconductors as the biquad netlists connect them: input node, output node, and the
 # output orientation (+1 straight, so inverting; -1 with the outputs crossed).
@@ -235,6 +236,12 @@ def _laplace(freq):
     return 2j * math.pi * np.asarray(freq, dtype=float)
 
 
+def log_interpolate(freq, values, at):
+    """Complex values on a frequency axis, read at other frequencies, linear in log f."""
+    log_at, log_freq = np.log(at), np.log(freq)
+    return np.interp(log_at, log_freq, values.real) + 1j * np.interp(log_at, log_freq, values.imag)
+
+
 def node_matrix(freq, params, code, gm_scale=None, cap_scale=None,
                 source_ohms=SOURCE_OHMS, next_stage_f=NEXT_STAGE_F):
     """Nodal admittance matrix, one 5 x 5 matrix for each frequency.
@@ -245,13 +252,12 @@ def node_matrix(freq, params, code, gm_scale=None, cap_scale=None,
     s = _laplace(freq)
     size = len(NODES)
     matrix = np.zeros((s.size, size, size), dtype=complex)
-    index = {node: number for number, node in enumerate(NODES)}
     gm_scale = np.ones(len(TRANSCONDUCTORS)) if gm_scale is None else gm_scale
     cap_scale = np.ones(len(NODE_LOADS)) if cap_scale is None else cap_scale
 
     matrix[:, 0, 0] += 1 / (2 * source_ohms)
     for number, (node_in, node_out, orientation) in enumerate(TRANSCONDUCTORS):
-        a, b = index[node_in], index[node_out]
+        a, b = INDEX[node_in], INDEX[node_out]
         gm = params.gm
         matrix[:, a, a] += gm.y11(s)
         matrix[:, a, b] += orientation * gm.y12(s)
@@ -259,7 +265,7 @@ def node_matrix(freq, params, code, gm_scale=None, cap_scale=None,
         matrix[:, b, b] += gm.y22(s)
 
     for number, (node, loads) in enumerate(NODE_LOADS.items()):
-        k = index[node]
+        k = INDEX[node]
         for name in loads:
             if name == "cap":
                 matrix[:, k, k] += params.caps[code].y(s, cap_scale[number])
@@ -347,6 +353,8 @@ def worst_error_pct(model, transistors):
 
 def noise_sources(params, code):
     """(node, spectrum, count) for every block that injects noise current on a node."""
+    if code not in (0, 15):
+        raise ModelError(f"the array's noise is taken at codes 0 and 15 only, not at code {code}")
     sources = []
     for node_in, node_out, _ in TRANSCONDUCTORS:
         sources.append((node_out, params.noise["gm"], 1))
@@ -364,10 +372,9 @@ def output_noise_density(freq, params, code, **options):
     """Differential output noise density in V^2/Hz, summed over every block."""
     matrix = node_matrix(freq, params, code, **options)
     impedance = np.linalg.inv(matrix)
-    index = {node: number for number, node in enumerate(NODES)}
     total = np.zeros(len(freq))
     for node, spectrum, count in noise_sources(params, code):
-        transfer = impedance[:, OUTPUT, index[node]]
+        transfer = impedance[:, OUTPUT, INDEX[node]]
         total += count * np.abs(transfer) ** 2 * spectrum.at(freq)
     return total
 
@@ -390,7 +397,6 @@ def third_harmonic_dbc(params, code, amplitude, f0):
     third-harmonic current is solved back to the output at 3 f0. Higher harmonics are left out.
     """
     fundamental = amplitude * node_voltages(np.array([f0]), params, code)[0]
-    index = {node: number for number, node in enumerate(NODES)}
     drive = np.zeros(len(NODES), dtype=complex)
 
     def inject(node, curve, voltage, sign=1):
@@ -398,14 +404,14 @@ def third_harmonic_dbc(params, code, amplitude, f0):
         if swing == 0:
             return
         phase = (voltage / swing) ** 3
-        drive[index[node]] -= sign * curve.third_harmonic(swing) * phase
+        drive[INDEX[node]] -= sign * curve.third_harmonic(swing) * phase
 
     for node_in, node_out, orientation in TRANSCONDUCTORS:
-        inject(node_out, params.curves["gm"], fundamental[index[node_in]], orientation)
+        inject(node_out, params.curves["gm"], fundamental[INDEX[node_in]], orientation)
     for node, loads in NODE_LOADS.items():
         for name in loads:
             if name in params.curves:
-                inject(node, params.curves[name], fundamental[index[node]])
+                inject(node, params.curves[name], fundamental[INDEX[node]])
 
     matrix = node_matrix(np.array([3 * f0]), params, code)[0]
     third = np.linalg.solve(matrix, drive)[OUTPUT]
@@ -413,7 +419,11 @@ def third_harmonic_dbc(params, code, amplitude, f0):
 
 
 def amplitude_at_thd(params, code, f0, limit_dbc=-40.0, low=1e-3, high=1.0):
-    """Largest source amplitude (peak) whose THD stays at limit_dbc, by bisection in log."""
+    """Largest source amplitude (peak) whose THD stays at limit_dbc, by bisection in log.
+
+    The DC curves span about rail to rail, so a node swing past them is clipping and counts
+    as over the limit.
+    """
     def thd(amplitude):
         try:
             return third_harmonic_dbc(params, code, amplitude, f0)
@@ -459,9 +469,7 @@ def tester_cutoffs(params, code):
     s = _laplace(freq)
     core = response(freq, params, code)
 
-    log_freq = np.log(freq)
-    path = (np.interp(log_freq, np.log(params.path_freq), params.path.real)
-            + 1j * np.interp(log_freq, np.log(params.path_freq), params.path.imag))
+    path = log_interpolate(params.path_freq, params.path, freq)
     source = 1 / (2 * SOURCE_OHMS)
     reference_input = source / (source + params.loads["tap"].y(s) + params.loads["sense"].y(s))
     main = core * path

@@ -160,3 +160,9 @@ def test_damaged_parameter_file(tmp_path, damage):
     path.write_text(json.dumps(table).replace("NaN", '"NaN"'))
     with pytest.raises(ModelError):
         model.load_parameters(path)
+
+
+def test_noise_only_at_the_measured_codes(tmp_path):
+    params = ideal(tmp_path)
+    with pytest.raises(ModelError, match="code 7"):
+        model.output_noise_density(np.array([1e6]), params, 7)
