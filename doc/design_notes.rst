@@ -398,9 +398,10 @@ nf_ctrl
 -------
 
 nf_ctrl is checked in Icarus on its RTL and on the Yosys gate netlist with the kit's cell
-models (benches/logic.py). A decode bench compares all 256 input combinations with a truth
-table, and a reset test starts with the inputs unknown, sets every pin low and fails on any
-x or z output after that and after each of the 256 vectors. We take every pin low as the
+models (benches/logic.py and benches/nf_ctrl_tb.sv). The bench starts with the inputs
+unknown, sets every pin low, and then compares all 256 input combinations with a truth table.
+It counts every x or z output after reset and after each vector (the reset test) as well as
+every output that differs from the table (the decode). We take every pin low as the
 reset state (low mode, code 0, test off), since nothing upstream defines another. The planted
 fault ctrl_sel_swap exchanges the sel codes of the bypass and common-mode channels and gives
 128 mismatches. It stands in signoff/nf_ctrl.toml for the same reason as the model fault.

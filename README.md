@@ -102,7 +102,7 @@ signoff/nectunefilter.toml` (as in `make test`):
 
     make datasheet
 
-nf_ctrl's Icarus benches (the decode against its truth table and the reset test, on the RTL
+nf_ctrl's Icarus bench (the reset test and the decode against its truth table, on the RTL
 and on the gate netlist) and its run through the stock flow with OpenSTA at the slow and fast
 corners can be run by hand. They are the benches logic and flow of the sign-off, and write to
 build/logic and build/flow:
@@ -129,12 +129,7 @@ command and commit wrote it, and the target exits non-zero after writing a page 
 |---|---|
 | cells/ | Leaf subcircuits, one cell a file; nf_ctrl.sp is generated from rtl/ |
 | netlist/ | Biquads, nf_filter and the top cell, which only instantiate leaves |
-| benches/ | ngspice decks and their post scripts, The datasheet, doc/datasheet.rst, takes its plots and tables from the last `signoff run
-signoff/nectunefilter.toml` (as in `make test`):
-
-    make datasheet
-
-nf_ctrl's Icarus benches and their runner |
+| benches/ | ngspice decks and their post scripts, the model bench, nf_ctrl's Icarus bench and its runner |
 | flow/ | nf_ctrl's configuration, constraints and OpenSTA script for the stock OpenROAD flow |
 | nectune/ | Measurement code (raw-file reader, cutoff, attenuation, peaking, THD, de-embedding) and the model of errors and noise |
 | scripts/ | Device tables, nf_ctrl synthesis and SPICE generator, nf_ctrl's flow script and its report reader, response plot, recorded runs, results table, datasheet |
