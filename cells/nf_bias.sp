@@ -15,7 +15,7 @@ xc3 vc vc n3 vss sg13_lv_nmos w=8u l=1u ng=2
 xn3 n3 n3 vss vss sg13_lv_nmos w=16u l=1u ng=4
 
 * PMOS mirror, xp2 is the reference device that every low-mode tail copies
-* (nf_gm's tail is 8 of them)
+* (each side of nf_gm has a tail of 12 of them)
 xp1 n1 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xp2 vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 

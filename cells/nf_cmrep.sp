@@ -5,17 +5,15 @@
 xhn vcmref vcmref vss vss sg13_lv_nmos w=6u l=0.4u ng=3
 xhp vcmref vcmref vdd vdd sg13_lv_pmos w=16.2u l=0.24u ng=8
 
-* low-mode replica, half of one signal inverter on a quarter of the nf_gm tails
+* low-mode replica, half of one signal inverter on half of one side's nf_gm tails
 xln vrep vrep rn vss sg13_lv_nmos w=12u l=0.4u ng=6
 xlp vrep vrep rp vdd sg13_lv_pmos w=32.4u l=0.24u ng=16
-xtp rp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xtp rp vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=12
 
-* quarter of the triode tail as four unit devices in series, which tracks the
+* half of a side's triode tail as two unit devices in series, which tracks the
 * unit tail better than one narrower or longer device
-xtn1 rn vbn t1 vss sg13_lv_nmos w=2u l=1u ng=1
-xtn2 t1 vbn t2 vss sg13_lv_nmos w=2u l=1u ng=1
-xtn3 t2 vbn t3 vss sg13_lv_nmos w=2u l=1u ng=1
-xtn4 t3 vbn vss vss sg13_lv_nmos w=2u l=1u ng=1
+xtn1 rn vbn t1 vss sg13_lv_nmos w=3u l=1u ng=1
+xtn2 t1 vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 
 * about 1.2 pF on vrep, which puts the loop's crossover at fast and cold well
 * below the pole of the zero resistor with the tail gates on vbn

@@ -1,18 +1,27 @@
 * nf_gdq1: damping load of biquad 1, self-connected inverters at 1.77 times nf_gm
 .subckt nf_gdq1 p n hi hi_b vbp vbn vdd vss
 
-* every width is 1.77 times nf_gm, so Q follows gm through both modes; the factor sits
-* below the ideal 1.848 because each node's own conductance adds to the damping
-xmn_p p p vssi vss sg13_lv_nmos w=42.48u l=0.4u ng=21
-xmp_p p p vddi vdd sg13_lv_pmos w=114.7u l=0.24u ng=57
-xmn_n n n vssi vss sg13_lv_nmos w=42.48u l=0.4u ng=21
-xmp_n n n vddi vdd sg13_lv_pmos w=114.7u l=0.24u ng=57
+* every width is 1.77 times nf_gm, and the degeneration resistors 1.77 times wider, so Q
+* follows gm through both modes; the factor sits below the ideal 1.848 because each node's
+* own conductance adds to the damping
+xmn_p p p vssip vss sg13_lv_nmos w=42.48u l=0.4u ng=21
+xmp_p p p vddip vdd sg13_lv_pmos w=114.7u l=0.24u ng=57
+xmn_n n n vssin vss sg13_lv_nmos w=42.48u l=0.4u ng=21
+xmp_n n n vddin vdd sg13_lv_pmos w=114.7u l=0.24u ng=57
 
-* shunts and tails as nf_gm, scaled
-xss_p vddi hi_b vdd vdd sg13_lv_pmos w=453.1u l=0.13u ng=113
-xss_n vssi hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=39
-xtail_p vddi vbp vdd vdd sg13_lv_pmos w=113.28u l=1u ng=28
-xtail_n vssi vbn vss vss sg13_lv_nmos w=3.54u l=1u ng=1
+* shunts, bridges, tails and degeneration as nf_gm, scaled
+xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=226.6u l=0.13u ng=57
+xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=226.6u l=0.13u ng=57
+xssn_p vssip hi vss vss sg13_lv_nmos w=77.9u l=0.13u ng=19
+xssn_n vssin hi vss vss sg13_lv_nmos w=77.9u l=0.13u ng=19
+xbrp vddip hi_b vddin vdd sg13_lv_pmos w=453.1u l=0.13u ng=113
+xbrn vssip hi vssin vss sg13_lv_nmos w=155.8u l=0.13u ng=39
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=169.9u l=1u ng=42
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=169.9u l=1u ng=42
+xtn_p vssip vbn vss vss sg13_lv_nmos w=5.31u l=1u ng=1
+xtn_n vssin vbn vss vss sg13_lv_nmos w=5.31u l=1u ng=1
+xrdp vddip vddin vss rppd w=1.77u l=10u b=0
+xrdn vssip vssin vss rppd w=1.77u l=10u b=0
 
 * wire load estimate
 cwp p vss 5f

@@ -1,4 +1,4 @@
-* nf_gm: two-mode Nauta transconductor, one inverter per side on shared inner rails
+* nf_gm: two-mode Nauta transconductor, each side on its own inner rails
 .subckt nf_gm inp inn outp outn hi hi_b vbp vbn vdd vss
 
 * signal inverters
@@ -9,22 +9,37 @@
 * 24 um NMOS carries about 0.6 mA at tt; PMOS 2.7 times wider puts the trip point near mid-rail
 * 3 um NMOS and 4 um PMOS fingers give four and eight two-finger units a side, which interleave
 * exactly in common centroid and keep the drawn cell's device count low
-xmn1 outp inp vssi vss sg13_lv_nmos w=24u l=0.4u ng=8
-xmp1 outp inp vddi vdd sg13_lv_pmos w=64.8u l=0.24u ng=16
-xmn2 outn inn vssi vss sg13_lv_nmos w=24u l=0.4u ng=8
-xmp2 outn inn vddi vdd sg13_lv_pmos w=64.8u l=0.24u ng=16
+xmn1 outp inp vssip vss sg13_lv_nmos w=24u l=0.4u ng=8
+xmp1 outp inp vddip vdd sg13_lv_pmos w=64.8u l=0.24u ng=16
+xmn2 outn inn vssin vss sg13_lv_nmos w=24u l=0.4u ng=8
+xmp2 outn inn vddin vdd sg13_lv_pmos w=64.8u l=0.24u ng=16
 
-* high-mode shunts, 10 mV drop at 1.3 mA (tt); they are switches that need no matching, so
-* wide fingers (8 um and 11 um) keep the drawn cell's device count, and the run time of every
-* bench that simulates it extracted, low; 8 um PMOS fingers keep the PMOS inverters within the
-* latch-up rule's 20 um of the well tie
-xss_p vddi hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=32
-xss_n vssi hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
+* high-mode shunts, one set a side, 10 mV drop at 1.3 mA (tt) for both together; 8 um PMOS
+* fingers keep the PMOS inverters within the latch-up rule's 20 um of the well tie
+xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16
+xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16
+xssn_p vssip hi vss vss sg13_lv_nmos w=44u l=0.13u ng=4
+xssn_n vssin hi vss vss sg13_lv_nmos w=44u l=0.13u ng=4
 
-* low-mode tails
-* PMOS tail mirrors nf_bias (8 times its reference device), long L for output resistance and
-* matching; 64 um keeps it in saturation with the 0.1 V that low mode leaves it at ss, -40 C
-xtail_p vddi vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=16
-* NMOS tail in triode, gate set by the replica loop
-xtail_n vssi vbn vss vss sg13_lv_nmos w=2u l=1u ng=1
+* high-mode bridges join the two sides' rails, so the signal current crosses between the
+* sides as on one shared rail and not through the shunts to the supplies; at these widths
+* high-mode gm is 1.5 percent below that of one shared rail
+xbrp vddip hi_b vddin vdd sg13_lv_pmos w=256u l=0.13u ng=32
+xbrn vssip hi vssin vss sg13_lv_nmos w=88u l=0.13u ng=8
+
+* low-mode tails, one pair a side
+* PMOS tail mirrors nf_bias, 12 times its reference device a side, about 53 uA at tt;
+* long L for output resistance and matching
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=12
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=12
+* NMOS tails in triode, gate set by the replica loop; 3 um keeps vbn near 0.6 V
+xtn_p vssip vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
+xtn_n vssin vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
+
+* low-mode degeneration between the sides' rails, about 2.7 kOhm each
+* The devices run at three times the old low-mode current and the resistors take gm down to
+* about 0.8 mS at tt, so the inverters keep their overdrive at the specified swing. The
+* resistors carry no current in high mode, where the bridges short them.
+xrdp vddip vddin vss rppd w=1u l=10u b=0
+xrdn vssip vssin vss rppd w=1u l=10u b=0
 .ends nf_gm
