@@ -1,4 +1,4 @@
-nectunefilter thd: 150 mVppd at a quarter of cutoff, high mode, code 0
+nectunefilter thd: 150 mVppd at a quarter of cutoff, code 0, high mode and then low mode
 .include $ROOT/netlist/nf_biquad1.sp
 .include $ROOT/netlist/nf_biquad2.sp
 .include $ROOT/netlist/nf_filter.sp
@@ -53,25 +53,37 @@ rrpn rpadn vddt 50
 
 .control
 set filetype=binary
-
-* cutoff first, then the tone at a quarter of it
 op
-ac dec 100 1e7 2e10
-let gain = db(v(outp) - v(outn))
-meas ac gain_low find gain at=1e7
-let gain_3db = gain_low - 3.0103
-meas ac fc when gain=gain_3db cross=1
-let f0 = fc / 4
-echo "$&f0" > thd_f0.txt
-alter @vsigp[sin] = [ 0 0.0375 $&f0 ]
-alter @vsign[sin] = [ 0 -0.0375 $&f0 ]
+let vhigh = v(vsup)
+set high = "$&vhigh"
 
-* 24 periods, the last 8 analysed
-let period = 1 / f0
-let tstep = period / 256
-let tstop = 24 * period
-tran $&tstep $&tstop 0 $&tstep
-let vod = v(outp) - v(outn)
-write thd.raw vod
+* each mode: its cutoff first, then the tone at a quarter of it, 24 periods of which the post
+* script takes the last 8
+foreach mode hi lo
+  strcmp low "$mode" "lo"
+  if $low = 0
+    alter vmode dc = 0
+    op
+  end
+  alter @vsigp[sin] = [ 0 0.0375 100e6 ]
+  alter @vsign[sin] = [ 0 -0.0375 100e6 ]
+  ac dec 100 1e6 2e10
+  let gain = db(v(outp) - v(outn))
+  let gain_low = 0
+  let fc = 0
+  meas ac gain_low find gain at=1e6
+  let gain_3db = gain_low - 3.0103
+  meas ac fc when gain=gain_3db cross=1
+  let f0 = fc / 4
+  echo "$&f0" > thd_f0_{$mode}.txt
+  alter @vsigp[sin] = [ 0 0.0375 $&f0 ]
+  alter @vsign[sin] = [ 0 -0.0375 $&f0 ]
+  let period = 1 / f0
+  let tstep = period / 256
+  let tstop = 24 * period
+  tran $&tstep $&tstop 0 $&tstep
+  let vod = v(outp) - v(outn)
+  write thd_{$mode}.raw vod
+end
 .endc
 .end

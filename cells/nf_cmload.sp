@@ -14,13 +14,11 @@ xmbp_p n p vddip vdd sg13_lv_pmos w=32.4u l=0.24u ng=16
 xmbn_n p n vssin vss sg13_lv_nmos w=12u l=0.4u ng=6
 xmbp_n p n vddin vdd sg13_lv_pmos w=32.4u l=0.24u ng=16
 
-* shunts, bridges, tails and degeneration as nf_cml
-xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32
-xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=128u l=0.13u ng=32
-xssn_p vssip hi vss vss sg13_lv_nmos w=44u l=0.13u ng=11
-xssn_n vssin hi vss vss sg13_lv_nmos w=44u l=0.13u ng=11
-xbrp vddip hi_b vddin vdd sg13_lv_pmos w=256u l=0.13u ng=64
-xbrn vssip hi vssin vss sg13_lv_nmos w=88u l=0.13u ng=22
+* shunts, tails and degeneration as nf_cml
+xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=64
+xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=64
+xssn_p vssip hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
+xssn_n vssin hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
 xtp_p vddip vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=24
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=24
 xtn_p vssip vbn vss vss sg13_lv_nmos w=3u l=1u ng=1

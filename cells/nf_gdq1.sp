@@ -9,19 +9,17 @@ xmp_p p p vddip vdd sg13_lv_pmos w=114.7u l=0.24u ng=57
 xmn_n n n vssin vss sg13_lv_nmos w=42.48u l=0.4u ng=21
 xmp_n n n vddin vdd sg13_lv_pmos w=114.7u l=0.24u ng=57
 
-* shunts, bridges, tails and degeneration as nf_gm, scaled
-xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=226.6u l=0.13u ng=57
-xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=226.6u l=0.13u ng=57
-xssn_p vssip hi vss vss sg13_lv_nmos w=77.9u l=0.13u ng=19
-xssn_n vssin hi vss vss sg13_lv_nmos w=77.9u l=0.13u ng=19
-xbrp vddip hi_b vddin vdd sg13_lv_pmos w=453.1u l=0.13u ng=113
-xbrn vssip hi vssin vss sg13_lv_nmos w=155.8u l=0.13u ng=39
+* shunts, tails and degeneration as nf_gm, scaled
+xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=453.2u l=0.13u ng=114
+xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=453.2u l=0.13u ng=114
+xssn_p vssip hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=38
+xssn_n vssin hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=38
 xtp_p vddip vbp vdd vdd sg13_lv_pmos w=169.9u l=1u ng=42
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=169.9u l=1u ng=42
 xtn_p vssip vbn vss vss sg13_lv_nmos w=5.31u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=5.31u l=1u ng=1
-xrdp vddip vddin vss rppd w=1.77u l=10u b=0
-xrdn vssip vssin vss rppd w=1.77u l=10u b=0
+xrdp vddip vddin vss rppd w=1.6u l=10u b=0
+xrdn vssip vssin vss rppd w=1.6u l=10u b=0
 
 * wire load estimate
 cwp p vss 5f

@@ -9,19 +9,17 @@ xmp_p p p vddip vdd sg13_lv_pmos w=44.06u l=0.24u ng=22
 xmn_n n n vssin vss sg13_lv_nmos w=16.32u l=0.4u ng=8
 xmp_n n n vddin vdd sg13_lv_pmos w=44.06u l=0.24u ng=22
 
-* shunts, bridges, tails and degeneration as nf_gm, scaled
-xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=87.04u l=0.13u ng=22
-xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=87.04u l=0.13u ng=22
-xssn_p vssip hi vss vss sg13_lv_nmos w=29.92u l=0.13u ng=8
-xssn_n vssin hi vss vss sg13_lv_nmos w=29.92u l=0.13u ng=8
-xbrp vddip hi_b vddin vdd sg13_lv_pmos w=174.1u l=0.13u ng=44
-xbrn vssip hi vssin vss sg13_lv_nmos w=59.84u l=0.13u ng=15
+* shunts, tails and degeneration as nf_gm, scaled
+xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=174.08u l=0.13u ng=44
+xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=174.08u l=0.13u ng=44
+xssn_p vssip hi vss vss sg13_lv_nmos w=59.84u l=0.13u ng=16
+xssn_n vssin hi vss vss sg13_lv_nmos w=59.84u l=0.13u ng=16
 xtp_p vddip vbp vdd vdd sg13_lv_pmos w=65.28u l=1u ng=16
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=65.28u l=1u ng=16
 xtn_p vssip vbn vss vss sg13_lv_nmos w=2.04u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=2.04u l=1u ng=1
-xrdp vddip vddin vss rppd w=0.68u l=10u b=0
-xrdn vssip vssin vss rppd w=0.68u l=10u b=0
+xrdp vddip vddin vss rppd w=0.58u l=10u b=0
+xrdn vssip vssin vss rppd w=0.58u l=10u b=0
 
 * wire load estimate
 cwp p vss 5f

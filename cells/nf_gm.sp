@@ -14,24 +14,22 @@ xmp1 outp inp vddip vdd sg13_lv_pmos w=64.8u l=0.24u ng=16
 xmn2 outn inn vssin vss sg13_lv_nmos w=24u l=0.4u ng=8
 xmp2 outn inn vddin vdd sg13_lv_pmos w=64.8u l=0.24u ng=16
 
-* high-mode shunts, one set a side, 10 mV drop at 1.3 mA (tt) for both together; 8 um PMOS
-* fingers keep the PMOS inverters within the latch-up rule's 20 um of the well tie
-xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16
-xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=128u l=0.13u ng=16
-xssn_p vssip hi vss vss sg13_lv_nmos w=44u l=0.13u ng=4
-xssn_n vssin hi vss vss sg13_lv_nmos w=44u l=0.13u ng=4
-
-* high-mode bridges join the two sides' rails, so the signal current crosses between the
-* sides as on one shared rail and not through the shunts to the supplies; at these widths
-* high-mode gm is 1.5 percent below that of one shared rail
-xbrp vddip hi_b vddin vdd sg13_lv_pmos w=256u l=0.13u ng=32
-xbrn vssip hi vssin vss sg13_lv_nmos w=88u l=0.13u ng=8
+* high-mode shunts, one set a side, each as wide as the shared rail's set was, so each side's
+* signal current returns to the supply through about 8 Ohm and high-mode gm stays within
+* 2 percent of one shared rail; a bridge switch between the sides' rails did as well but
+* put its capacitance straight across the degeneration and cost low-mode Q at code 0
+* 16 um PMOS fingers keep the drawn cell's device count low; each switch row has a well tie
+* beside it for the latch-up rule
+xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=16
+xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=16
+xssn_p vssip hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
+xssn_n vssin hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
 
 * low-mode tails, one pair a side
 * PMOS tail mirrors nf_bias, 12 times its reference device a side, about 53 uA at tt;
-* long L for output resistance and matching
-xtp_p vddip vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=12
-xtp_n vddin vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=12
+* long L for output resistance and matching, 16 um fingers as the shunts
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=6
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=6
 * NMOS tails in triode, gate set by the replica loop; 3 um keeps vbn near 0.6 V
 xtn_p vssip vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
@@ -39,7 +37,7 @@ xtn_n vssin vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 * low-mode degeneration between the sides' rails, about 2.7 kOhm each
 * The devices run at three times the old low-mode current and the resistors take gm down to
 * about 0.8 mS at tt, so the inverters keep their overdrive at the specified swing. The
-* resistors carry no current in high mode, where the bridges short them.
+* resistors carry almost no current in high mode, where the shunts tie both ends to the supply.
 xrdp vddip vddin vss rppd w=1u l=10u b=0
 xrdn vssip vssin vss rppd w=1u l=10u b=0
 .ends nf_gm
