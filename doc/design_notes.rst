@@ -208,48 +208,110 @@ Layout
 ------
 
 nf_gm and nf_cap are drawn by scripts/layout_core.py with gdstk on the kit's PCells, which
-KLayout makes one at a time. The script reads every device's W, L and finger count from the
-cells' SPICE files, so a resize needs only ``make layout``. Each signal transistor of nf_gm
-is split into two-finger units with the drain in the middle (four units a side for the NMOS,
-eight for the PMOS). The two sides are interleaved ABBA in one row per polarity, between
-one-finger dummies tied to the inner rail, which is exactly common-centroid when the finger
-count is a multiple of four. Each inverter row has its inner rail as the nearest Metal2
-track and two signal tracks beyond it. Every signal track is cut at the middle of the row,
-and the two sides swap tracks there, so each side reaches the near track from half of its
-units and the far track from the other half. The two halves of a side are joined by Metal3
-straps and a short Metal4 bar, placed as mirror images for the two sides. In nf_cap each
-bit's two MIMs are mirrored about the base capacitor, so every pair shares its centroid with
-it, and the base capacitor is two halves of opposite orientation, so p and n each carry
-one bottom plate.
+KLayout makes one at a time. The script reads every device's W, L and finger count, and each
+rppd's W, L and bends, from the cells' SPICE files, so a resize needs only ``make layout``.
+
+nf_gm (doc/layout_nf_gm.png) is built in six device rows, from the bottom:
+
+- NMOS shunts and tails, in two mirrored halves with xrdn between them
+- substrate tie (vss)
+- NMOS inverters
+- PMOS inverters
+- well tie (vdd)
+- PMOS shunts, xssp_p on the left and xssp_n on the right
+- PMOS tails, interleaved ABBA
+- well tie (vdd), and xrdp above the well
+
+Each signal transistor is split into two-finger units with the drain in the middle (four
+units a side for the NMOS, eight for the PMOS). Since each side has its own source rail, a
+unit shares its source column only with a unit of its own side, and a gap of 0.3 um is left
+where the sides meet. The PMOS units' pSD and NWell merge over that gap, so the pSD spacing
+that sets nf_cap's 0.7 um does not apply. The NMOS row is interleaved ABBABAAB and the PMOS
+row uses the same pattern in pairs of units (AABBBBAABBAAAABB), which needs five gaps where
+single units would need eleven and so shortens the row and the signal tracks along it. Both
+rows are exactly common-centroid, and each row's mirror image is the same row with p and n
+exchanged. The dummy at the left end is tied to vssip (vddip) and the one at the right end to
+vssin (vddin).
+
+Each inverter row has its two side rails as the nearest Metal2 tracks and two signal tracks
+beyond them. Every one of these tracks is cut at the middle of the row, and the two sides
+swap tracks there, so each side reaches the near track from half of its units and the far
+track from the other half. The two halves of a signal are joined by Metal3 straps and a short
+Metal4 bar, placed as mirror images for the two sides. The output straps stand 0.9 and 3.0 um
+from the middle and the input straps 1.8 and 4.2 um. Of 23 strap placements that were
+extracted these gave the least capacitance, because the straps cross the rows' Metal1
+columns and the place of each crossing counts.
+
+Each half of a rail track is strapped in Metal3 past the end of its row and near its middle.
+The NMOS straps end on full-length tracks of vssip and vssin above the NMOS switch row, and
+the PMOS straps run on over both PMOS switch rows to the tracks of vddip and vddin below each
+of them. The rails carry Metal2 labels with their own names, so the extracted netlist keeps
+vddip, vddin, vssip and vssin and a testbench can reach them as, for example, xgm.vddip. In
+the switch rows the p side's devices sit on the left and the n side's on the right. Where the
+schematic has bridge switches (xbrp, xbrn), each half of a switch row also holds half of the
+bridge next to the middle. The tie strips lie between the signal tracks and the switch rows,
+2.15 um from the far signal track, and the PMOS tails have their own well tie above them.
+Every P+ Activ is then within 10 um of a well tie, against the latch-up rule's 20 um.
+
+Both rppd lie along x on the cell's axis, so the end on the p rail is the mirror image of the
+end on the n rail. xrdn sits between the halves of the NMOS switch row and reaches its rails
+in Metal1. xrdp lies above the top well tie and outside the well, because Magic takes the
+well under an rppd as its third terminal and the schematic's is vss. Its ends reach their
+rails through Metal3 straps over the tie. Magic gives each resistor body a node of its own,
+with about 1.7 fF to vss, which the extracted netlist ties off through 1e15 Ohm, so the body's
+capacitance does not load the rails.
+
+In nf_cap each bit's two MIMs are mirrored about the base capacitor, so every pair shares its
+centroid with it, and the base capacitor is two halves of opposite orientation, so p and n
+each carry one bottom plate.
 
 =======  ===================  ==========  ====  =========  ================  =======
 Cell     Size (um)            Area (um2)  DRC   LVS        Wiring C (fF)     Devices
 =======  ===================  ==========  ====  =========  ================  =======
-nf_gm    41.50 x 49.88        2070        0     match      156.6             109
+nf_gm    34.34 x 65.60        2253        0     match      300.4             160
 nf_cap   281.08 x 69.12       19428       0     match      250.5             56
 =======  ===================  ==========  ====  =========  ================  =======
 
-(``signoff run signoff/nf_core.toml``, with the sizes above; the device count is that of
-the extracted netlist.) Extracted, inp and inn carry 15.31 and 14.94 fF of wiring,
-outp and outn 20.50 and 20.34 fF. Every nf_gm and nf_cap in the filter simulates the
-extracted netlist.
+(``signoff run signoff/nf_core.toml``, which ended SIGNOFF PASS with the sizes above and no
+bridge switches in nf_gm. The device count is that of the extracted netlist.) The wiring
+of each node in the extracted nf_gm is given below. Between inp and inn lie 3.18 fF of it and
+between outp and outn 3.98 fF, against 4.13 and 4.62 fF in the cell on shared rails, whose
+pins carried 15.31 and 14.94 fF (inp, inn) and 20.50 and 20.34 fF (outp, outn). The same run
+gives gm_high as 5.13 mS at slow, 9.04 mS at tt and 11.78 mS at fast. Every nf_gm and nf_cap
+in the filter simulates the extracted netlist.
+
+============  =========  =========
+Nodes         p (fF)     n (fF)
+============  =========  =========
+inp, inn      14.55      14.55
+outp, outn    20.85      20.83
+vddip, vddin  93.69      87.86
+vssip, vssin  29.86      31.37
+============  =========  =========
 
 The extracted netlist holds every finger as its own device. With 2 um fingers and 4 um shunt
 fingers nf_gm had 195 devices against the schematic's 8, each filter run took about five
 times as long as on the schematic, and the whole sign-off ran 41 minutes on 8 cores. The
 signal devices now have 3 um (NMOS) and 4 um (PMOS) fingers and the shunts 11 um and 8 um,
-which gives 109 devices. In whole runs on 8 cores, where every core is busy, the main bench
-at tt fell from 1798 s (the run of 41 minutes) to 1455 s (``signoff run`` at commit 59ad8c2)
-and the ac bench at slow and -40 C from 226 to 90 s; alone on the machine the main bench
-took 785 s. The high-mode code-0 cutoff at slow rose from 542.7 to 566.5 MHz at the worst
-temperature, because the fewer drain columns and shorter tracks carry less capacitance. PMOS
-shunt fingers of 16 um broke the latch-up rule (P+ Activ in the well more than 20 um from a
-well tie), so they are 8 um. The main bench's steps then went from at most 100 ps to at most
-200 ps, 50 to a period of its 100 MHz tone: at tt its run took 556 s against 785 s with 100
-ps steps (neither run had the machine to itself), and its figures moved by 0.001 dB
-(main_gain) and 0.14 dB (main_rejection, at 58.4 dB against a limit of 30 dB). ``bash
-.ci/run`` on a fresh clone of commit b7a4bc5 with an empty HOME now takes 20 minutes on 8
-cores, 1130 s of it in the filter's spec check.
+which gave 109 devices on the shared rails. In whole runs on 8 cores, where every core is
+busy, the main bench at tt fell from 1798 s (the run of 41 minutes) to 1455 s (``signoff
+run`` at commit 59ad8c2) and the ac bench at slow and -40 C from 226 to 90 s; alone on the
+machine the main bench took 785 s. The high-mode code-0 cutoff at slow rose from 542.7 to
+566.5 MHz at the worst temperature, because the fewer drain columns and shorter tracks carry
+less capacitance. PMOS shunt fingers of 16 um broke the latch-up rule (P+ Activ in the well
+more than 20 um from a well tie), so they are 8 um. The main bench's steps then went from at
+most 100 ps to at most 200 ps, 50 to a period of its 100 MHz tone: at tt its run took 556 s
+against 785 s with 100 ps steps (neither run had the machine to itself), and its figures
+moved by 0.001 dB (main_gain) and 0.14 dB (main_rejection, at 58.4 dB against a limit of 30
+dB). ``bash .ci/run`` on a fresh clone of commit b7a4bc5 with an empty HOME now takes 20
+minutes on 8 cores, 1130 s of it in the filter's spec check.
+
+With each side on its own rails nf_gm has 160 devices: 48 signal fingers and four dummies,
+64 PMOS and 16 NMOS shunt fingers, 24 PMOS and two NMOS tail fingers, and the two resistors.
+In the present floorplan the PMOS switch rows have a well tie beside each, so a copy of the
+cell with 16 um PMOS shunt and tail fingers (xssp ng=16, xtp ng=6) still passed DRC, latch-up
+included, and LVS with 116 devices in 27.18 x 81.60 um. It had the same wiring on the signal
+pins and 5.13 mS at slow. NMOS shunt fingers of 22 um broke the substrate-tie rule (LU.b) at the NMOS tails.
 
 A planted fault on a filter row makes signoff rerun every row of the filter for the clean
 baseline, which took the whole run past an hour on 8 cores with the first drawn core. The
@@ -258,15 +320,42 @@ cap_code0 (nf_cap's differential capacitance at code 0, 304 fF extracted at tt) 
 doubled base capacitor on the redrawn array. Before the move it failed cutoff_high at
 417.9 MHz (slow, -40 C, extracted).
 
-Five layout faults were met on the way. The first nf_gm wiring put 31 fF on outn against 23
-fF on outp. A later track order gave 23.5 and 22.2 fF, and still 20.52 fF on inp against
-19.26 fF on inn, which the cut tracks above fix (see the common-mode channel's isolation
-under Failures). A larger base capacitor left its bottom plate reaching n only through the
-first n-side MIM, now tied straight to the n top-plate bar. Unabutted PMOS broke the pSD
-spacing at some sizes, so devices now sit 0.7 um apart. The base capacitor's bottom plate
-gave n 2 fF more to the substrate than p (15.3 against 13.3 fF); it is now two halves of
-opposite orientation, side by side, whose bottom-plate routes are images of each other under
-a half turn, and p and n both carry 29.46 fF of wiring, 15.32 fF of it to the substrate.
+Five layout faults were met on the way to the cell on shared rails. The first nf_gm wiring
+put 31 fF on outn against 23 fF on outp. A later track order gave 23.5 and 22.2 fF, and
+still 20.52 fF on inp against 19.26 fF on inn, which the cut tracks above fix (see the
+common-mode channel's isolation under Failures). A larger base capacitor left its bottom
+plate reaching n only through the first n-side MIM, now tied straight to the n top-plate
+bar. Unabutted PMOS broke the pSD spacing at some sizes, so nf_cap's devices sit 0.7 um
+apart. The base capacitor's bottom plate gave n 2 fF more to the substrate than p (15.3
+against 13.3 fF); it is now two halves of opposite orientation, side by side, whose
+bottom-plate routes are images of each other under a half turn, and p and n both carry
+29.46 fF of wiring, 15.32 fF of it to the substrate.
+
+Redrawing nf_gm for its own rails a side met these faults.
+
+Signal wiring of the first drawing
+   With the units interleaved one at a time in both rows, the tie strips 1.55 um from the far
+   signal track and the straps at their old places, inp carried 15.94 fF and outp 22.55 fF.
+   The PMOS row in pairs of units, the tie strips 2.15 um away and the moved straps (above)
+   bring them to 14.55 and 20.85 fF.
+
+Via1 on the well-tie tracks
+   The PMOS switch rows' vdd columns end on the tie strips' tracks, and the strips' own vias
+   fell beside or over the columns' vias (V1.a, V1.b). A strip now leaves out its vias within
+   0.45 um of a column's.
+
+Metal2 area at xrdp's ends
+   The Metal3 strap came down to each end through stacked vias whose Metal2 pads alone are
+   0.06 um2 (M2.d asks 0.144). Each end now has a 0.29 x 0.6 um Metal2 pad.
+
+Output strap on a rail strap
+   An output strap tried at 4.2 um from the middle shorted to the NMOS rails' inner strap, and
+   the match failed. The output straps stay within 3.0 um of the middle, clear of the rails'
+   inner straps at half the row's width.
+
+Cut of the rail tracks
+   The two sides' middle source columns stand only a device gap apart, too close for the
+   0.5 um cut of the signal tracks, so the rail tracks are cut 0.3 um wide.
 
 Failures met and their fixes
 ----------------------------

@@ -10,7 +10,7 @@ import gdstk
 
 OUT = "build/gds"
 
-KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd"}
 
 
 def micrometres(value):
@@ -22,7 +22,8 @@ def micrometres(value):
 
 
 def read_sizes(cell):
-    """Each device of the cell's schematic as (kind, W, L, fingers), a MIM as (kind, W, L), in um."""
+    """Each device of the cell's schematic as (kind, W, L, fingers), a MIM as (kind, W, L) and a
+    poly resistor as (kind, W, L, bends), in um."""
     lines = []
     for line in pathlib.Path(f"cells/{cell}.sp").read_text().splitlines():
         line = line.split(";")[0].strip()
@@ -44,6 +45,8 @@ def read_sizes(cell):
         w, l = micrometres(params["w"]), micrometres(params["l"])
         if kind == "cmim":
             sizes[words[0]] = (kind, w, l)
+        elif kind == "rppd":
+            sizes[words[0]] = (kind, w, l, int(params.get("b", "0")))
         else:
             sizes[words[0]] = (kind, w, l, int(params.get("ng", "1")))
     return sizes
@@ -61,6 +64,7 @@ STRAP = 0.30  # Metal3 strap width
 GAP = 0.70  # Activ to Activ between unabutted devices, for pSD (0.18 past a PMOS Activ, 0.31 space)
 CUT = 0.25  # half the gap where a signal track is cut at x = 0
 SIGNAL_PITCH = 1.2  # Metal2 track pitch beside a signal track, half the coupling of the rails' 0.6
+TIGHT_GAP = 0.30  # Activ to Activ where both devices' pSD and NWell merge over the gap
 
 
 def snap(value):
@@ -177,10 +181,10 @@ class Router:
     def touch(self, key, x):
         self.tracks[key][1].append(snap(x))
 
-    def span(self, key, x0, x1):
-        """Draw the track from x0 to x1 whatever it touches; every touch must lie inside."""
+    def span(self, key, x0, x1, margin=0.3):
+        """Draw the track from x0 to x1 whatever it touches; every touch must lie margin inside."""
         xs = self.tracks[key][1]
-        if xs and (min(xs) - 0.3 < x0 or max(xs) + 0.3 > x1):
+        if xs and (min(xs) - margin < x0 or max(xs) + margin > x1):
             raise SystemExit(f"track {key} touches outside {x0:g} to {x1:g}")
         self.spans[key] = (snap(x0), snap(x1))
 
@@ -218,19 +222,21 @@ def stack(router, y, steps):
     return y
 
 
-def row(cell, router, x, y, units, side, tracks):
+def row(cell, router, x, y, units, side, tracks, gap=GAP):
     """Place units left to right from x with their Activ bottom at y.
 
     Each unit is (device, column nets, gate net). Gates are joined on the side given (+1 above,
     -1 below) and the columns run to their tracks on the other side; tracks maps a net to its
-    track. A unit abuts the previous one where the shared column has the same net and width."""
+    track. A unit abuts the previous one where the shared column has the same net, width and
+    length, and stands gap from it otherwise."""
     previous = None
     for index, (device, nets, gate) in enumerate(units):
-        shared = previous is not None and previous[1][-1] == nets[0] and previous[0].finger_w == device.finger_w
+        shared = (previous is not None and previous[1][-1] == nets[0]
+                  and (previous[0].finger_w, previous[0].length) == (device.finger_w, device.length))
         if shared:
             origin = previous_origin + previous[0].columns[-1] - device.columns[0]
         elif previous:
-            origin = previous_origin + previous[0].x1 + GAP - device.x0
+            origin = previous_origin + previous[0].x1 + gap - device.x0
         else:
             origin = x - device.x0
         origin = snap(origin)
@@ -281,14 +287,19 @@ def row(cell, router, x, y, units, side, tracks):
 
 
 def tap(cell, router, kind, key, x0, x1, y):
-    """A tap strip 1 um high from x0 to x1, joined to the rail track key at its middle."""
+    """A tap strip 1 um high from x0 to x1, joined to the rail track key at its middle, with no
+    via of its own beside one that a column has put on that track."""
     length = snap(x1 - x0)
     strip = pcell(kind, w="1u", l=f"{length:.3f}u")
     cell.add(gdstk.Reference(strip, (snap(x1), snap(y)), rotation=1.5707963267948966))
-    router.declare(key, y + 0.5)
+    if key not in router.tracks:
+        router.declare(key, y + 0.5)
     steps = max(1, int(length - 1.0))
+    taken = list(router.tracks[key][1])
     for k in range(steps + 1):
         vx = snap(x0 + 0.5 + k * (length - 1.0) / steps)
+        if any(abs(vx - x) < 0.45 for x in taken):
+            continue
         via(cell, M2, vx, y + 0.5)
         router.touch(key, vx)
 
@@ -303,11 +314,13 @@ def units_of(size, source, drain, gate):
     return result
 
 
-def centroid(first, second):
-    """Interleave two unit lists as ABBA; exact when both have the same even count."""
+def centroid(first, second, pattern="ABBA", group=1):
+    """Interleave two unit lists by a repeated pattern, each letter standing for group units.
+    ABBA is exact when both have the same even count of groups. ABBABAAB is exact for a multiple
+    of four groups each, and its mirror image is the same row with A and B exchanged."""
     order, a, b = [], list(first), list(second)
     for k in range(len(a) + len(b)):
-        if ("ABBA"[k % 4] == "A" and a) or not b:
+        if (pattern[k // group % len(pattern)] == "A" and a) or not b:
             order.append(a.pop(0))
         else:
             order.append(b.pop(0))
@@ -318,19 +331,42 @@ def dummy(kind, finger_w, length, net):
     return (Device(kind, finger_w, length, 1), (net, net), net)
 
 
-def row_width(units, y, side, tracks):
+def row_width(units, y, side, tracks, gap=GAP):
     """Width of a row, found by placing it in a scratch cell."""
     scratch = gdstk.Cell("scratch")
     scratch_router = Router(scratch)
     for value in tracks.values():
         for key in value if isinstance(value, tuple) else (value,):
             scratch_router.declare(key, 0)
-    return row(scratch, scratch_router, 0, y, units, side, tracks)
+    return row(scratch, scratch_router, 0, y, units, side, tracks, gap)
 
 
-def centred_row(cell, router, units, y, side, tracks):
-    width = row_width(units, y, side, tracks)
-    return row(cell, router, snap(-width / 2), y, units, side, tracks)
+def centred_row(cell, router, units, y, side, tracks, gap=GAP):
+    width = row_width(units, y, side, tracks, gap)
+    return row(cell, router, snap(-width / 2), y, units, side, tracks, gap)
+
+
+def reversed_units(units):
+    """The same units in mirror order, each with its columns reversed."""
+    return [(device, tuple(reversed(nets)), gate) for device, nets, gate in reversed(units)]
+
+
+def half(size):
+    """One of two equal halves of a MOS device."""
+    kind, width, length, fingers = size
+    if fingers % 2:
+        raise SystemExit(f"cannot halve {fingers} fingers")
+    return kind, width / 2, length, fingers // 2
+
+
+def resistor(cell, size, x, y):
+    """An rppd lying along x and centred at (x, y); returns its two contact pads' centres, left first."""
+    kind, width, length, bends = size
+    device = pcell("rppd", w=f"{width:.3f}u", l=f"{length:.3f}u", b=str(bends))
+    origin = (snap(x + length / 2), snap(y - width / 2))
+    cell.add(gdstk.Reference(device, origin, rotation=1.5707963267948966))
+    pads = [(origin[0] - (a[1] + b[1]) / 2, origin[1] + (a[0] + b[0]) / 2) for a, b in shapes(device, M1)]
+    return sorted((snap(px), snap(py)) for px, py in pads)
 
 
 def nwell(cell, x0, y0, x1, y1):
@@ -346,17 +382,13 @@ def build_gm():
     cell = gdstk.Cell("nf_gm")
     router = Router(cell)
     pitch, wide = 0.6, SIGNAL_PITCH
+    tie_space = 2.15  # far signal track to a tie strip's track
 
-    # rows from the bottom: vss tap, NMOS shunt and tail, NMOS inverters, PMOS inverters,
-    # PMOS shunt and tail, vdd tap
-    y_ns = 4.0
-    stack(router, y_ns - 2.0, [("hi", 0), ("vbn", pitch)])
-    top_ns = y_ns + max(finger_w(sizes["xss_n"]), finger_w(sizes["xtail_n"]))
-
-    # Each inverter row has its inner rail as the track nearest its devices and two signal
-    # tracks beyond it. A signal track is cut at x = 0 and its two halves carry the two sides,
-    # so each side reaches the near track from one half of its units and the far track from
-    # the other half: both sides get the same wire lengths and the same capacitance.
+    # Rows from the bottom: NMOS switches, substrate tie, NMOS inverters, PMOS inverters, well
+    # tie, PMOS shunts, PMOS tails, well tie, and the PMOS side's resistor outside the well.
+    # Every signal and inner-rail track beside the inverters is cut at x = 0 and its two halves
+    # carry the two sides, so each side reaches the near track from one half of its units and
+    # the far track from the other half.
     def pairs(y, steps):
         for name, step in steps:
             y += step
@@ -364,65 +396,121 @@ def build_gm():
             router.declare(name + "R", y)
         return y
 
-    y = stack(router, top_ns + 0.5, [("vss", 0), ("vssi_s", pitch)])
-    y = pairs(y, [("on2", wide), ("on1", wide)])
-    y = stack(router, y, [("vssi", wide)])
+    stack(router, 0.5, [("hi", 0), ("vbn", pitch)])
+    y_ns = router.y("vbn") + 1.4
+    top_ns = y_ns + max(finger_w(sizes[name]) for name in ("xssn_p", "xbrn", "xtn_p") if name in sizes)
+    y = stack(router, top_ns + 0.5, [("vssip_s", 0), ("vssin_s", pitch)])
+    y_ptap = y + 0.5
+    y = stack(router, y_ptap, [("vss_rail", 0.5)])
+    y = pairs(y, [("on2", tie_space), ("on1", wide), ("rn2", wide), ("rn1", pitch)])
     y_ni = y + 0.5
     top_ni = y_ni + finger_w(sizes["xmn1"])
     y = pairs(top_ni + 1.1, [("gn1", 0), ("gn2", wide), ("gp2", wide), ("gp1", wide)])
     y_pi = y + 1.0
     top_pi = y_pi + finger_w(sizes["xmp1"])
-    y = stack(router, top_pi + 0.5, [("vddi", 0)])
-    y = pairs(y, [("op1", wide), ("op2", wide)])
-    y = stack(router, y, [("vddi_s", wide), ("vdd", pitch)])
+    y = pairs(top_pi + 0.5, [("rp1", 0), ("rp2", pitch), ("op1", wide), ("op2", wide)])
+    y = stack(router, y, [("vdd_rail", tie_space)])
+    y_ntap = y - 0.5
+    y = stack(router, y_ntap + 1.0, [("vddip_a", 0.5), ("vddin_a", pitch)])
     y_ps = y + 0.5
-    top_ps = y_ps + max(finger_w(sizes["xss_p"]), finger_w(sizes["xtail_p"]))
+    top_ps = y_ps + max(finger_w(sizes[name]) for name in ("xssp_p", "xbrp") if name in sizes)
     stack(router, top_ps + 1.1, [("hi_b", 0), ("vbp", pitch)])
-    y_ntap = router.y("vbp") + 0.6
+    y_pt = router.y("vbp") + 1.1
+    top_pt = y_pt + finger_w(sizes["xtp_p"])
+    y = stack(router, top_pt + 0.5, [("vddin_b", 0), ("vddip_b", pitch)])
+    y_ntap_top = y + 0.5
+    router.declare("vdd_top", y_ntap_top + 0.5)
 
-    # NMOS shunt with the tail beside it, off-centre since the tail has one finger
-    shunt = units_of(sizes["xss_n"], "vss", "vssi", "hi")
-    half = len(shunt) // 2
-    units = shunt[:half] + units_of(sizes["xtail_n"], "vss", "vssi", "vbn") + shunt[half:]
-    right = centred_row(cell, router, units, y_ns, -1,
-                         {"hi": "hi", "vbn": "vbn", "vss": "vss", "vssi": "vssi_s"})
+    # NMOS switches, each half with its side's tail, shunt and half bridge (where the schematic
+    # has one), and the resistor between the halves
+    def bridge(name, own, other, gate):
+        return units_of(half(sizes[name]), own, other, gate) if name in sizes else []
 
-    # NMOS inverters, ABBA between dummies
-    a = units_of(sizes["xmn1"], "vssi", "outp", "inp")
-    b = units_of(sizes["xmn2"], "vssi", "outn", "inn")
-    end = dummy("nmos", finger_w(sizes["xmn1"]), sizes["xmn1"][2], "vssi")
-    right = max(right, centred_row(cell, router, [end] + centroid(a, b) + [end], y_ni, +1,
-                                   {"inp": ("gn1L", "gn2R"), "inn": ("gn2L", "gn1R"), "vssi": "vssi",
-                                    "outp": ("on1L", "on2R"), "outn": ("on2L", "on1R")}))
+    def nmos_half(own, other, suffix):
+        return (units_of(sizes["xtn" + suffix], "vss", own, "vbn")
+                + units_of(sizes["xssn" + suffix], own, "vss", "hi") + bridge("xbrn", own, other, "hi"))
 
-    # PMOS inverters
-    a = units_of(sizes["xmp1"], "vddi", "outp", "inp")
-    b = units_of(sizes["xmp2"], "vddi", "outn", "inn")
-    end = dummy("pmos", finger_w(sizes["xmp1"]), sizes["xmp1"][2], "vddi")
-    p_right = centred_row(cell, router, [end] + centroid(a, b) + [end], y_pi, -1,
-                          {"inp": ("gp1L", "gp2R"), "inn": ("gp2L", "gp1R"), "vddi": "vddi",
-                           "outp": ("op1L", "op2R"), "outn": ("op2L", "op1R")})
+    tracks = {"hi": "hi", "vbn": "vbn", "vss": "vss_rail", "vssip": "vssip_s", "vssin": "vssin_s"}
+    left = nmos_half("vssip", "vssin", "_p")
+    right = reversed_units(nmos_half("vssin", "vssip", "_n"))
+    width = row_width(left, y_ns, -1, tracks, TIGHT_GAP)
+    hole = snap(sizes["xrdn"][2] + 3.5)  # body, heads and a micrometre to either half
+    row(cell, router, -hole / 2 - width, y_ns, left, -1, tracks, TIGHT_GAP)
+    right_ns = row(cell, router, hole / 2, y_ns, right, -1, tracks, TIGHT_GAP)
+    pads = resistor(cell, sizes["xrdn"], 0.0, top_ns - 1.0)
+    for (px, py), key in zip(pads, ("vssip_s", "vssin_s")):
+        rect(cell, M1, px - 0.105, py, px + 0.105, router.y(key) + 0.145)
+        via(cell, M2, px, router.y(key), horizontal=False)
+        router.touch(key, px)
 
-    # PMOS shunt, tail in the middle
-    shunt = units_of(sizes["xss_p"], "vdd", "vddi", "hi_b")
-    half = len(shunt) // 2
-    units = shunt[:half] + units_of(sizes["xtail_p"], "vdd", "vddi", "vbp") + shunt[half:]
-    p_right = max(p_right, centred_row(cell, router, units, y_ps, +1,
-                                       {"hi_b": "hi_b", "vbp": "vbp", "vdd": "vdd", "vddi": "vddi_s"}))
-    right = max(right, p_right)
+    # NMOS inverters, ABBABAAB between dummies on the neighbouring rail
+    a = units_of(sizes["xmn1"], "vssip", "outp", "inp")
+    b = units_of(sizes["xmn2"], "vssin", "outn", "inn")
+    kind, length = "nmos", sizes["xmn1"][2]
+    units = ([dummy(kind, finger_w(sizes["xmn1"]), length, "vssip")] + centroid(a, b, "ABBABAAB")
+             + [dummy(kind, finger_w(sizes["xmn2"]), length, "vssin")])
+    right_ni = centred_row(cell, router, units, y_ni, +1,
+                           {"inp": ("gn1L", "gn2R"), "inn": ("gn2L", "gn1R"),
+                            "vssip": ("rn1L", "rn2R"), "vssin": ("rn2L", "rn1R"),
+                            "outp": ("on1L", "on2R"), "outn": ("on2L", "on1R")}, TIGHT_GAP)
 
-    # taps and the well
-    tap(cell, router, "ptap1", "vss_rail", -right, right, 0.0)
+    # PMOS inverters, ABBABAAB in pairs of units, which halves the gaps between the sides'
+    # diffusions and so the row's length and the signal tracks' capacitance
+    a = units_of(sizes["xmp1"], "vddip", "outp", "inp")
+    b = units_of(sizes["xmp2"], "vddin", "outn", "inn")
+    kind, length = "pmos", sizes["xmp1"][2]
+    units = ([dummy(kind, finger_w(sizes["xmp1"]), length, "vddip")] + centroid(a, b, "ABBABAAB", group=2)
+             + [dummy(kind, finger_w(sizes["xmp2"]), length, "vddin")])
+    right_pi = centred_row(cell, router, units, y_pi, -1,
+                           {"inp": ("gp1L", "gp2R"), "inn": ("gp2L", "gp1R"),
+                            "vddip": ("rp1L", "rp2R"), "vddin": ("rp2L", "rp1R"),
+                            "outp": ("op1L", "op2R"), "outn": ("op2L", "op1R")}, TIGHT_GAP)
+
+    # PMOS shunts, the bridge halves between them
+    def pmos_half(own, other, suffix):
+        return units_of(sizes["xssp" + suffix], own, "vdd", "hi_b") + bridge("xbrp", own, other, "hi_b")
+
+    tracks = {"hi_b": "hi_b", "vdd": "vdd_rail", "vddip": "vddip_a", "vddin": "vddin_a"}
+    units = pmos_half("vddip", "vddin", "_p") + reversed_units(pmos_half("vddin", "vddip", "_n"))
+    right_ps = centred_row(cell, router, units, y_ps, +1, tracks, TIGHT_GAP)
+
+    # PMOS tails, ABBA
+    a = units_of(sizes["xtp_p"], "vdd", "vddip", "vbp")
+    b = units_of(sizes["xtp_n"], "vdd", "vddin", "vbp")
+    right_pt = centred_row(cell, router, centroid(a, b), y_pt, -1,
+                           {"vbp": "vbp", "vdd": "vdd_top", "vddip": "vddip_b", "vddin": "vddin_b"}, TIGHT_GAP)
+
+    # ties and the well
+    p_right = max(right_pi, right_ps, right_pt)
+    right = max(right_ns, right_ni, p_right)
+    tap(cell, router, "ptap1", "vss_rail", -right, right, y_ptap)
     tap(cell, router, "ntap1", "vdd_rail", -p_right, p_right, y_ntap)
-    nwell(cell, -p_right - 0.4, y_pi - 0.4, p_right + 0.4, y_ntap + 1.4)
+    tap(cell, router, "ntap1", "vdd_top", -p_right, p_right, y_ntap_top)
+    well_top = y_ntap_top + 1.4
+    nwell(cell, -p_right - 0.4, y_pi - 0.4, p_right + 0.4, well_top)
 
-    # straps between rows
-    spread = [-right / 2, 0.0, right / 2]
-    for x in spread:
-        router.strap(snap(x), ["vss_rail", "vss"])
-        router.strap(snap(x), ["vdd", "vdd_rail"])
-        router.strap(snap(x), ["vssi_s", "vssi"])
-        router.strap(snap(x), ["vddi", "vddi_s"])
+    # PMOS resistor above the well, on the substrate like the schematic's third terminal
+    size = sizes["xrdp"]
+    pads = resistor(cell, size, 0.0, well_top + 1.2 + size[1] / 2)
+    for (px, py), key in zip(pads, ("vddip_b", "vddin_b")):
+        router.strap(px, [key], top=py)
+        via(cell, M3, px, py, horizontal=False)
+        via(cell, M2, px, py, horizontal=False)
+        rect(cell, M2, px - 0.145, py - 0.3, px + 0.145, py + 0.3)
+
+    # Inner rails: every half-track is strapped past the row's end and near its middle. The NMOS
+    # straps end on the switch row's rails, the PMOS ones run on over both switch rows.
+    for (near, far), extent, targets in ((("rn1", "rn2"), right_ni, ["vss{}_s"]),
+                                         (("rp1", "rp2"), right_pi, ["vdd{}_a", "vdd{}_b"])):
+        for x in (extent + 0.5, extent / 2):
+            for sign, half_name, near_net, far_net in ((-1, "L", "ip", "in"), (+1, "R", "in", "ip")):
+                router.strap(snap(sign * x), [near + half_name] + [key.format(near_net) for key in targets])
+                router.strap(snap(sign * (x + 0.6)), [far + half_name] + [key.format(far_net) for key in targets])
+
+    # well ties joined over the PMOS switch rows
+    for x in (-p_right + 0.75, 0.0, p_right - 0.75):
+        router.strap(snap(x), ["vdd_rail", "vdd_top"])
+
     # Each side has a strap on the near tracks' half and one on the far tracks' half, joined
     # over the cut by Metal4; the two sides' straps and joins are placed as mirror images.
     def side(near, far, near_x, far_x, join_key):
@@ -433,29 +521,32 @@ def build_gm():
             via(cell, M4, x, join_y, horizontal=False)
         rect(cell, M4, min(near_x, far_x) - 0.15, join_y - 0.15, max(near_x, far_x) + 0.15, join_y + 0.15)
 
-    out_near, out_far = 1.8, 0.6
-    in_near, in_far = 2.4, 3.0
+    out_near, out_far = 3.0, 0.9
+    in_near, in_far = 1.8, 4.2
     side(["on1L", "op1L"], ["on2R", "op2R"], -out_near, out_far, "on1L")
     side(["on1R", "op1R"], ["on2L", "op2L"], out_near, -out_far, "op1L")
     side(["gn1L", "gp1L"], ["gn2R", "gp2R"], -in_near, in_far, "gn1L")
     side(["gn1R", "gp1R"], ["gn2L", "gp2L"], in_near, -in_far, "gp1L")
 
-    # every signal half-track runs from the cut to the same outer end as its partners
-    for names in (("on1", "on2"), ("gn1", "gn2"), ("gp1", "gp2"), ("op1", "op2")):
-        keys = [name + half for name in names for half in "LR"]
+    # Every half-track runs from the cut to the same outer end as its partners. The rails' cut is
+    # narrower, since the two sides' middle source columns stand only a device gap apart.
+    for names, cut, margin in ((("on1", "on2"), CUT, 0.3), (("gn1", "gn2"), CUT, 0.3), (("gp1", "gp2"), CUT, 0.3),
+                               (("op1", "op2"), CUT, 0.3), (("rn1", "rn2"), 0.15, 0.1), (("rp1", "rp2"), 0.15, 0.1)):
+        keys = [name + half_name for name in names for half_name in "LR"]
         outer = max(abs(x) for key in keys for x in router.tracks[key][1]) + 0.3
         for name in names:
-            router.span(name + "L", -outer, -CUT)
-            router.span(name + "R", CUT, outer)
+            router.span(name + "L", -outer, -cut, margin)
+            router.span(name + "R", cut, outer, margin)
     router.draw()
 
-    # ports
+    # ports, and the inner rails by name
     label(cell, M3, "outp", -out_near, router.y("on1L"))
     label(cell, M3, "outn", out_near, router.y("on1R"))
     label(cell, M3, "inp", -in_near, router.y("gn1L"))
     label(cell, M3, "inn", in_near, router.y("gn1R"))
     for name, key in (("hi", "hi"), ("hi_b", "hi_b"), ("vbp", "vbp"), ("vbn", "vbn"),
-                      ("vdd", "vdd_rail"), ("vss", "vss_rail")):
+                      ("vdd", "vdd_rail"), ("vss", "vss_rail"), ("vssip", "vssip_s"), ("vssin", "vssin_s"),
+                      ("vddip", "vddip_a"), ("vddin", "vddin_a")):
         label(cell, M2, name, min(router.tracks[key][1]), router.y(key))
     return cell
 

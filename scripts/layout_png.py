@@ -15,5 +15,7 @@ view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/te
 view.max_hier()
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
-width = 640
-view.save_image(png, width, max(160, int(width * box.height() / box.width())))
+width, height = 640, max(160, int(640 * box.height() / box.width()))
+if height > 800:
+    width, height = int(800 * box.width() / box.height()), 800
+view.save_image(png, width, height)
