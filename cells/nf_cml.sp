@@ -13,8 +13,8 @@ xsscp_p vddcp hi_b vdd vdd sg13_lv_pmos w=122.5u l=0.13u ng=31
 xsscp_n vddcn hi_b vdd vdd sg13_lv_pmos w=122.5u l=0.13u ng=31
 xsscn_p vsscp hi vss vss sg13_lv_nmos w=42.11u l=0.13u ng=11
 xsscn_n vsscn hi vss vss sg13_lv_nmos w=42.11u l=0.13u ng=11
-xtpc_p vddcp vbp vdd vdd sg13_lv_pmos w=45.94u l=1u ng=11
-xtpc_n vddcn vbp vdd vdd sg13_lv_pmos w=45.94u l=1u ng=11
+xtpc_p vddcp vbp vdd vdd sg13_lv_pmos w=30.64u l=0.5u ng=4
+xtpc_n vddcn vbp vdd vdd sg13_lv_pmos w=30.64u l=0.5u ng=4
 xtnc_p vsscp vbn vss vss sg13_lv_nmos w=1.44u l=1u ng=1
 xtnc_n vsscn vbn vss vss sg13_lv_nmos w=1.44u l=1u ng=1
 * nf_gm's resistors scaled to the narrower devices
@@ -31,8 +31,8 @@ xssbp_p vddbp hi_b vdd vdd sg13_lv_pmos w=133.5u l=0.13u ng=33
 xssbp_n vddbn hi_b vdd vdd sg13_lv_pmos w=133.5u l=0.13u ng=33
 xssbn_p vssbp hi vss vss sg13_lv_nmos w=45.89u l=0.13u ng=11
 xssbn_n vssbn hi vss vss sg13_lv_nmos w=45.89u l=0.13u ng=11
-xtpb_p vddbp vbp vdd vdd sg13_lv_pmos w=50.06u l=1u ng=13
-xtpb_n vddbn vbp vdd vdd sg13_lv_pmos w=50.06u l=1u ng=13
+xtpb_p vddbp vbp vdd vdd sg13_lv_pmos w=33.36u l=0.5u ng=4
+xtpb_n vddbn vbp vdd vdd sg13_lv_pmos w=33.36u l=0.5u ng=4
 xtnb_p vssbp vbn vss vss sg13_lv_nmos w=1.56u l=1u ng=1
 xtnb_n vssbn vbn vss vss sg13_lv_nmos w=1.56u l=1u ng=1
 * In low mode the devices run at about three times the old current density, where go over

@@ -19,8 +19,8 @@ xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=64
 xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=64
 xssn_p vssip hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
 xssn_n vssin hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
-xtp_p vddip vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=24
-xtp_n vddin vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=24
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
 xtn_p vssip vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 xrdp vddip vddin vss rppd w=1u l=10u b=0

@@ -14,8 +14,8 @@ xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=453.2u l=0.13u ng=114
 xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=453.2u l=0.13u ng=114
 xssn_p vssip hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=38
 xssn_n vssin hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=38
-xtp_p vddip vbp vdd vdd sg13_lv_pmos w=169.9u l=1u ng=42
-xtp_n vddin vbp vdd vdd sg13_lv_pmos w=169.9u l=1u ng=42
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=113.3u l=0.5u ng=14
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=113.3u l=0.5u ng=14
 xtn_p vssip vbn vss vss sg13_lv_nmos w=5.31u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=5.31u l=1u ng=1
 xrdp vddip vddin vss rppd w=1.6u l=10u b=0

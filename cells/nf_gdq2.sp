@@ -14,8 +14,8 @@ xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=174.08u l=0.13u ng=44
 xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=174.08u l=0.13u ng=44
 xssn_p vssip hi vss vss sg13_lv_nmos w=59.84u l=0.13u ng=16
 xssn_n vssin hi vss vss sg13_lv_nmos w=59.84u l=0.13u ng=16
-xtp_p vddip vbp vdd vdd sg13_lv_pmos w=65.28u l=1u ng=16
-xtp_n vddin vbp vdd vdd sg13_lv_pmos w=65.28u l=1u ng=16
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=43.52u l=0.5u ng=5
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=43.52u l=0.5u ng=5
 xtn_p vssip vbn vss vss sg13_lv_nmos w=2.04u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=2.04u l=1u ng=1
 xrdp vddip vddin vss rppd w=0.58u l=10u b=0

@@ -26,10 +26,10 @@ xssn_p vssip hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
 xssn_n vssin hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
 
 * low-mode tails, one pair a side
-* PMOS tail mirrors nf_bias, 12 times its reference device a side, about 53 uA at tt;
-* long L for output resistance and matching, 16 um fingers as the shunts
-xtp_p vddip vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=6
-xtp_n vddin vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=6
+* PMOS tail mirrors nf_bias, about 53 uA a side at tt; 0.5 um rather than the reference's
+* 1 um keeps the gate load on vbp, and so the start-up time, low, at 64 um; 16 um fingers as the shunts
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=4
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=4
 * NMOS tails in triode, gate set by the replica loop; 3 um keeps vbn near 0.6 V
 xtn_p vssip vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
