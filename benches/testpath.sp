@@ -63,49 +63,53 @@ op
 let vhigh = v(vsup)
 set high = "$&vhigh"
 
-* high mode, code 0
-* core probe in mission mode
-ac dec 50 1e6 2e10
-let vod = v(outp) - v(outn)
-write tp_core_hi0.raw vod
+* the four end settings, ending at low mode, code 15
+foreach mode hi lo
+  strcmp lowmode "$mode" "lo"
+  if $lowmode = 0
+    alter vmode dc = 0
+    set fstart = 1e5
+    set fstop = 2e9
+  else
+    set fstart = 1e6
+    set fstop = 2e10
+  end
+  foreach code 0 15
+    set bit = 0
+    if $code = 15
+      set bit = $high
+    end
+    alter vc3 dc = $bit
+    alter vc2 dc = $bit
+    alter vc1 dc = $bit
+    alter vc0 dc = $bit
 
-* tester path, channel 0
-alter vten dc = $high
-ac dec 50 1e6 2e10
-let vod = v(padp) - v(padn)
-write tp_main_hi0.raw vod
+    * core probe in mission mode
+    alter vten dc = 0
+    ac dec 50 $fstart $fstop
+    let vod = v(outp) - v(outn)
+    write tp_core_{$mode}{$code}.raw vod
 
-* reference path from the same 50 Ohm source
-alter vsigp acmag = 0
-alter vsign acmag = 0
-alter vrefp acmag = 0.5
-alter vrefn acmag = 0.5
-ac dec 50 1e6 2e10
-let vod = v(rpadp) - v(rpadn)
-write tp_ref_hi0.raw vod
+    * tester path, channel 0
+    alter vten dc = $high
+    ac dec 50 $fstart $fstop
+    let vod = v(padp) - v(padn)
+    write tp_main_{$mode}{$code}.raw vod
 
-* low mode, code 15
-alter vmode dc = 0
-alter vc3 dc = $high
-alter vc2 dc = $high
-alter vc1 dc = $high
-alter vc0 dc = $high
-ac dec 50 1e5 2e9
-let vod = v(rpadp) - v(rpadn)
-write tp_ref_lo15.raw vod
-
-alter vrefp acmag = 0
-alter vrefn acmag = 0
-alter vsigp acmag = 0.5
-alter vsign acmag = 0.5
-ac dec 50 1e5 2e9
-let vod = v(padp) - v(padn)
-write tp_main_lo15.raw vod
-
-alter vten dc = 0
-ac dec 50 1e5 2e9
-let vod = v(outp) - v(outn)
-write tp_core_lo15.raw vod
+    * reference path from the same 50 Ohm source
+    alter vsigp acmag = 0
+    alter vsign acmag = 0
+    alter vrefp acmag = 0.5
+    alter vrefn acmag = 0.5
+    ac dec 50 $fstart $fstop
+    let vod = v(rpadp) - v(rpadn)
+    write tp_ref_{$mode}{$code}.raw vod
+    alter vrefp acmag = 0
+    alter vrefn acmag = 0
+    alter vsigp acmag = 0.5
+    alter vsign acmag = 0.5
+  end
+end
 
 * Off-isolation at 500 MHz, one file a case
 * Each channel's inputs are driven from the pins while another channel, or none, is selected.
