@@ -1,4 +1,4 @@
-"""Tester-path cutoff after reference subtraction, and test mux off-isolation, from the testpath runs."""
+"""Tester-path cutoff after reference subtraction at the four end settings, and test mux off-isolation."""
 import os
 import pathlib
 import sys
@@ -31,9 +31,21 @@ def point(folder, name, vector="vod"):
     return complex(plot.data[vector][0])
 
 
+def reference_level(folder, setting):
+    """The level the tester set on refp and refn, and the filter output's own, in volts."""
+    plot = plot_of(folder, f"level_{setting}")
+    if plot.points != 1:
+        raise SystemExit(f"tp_level_{setting}.raw holds {plot.points} points, expected 1")
+    return float(plot["level"][0].real), float(plot["out_cm"][0].real)
+
+
 def deembed_errors(folder):
     errors = []
     for setting in SETTINGS:
+        level, out_cm = reference_level(folder, setting)
+        print(f"ref_level_{setting}_v = {level:.6g}")
+        print(f"ref_level_err_{setting}_mv = {1e3 * (level - out_cm):.6g}")
+
         freq_core, core = sweep(folder, f"core_{setting}")
         freq_main, main_path = sweep(folder, f"main_{setting}")
         freq_ref, reference = sweep(folder, f"ref_{setting}")

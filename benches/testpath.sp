@@ -1,4 +1,4 @@
-nectunefilter testpath: tester path against the core probe, and mux off-isolation at 500 MHz
+nectunefilter testpath: tester path against the core probe at the four end settings, and mux off-isolation at 500 MHz
 .include $ROOT/netlist/nf_biquad1.sp
 .include $ROOT/netlist/nf_biquad2.sp
 .include $ROOT/netlist/nf_filter.sp
@@ -11,14 +11,15 @@ rsup vsup vdd 0.5
 vsupt vsupt 0 {vddt}
 rsupt vsupt vddt 0.5
 
-* differential 50 Ohm sources at mid-rail, signal and reference inputs
+* differential 50 Ohm sources, the signal at mid-rail and the reference at the tester's level
 vcm cm 0 {vdd/2}
 vsigp sp cm dc 0 ac 0.5
 vsign sn cm dc 0 ac 0.5 180
 rsp sp inp 50
 rsn sn inn 50
-vrefp rp cm dc 0 ac 0
-vrefn rn cm dc 0 ac 0 180
+vrcm rcm 0 {vdd/2}
+vrefp rp rcm dc 0 ac 0
+vrefn rn rcm dc 0 ac 0 180
 rrp rp refp 50
 rrn rn refn 50
 
@@ -63,6 +64,26 @@ op
 let vhigh = v(vsup)
 set high = "$&vhigh"
 
+* DC gain and offset of the mux and buffer from the bypass (sel = 01), 10 mV either way
+alter vten dc = $high
+alter vs0 dc = $high
+alter vsigp dc = 5e-3
+alter vsign dc = -5e-3
+op
+let pad_up = v(padp) - v(padn)
+set up = "$&pad_up"
+alter vsigp dc = -5e-3
+alter vsign dc = 5e-3
+op
+let pad_down = v(padp) - v(padn)
+let dc_gain = ($up - pad_down) / 0.02
+let dc_offset = ($up + pad_down) / 2
+set gain = "$&dc_gain"
+set offset = "$&dc_offset"
+alter vsigp dc = 0
+alter vsign dc = 0
+alter vs0 dc = 0
+
 * the four end settings, ending at low mode, code 15
 foreach mode hi lo
   strcmp lowmode "$mode" "lo"
@@ -84,19 +105,31 @@ foreach mode hi lo
     alter vc1 dc = $bit
     alter vc0 dc = $bit
 
-    * core probe in mission mode
-    alter vten dc = 0
-    ac dec 50 $fstart $fstop
-    let vod = v(outp) - v(outn)
-    write tp_core_{$mode}{$code}.raw vod
+    * reference level as the tester finds it: vcmref at refp and refn with the reference
+    * sources open, plus the output's offset from vcmref on the common-mode channel (sel = 10)
+    * The reference tap must sit at the main tap's level, because the tap's output level sets
+    * the on-resistance of channel 0, whose pole with the buffer input lies near the hi0 cutoff.
+    * out_cm only checks the tester's reading.
+    alter vten dc = $high
+    alter vs1 dc = $high
+    alter rrp = 1e9
+    alter rrn = 1e9
+    op
+    let level = (v(refp) + v(refn)) / 2 + (v(padp) - v(padn) - ($offset)) / $gain
+    let out_cm = (v(outp) + v(outn)) / 2
+    write tp_level_{$mode}{$code}.raw level out_cm
+    set ref_level = "$&level"
+    alter rrp = 50
+    alter rrn = 50
+    alter vs1 dc = 0
+    alter vrcm dc = $ref_level
 
     * tester path, channel 0
-    alter vten dc = $high
     ac dec 50 $fstart $fstop
     let vod = v(padp) - v(padn)
     write tp_main_{$mode}{$code}.raw vod
 
-    * reference path from the same 50 Ohm source
+    * reference path at that level
     alter vsigp acmag = 0
     alter vsign acmag = 0
     alter vrefp acmag = 0.5
@@ -108,6 +141,12 @@ foreach mode hi lo
     alter vrefn acmag = 0
     alter vsigp acmag = 0.5
     alter vsign acmag = 0.5
+
+    * core probe in mission mode
+    alter vten dc = 0
+    ac dec 50 $fstart $fstop
+    let vod = v(outp) - v(outn)
+    write tp_core_{$mode}{$code}.raw vod
   end
 end
 

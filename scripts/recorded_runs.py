@@ -335,8 +335,8 @@ def testpath_slow(jobs):
     lines += rst_table(["Row", "Figure", "Slow corner", "Limit", "Status"], table)
     lines += summary_lines(missed, [run], "Both rows are met at the slow corner.")
     if figures:
-        lines += paragraph("Every figure that the testbench printed, for the high-mode code-0 (hi0) and "
-                           "low-mode code-15 (lo15) settings and the three mux channels:")
+        lines += paragraph("Every figure that the testbench printed, for both modes at codes 0 and 15 (hi0, "
+                           "hi15, lo0 and lo15) and the three mux channels:")
         lines += rst_table(["Figure", "Slow corner"], figures)
     lines += failure_lines([run])
     write_page("testpath_slow.rst", lines)
