@@ -17,6 +17,9 @@ SETTINGS = {"hi0": ("hi", 0), "hi15": ("hi", 15), "lo0": ("lo", 0), "lo15": ("lo
 NOISE_BLOCKS = ("gm", "cml", "cmload", "gdq1", "gdq2", "sense", "cap0", "cap15")
 CURVES = ("gm", "cml", "cmload", "gdq1", "gdq2")
 LOADS = ("cml", "cmload", "gdq1", "gdq2", "tap", "sense")
+# the test path's tables and the vectors of the block runs that hold them
+TEST_TABLES = {"tap_test": "y_tap_test", "reference_tap": "y_reference_tap",
+               "main_path": "main_path", "reference_path": "reference_path"}
 THD_VPPD = 0.15
 
 
@@ -129,9 +132,12 @@ def mode_parameters(folder, mode):
                "g_in": conductance("y11"), "c_in": capacitance("y11", fit), "c_gd": c_gd},
         "loads": {name: load(f"y_{name}", fit) for name in LOADS},
         "caps": [],
-        "path": {"freq": freq.tolist(), "re": plot["path"].real.tolist(),
-                 "im": plot["path"].imag.tolist()},
     }
+
+    # test path as tables: both taps' input admittances, and each path from its tap's input to the pads
+    for name, vector in TEST_TABLES.items():
+        parameters[name] = {"freq": freq.tolist(), "re": plot[vector].real.tolist(),
+                            "im": plot[vector].imag.tolist()}
 
     # each array code at its own pole frequency, because the bits' switches make C fall with f
     others = node - capacitance("y_cap0", 1e8)
@@ -239,14 +245,16 @@ def main():
     figure("dr_lo0_db", low["dr_db"])
 
     # tester's view, raw and with the reference path subtracted, over all 32 settings
-    worst_pad = worst_deembed = 0.0
+    errors = {}
     for mode in model.MODES:
         for code in model.CODES:
             tester = model.tester_cutoffs(params[mode], code)
-            worst_pad = max(worst_pad, abs(100 * (tester["pad"] / tester["core"] - 1)))
-            worst_deembed = max(worst_deembed, abs(100 * (tester["deembedded"] / tester["core"] - 1)))
-    figure("pad_err_pct", worst_pad)
-    figure("deembed_err_pct", worst_deembed)
+            errors[mode, code] = {view: abs(100 * (tester[view] / tester["core"] - 1))
+                                  for view in ("pad", "deembedded")}
+    for setting, key in SETTINGS.items():
+        figure(f"deembed_err_{setting}_pct", errors[key]["deembedded"])
+    figure("pad_err_pct", max(error["pad"] for error in errors.values()))
+    figure("deembed_err_pct", max(error["deembedded"] for error in errors.values()))
 
     # mismatch
     for mode, (gm_sigma, cap_sigma) in spreads.items():

@@ -104,6 +104,18 @@ vkp15 kp15 hold dc 0 ac 0.5
 vkn15 kn15 hold dc 0 ac -0.5
 xcap15 kp15 kn15 b1 b1 b1 b1 vdd 0 nf_cap
 
+* output tap in mission mode, every channel open, buffer off
+vtmp tmp hold dc 0 ac 0.5
+vtmn tmn hold dc 0 ac -0.5
+xtapm tmp tmn mtapn mtapp hi hi_b vbp vbn vdd 0 nf_gm
+xtapml mtapp mtapn mtapp mtapn hi hi_b vbp vbn vdd 0 nf_gm
+xmuxm mtapp mtapn hold hold hold hold mmuxp mmuxn b0 b0 b0 vdd 0 nf_mux
+xbufm mmuxp mmuxn mpadp mpadn b0 vbt vddt 0 nf_buf
+xmpadp mpadp vddt 0 nf_pad
+xmpadn mpadn vddt 0 nf_pad
+rmpp mpadp vddt 50
+rmpn mpadn vddt 50
+
 * output tap into the test path, channel 0 on, buffer on, pads as in the benches
 vtpp tpp hold dc 0 ac 0.5
 vtpn tpn hold dc 0 ac -0.5
@@ -115,6 +127,20 @@ xpadp padp vddt 0 nf_pad
 xpadn padn vddt 0 nf_pad
 rpp padp vddt 50
 rpn padn vddt 50
+
+* reference path as in the top cell, driven at the level that the tester sets on refp and refn
+* The tester sets the filter output's own level (datasheet, Production test), and these runs
+* hold every filter node at vcmref, so the reference tap is held there too.
+vrtp rtp hold dc 0 ac 0.5
+vrtn rtn hold dc 0 ac -0.5
+xrtap rtp rtn rtapn rtapp hi hi_b vbp vbn vdd 0 nf_gm
+xrtapl rtapp rtapn rtapp rtapn hi hi_b vbp vbn vdd 0 nf_gm
+xrmux rtapp rtapn hold hold hold hold rmuxp rmuxn b1 b0 b0 vdd 0 nf_mux
+xrbuf rmuxp rmuxn rpadp rpadn b1 vbt vddt 0 nf_buf
+xrpadp rpadp vddt 0 nf_pad
+xrpadn rpadn vddt 0 nf_pad
+rrpp rpadp vddt 50
+rrpn rpadn vddt 50
 
 * DC curves: one differential sweep drives an nf_gm input and every node load
 vdc dcp hold dc 0
@@ -193,12 +219,16 @@ foreach mode hi lo
   let y_gdq1 = -(i(vd1p) - i(vd1n)) / 2
   let y_gdq2 = -(i(vd2p) - i(vd2n)) / 2
   let y_sense = -(i(vsnp) - i(vsnn)) / 2
-  let y_tap = -(i(vtpp) - i(vtpn)) / 2
-  let path = v(padp) - v(padn)
+  let y_tap = -(i(vtmp) - i(vtmn)) / 2
+  let y_tap_test = -(i(vtpp) - i(vtpn)) / 2
+  let y_reference_tap = -(i(vrtp) - i(vrtn)) / 2
+  let main_path = v(padp) - v(padn)
+  let reference_path = v(rpadp) - v(rpadn)
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let y_cap$code = -(i(vkp$code) - i(vkn$code)) / 2
   end
-  write y_{$mode}.raw y11 y21 y12 y22 y_cml y_cmload y_gdq1 y_gdq2 y_sense y_tap path
+  write y_{$mode}.raw y11 y21 y12 y22 y_cml y_cmload y_gdq1 y_gdq2 y_sense
+  + y_tap y_tap_test y_reference_tap main_path reference_path
   + y_cap0 y_cap1 y_cap2 y_cap3 y_cap4 y_cap5 y_cap6 y_cap7
   + y_cap8 y_cap9 y_cap10 y_cap11 y_cap12 y_cap13 y_cap14 y_cap15
 

@@ -38,7 +38,8 @@ TRANSCONDUCTORS = (
     ("v1b", "v2b", -1),
 )
 
-# One-port loads on each node; "cap" is the node's capacitor array at the selected code
+# One-port loads on each node; "cap" is the node's capacitor array at the selected code, and
+# "tap" the output tap as mission mode leaves it (channel 0 open, buffer off)
 NODE_LOADS = {
     "v1a": ("cml", "cmload", "gdq1", "cap"),
     "v2a": ("cml", "cap"),
@@ -122,14 +123,30 @@ class Spectrum:
 
 
 @dataclass(frozen=True)
+class Table:
+    """A complex figure against frequency as a block run gave it, a test path or an admittance."""
+    freq: np.ndarray
+    values: np.ndarray
+
+    def at(self, freq):
+        return log_interpolate(self.freq, self.values, freq)
+
+    def y(self, s):
+        """The table as a load, at s = j 2 pi f."""
+        return self.at(np.abs(s) / (2 * math.pi))
+
+
+@dataclass(frozen=True)
 class ModeParameters:
     gm: Transconductor
     loads: dict
     caps: tuple
     curves: dict
     noise: dict
-    path_freq: np.ndarray
-    path: np.ndarray
+    tap_test: Table
+    reference_tap: Table
+    main_path: Table
+    reference_path: Table
 
 
 def _number(table, key, where):
@@ -174,6 +191,14 @@ def _section(table, key, where):
     return section
 
 
+def _table(table, key, where):
+    section = _section(table, key, where)
+    freq = _rising(_array(section, "freq", f"{where}.{key}"), f"{where}.{key}.freq")
+    values = (_array(section, "re", f"{where}.{key}", freq.size)
+              + 1j * _array(section, "im", f"{where}.{key}", freq.size))
+    return Table(freq, values)
+
+
 def mode_parameters(table, where):
     gm_table = _section(table, "gm", where)
     gm = Transconductor(**{name: _number(gm_table, name, f"{where}.gm")
@@ -207,11 +232,8 @@ def mode_parameters(table, where):
             raise ModelError(f"{where}.noise.{name} must be positive")
         noise[name] = Spectrum(noise_freq, density)
 
-    path_table = _section(table, "path", where)
-    path_freq = _rising(_array(path_table, "freq", f"{where}.path"), f"{where}.path.freq")
-    path = (_array(path_table, "re", f"{where}.path", path_freq.size)
-            + 1j * _array(path_table, "im", f"{where}.path", path_freq.size))
-    return ModeParameters(gm, loads, caps, curves, noise, path_freq, path)
+    test = [_table(table, name, where) for name in ("tap_test", "reference_tap", "main_path", "reference_path")]
+    return ModeParameters(gm, loads, caps, curves, noise, *test)
 
 
 def load_parameters(path):
@@ -243,17 +265,19 @@ def log_interpolate(freq, values, at):
 
 
 def node_matrix(freq, params, code, gm_scale=None, cap_scale=None,
-                source_ohms=SOURCE_OHMS, next_stage_f=NEXT_STAGE_F):
+                source_ohms=SOURCE_OHMS, next_stage_f=NEXT_STAGE_F, tap=None):
     """Nodal admittance matrix, one 5 x 5 matrix for each frequency.
 
     gm_scale (one factor for each transconductor) and cap_scale (one for each node's array)
     carry mismatch. The source enters as a conductance of 1/(2 source_ohms) on the input.
+    tap is the load that the output tap puts on the output, its mission-mode load unless given.
     """
     s = _laplace(freq)
     size = len(NODES)
     matrix = np.zeros((s.size, size, size), dtype=complex)
     gm_scale = np.ones(len(TRANSCONDUCTORS)) if gm_scale is None else gm_scale
     cap_scale = np.ones(len(NODE_LOADS)) if cap_scale is None else cap_scale
+    tap = params.loads["tap"] if tap is None else tap
 
     matrix[:, 0, 0] += 1 / (2 * source_ohms)
     for number, (node_in, node_out, orientation) in enumerate(TRANSCONDUCTORS):
@@ -269,6 +293,8 @@ def node_matrix(freq, params, code, gm_scale=None, cap_scale=None,
         for name in loads:
             if name == "cap":
                 matrix[:, k, k] += params.caps[code].y(s, cap_scale[number])
+            elif name == "tap":
+                matrix[:, k, k] += tap.y(s)
             else:
                 matrix[:, k, k] += params.loads[name].y(s)
     matrix[:, OUTPUT, OUTPUT] += s * next_stage_f / 2
@@ -460,20 +486,30 @@ def dynamic_range_db(params, code=0, limit_dbc=-40.0):
 # tester's de-embedding
 
 def tester_cutoffs(params, code):
-    """Core cutoff, the pad's cutoff, and the pad's after the reference path is subtracted.
+    """Core cutoff in mission mode, the pad's in test, and the pad's with the reference subtracted.
 
-    The main path is the filter's output through the tap, mux and buffer; the reference path
-    is the same chain driven from a 50 Ohm source on refp and refn.
+    In test the tap drives channel 0 and the buffer, which changes the admittance that it puts on
+    the filter's output, so the main path starts from H_test, the core's response with that
+    admittance. With Gs = 1/(2 Rs) of the tester's source on refp and refn,
+
+        main = H_test P_main        reference = P_ref Gs / (Gs + Y_rtap + Y_hold)
+
+    P_main runs from the tap's input, at the output's level, to the pads, and P_ref from the
+    reference tap's input, at the level that the tester drives, to the reference pads. Y_rtap is
+    the reference tap's input and Y_hold the nf_cmsense that holds refp and refn. A tap's input
+    in test moves with frequency more than a capacitance with its series resistance can follow,
+    so both tap admittances are the block runs' own tables.
     """
     freq = sweep_grid(params, code)
     s = _laplace(freq)
     core = response(freq, params, code)
-
-    path = log_interpolate(params.path_freq, params.path, freq)
+    core_test = response(freq, params, code, tap=params.tap_test)
     source = 1 / (2 * SOURCE_OHMS)
-    reference_input = source / (source + params.loads["tap"].y(s) + params.loads["sense"].y(s))
-    main = core * path
-    reference = path * reference_input
+    reference_tap = params.reference_tap.y(s)
+    hold = params.loads["sense"].y(s)
+
+    main = core_test * params.main_path.at(freq)
+    reference = params.reference_path.at(freq) * source / (source + reference_tap + hold)
     return {
         "core": measure.cutoff(freq, core),
         "pad": measure.cutoff(freq, main),

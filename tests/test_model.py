@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from nectune import model
+from nectune.measure import cutoff
 from nectune.model import ModelError
 
 GM = 2 * math.pi * 1e9 * 1e-12
@@ -13,9 +14,14 @@ Q1, Q2 = 0.5412, 1.3066
 IDEAL = {"source_ohms": 1e-3, "next_stage_f": 0.0}
 
 
+def table(freq, values):
+    values = np.asarray(values, dtype=complex)
+    return {"freq": list(freq), "re": values.real.tolist(), "im": values.imag.tolist()}
+
+
 def ideal_table(noise_density=1e-30, sense_density=1e-30, cubic=0.0):
     """Parameter table of a lossless Butterworth: every parasitic zero, damping gm/Q."""
-    freq = np.logspace(5, 11, 13).tolist()
+    freq = np.logspace(5, 11, 121).tolist()
     volts = np.linspace(-1, 1, 401)
     zero = {"g": 0.0, "c": 0.0, "r": 0.0}
     quiet = [noise_density] * len(freq)
@@ -31,7 +37,8 @@ def ideal_table(noise_density=1e-30, sense_density=1e-30, cubic=0.0):
         "noise": {"freq": freq, **{name: quiet for name in
                                    ("gm", "cml", "cmload", "gdq1", "gdq2", "cap0", "cap15")},
                   "sense": [sense_density] * len(freq)},
-        "path": {"freq": freq, "re": [1.0] * len(freq), "im": [0.0] * len(freq)},
+        **{name: table(freq, np.full(len(freq), value))
+           for name, value in (("tap_test", 0.0), ("reference_tap", 0.0), ("main_path", 1.0), ("reference_path", 1.0))},
     }
     return {"modes": {"hi": mode, "lo": json.loads(json.dumps(mode))}}
 
@@ -115,19 +122,66 @@ def test_amplitude_at_thd_limit(tmp_path):
 
 # de-embedding
 
-def test_reference_subtraction_removes_the_path(tmp_path):
-    table = ideal_table()
-    freq = np.array(table["modes"]["hi"]["path"]["freq"])
-    pole = 1 / (1 + 1j * freq / 1.5e9)
-    for mode in table["modes"].values():
-        mode["path"]["re"] = pole.real.tolist()
-        mode["path"]["im"] = pole.imag.tolist()
+def pole(f_hz):
+    return lambda freq: 1 / (1 + 1j * freq / f_hz)
+
+
+def params_with_paths(tmp_path, main=pole(1.5e9), reference=pole(1.5e9), tap_test_f=0.0, reference_tap_f=0.0):
+    """Ideal filter with the given test paths, and each tap's input in test as a capacitance."""
+    parameters = ideal_table()
+    for mode in parameters["modes"].values():
+        freq = np.array(mode["main_path"]["freq"])
+        mode["main_path"] = table(freq, main(freq))
+        mode["reference_path"] = table(freq, reference(freq))
+        mode["tap_test"] = table(freq, 2j * math.pi * freq * tap_test_f)
+        mode["reference_tap"] = table(freq, 2j * math.pi * freq * reference_tap_f)
     path = tmp_path / "parameters.json"
-    path.write_text(json.dumps(table))
-    params = model.load_parameters(path)["hi"]
+    path.write_text(json.dumps(parameters))
+    return model.load_parameters(path)["hi"]
+
+
+def expected_cutoff(params, extra):
+    """Cutoff of the mission-mode core times an extra response, solved apart from the model's tester view."""
+    freq = model.sweep_grid(params, 0)
+    return cutoff(freq, model.response(freq, params, 0) * extra(freq))
+
+
+def test_reference_subtraction_removes_the_path(tmp_path):
+    params = params_with_paths(tmp_path)
     tester = model.tester_cutoffs(params, 0)
+    assert tester["core"] == pytest.approx(model.cutoff(params, 0), rel=1e-9)
     assert tester["pad"] < 0.95 * tester["core"]
     assert tester["deembedded"] == pytest.approx(tester["core"], rel=0.003)
+
+
+def test_reference_path_comes_from_its_own_run(tmp_path):
+    # the reference tap at another level adds a pole of 2 GHz that the main path does not have,
+    # and its subtraction leaves the inverse of that pole on the tester's view
+    params = params_with_paths(tmp_path, reference=lambda freq: pole(1.5e9)(freq) * pole(2e9)(freq))
+    tester = model.tester_cutoffs(params, 0)
+    expected = expected_cutoff(params, lambda freq: 1 + 1j * freq / 2e9)
+    assert expected > 1.02 * tester["core"]
+    assert tester["deembedded"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_main_path_carries_the_test_load(tmp_path):
+    params = params_with_paths(tmp_path, tap_test_f=0.2e-12)
+    tester = model.tester_cutoffs(params, 0)
+    in_test = model.cutoff(params, 0, tap=params.tap_test)
+    assert in_test < 0.98 * model.cutoff(params, 0)
+    assert tester["core"] == pytest.approx(model.cutoff(params, 0), rel=1e-9)
+    assert tester["deembedded"] == pytest.approx(in_test, rel=1e-3)
+
+
+def test_reference_input_is_loaded_by_the_reference_tap(tmp_path):
+    # 3.2 pF against the 50 Ohm source on each side puts a pole near 500 MHz on the reference input
+    c = 3.2e-12
+    params = params_with_paths(tmp_path, reference_tap_f=c)
+    tester = model.tester_cutoffs(params, 0)
+    source = 1 / (2 * model.SOURCE_OHMS)
+    expected = expected_cutoff(params, lambda freq: 1 + 2j * math.pi * freq * c / source)
+    assert expected > 1.02 * tester["core"]
+    assert tester["deembedded"] == pytest.approx(expected, rel=1e-3)
 
 
 # parameter file
@@ -152,6 +206,8 @@ def test_garbled_parameter_file(tmp_path):
     lambda table: table["modes"]["hi"]["loads"]["gdq1"].update(g=float("nan")),
     lambda table: table["modes"]["hi"]["noise"]["gm"].pop(),
     lambda table: table["modes"]["hi"]["dc"]["volts"].reverse(),
+    lambda table: table["modes"]["hi"].pop("reference_path"),
+    lambda table: table["modes"]["lo"].pop("tap_test"),
 ])
 def test_damaged_parameter_file(tmp_path, damage):
     table = ideal_table()
