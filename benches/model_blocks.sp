@@ -104,17 +104,14 @@ vkp15 kp15 hold dc 0 ac 0.5
 vkn15 kn15 hold dc 0 ac -0.5
 xcap15 kp15 kn15 b1 b1 b1 b1 vdd 0 nf_cap
 
-* output tap in mission mode, every channel open, buffer off
+* output tap in mission mode, every channel open
+* The mux outputs are held: in the top cell they float on the idle buffer's gates, which keeps
+* them near AC ground, and left floating here they fail the DC sweep's operating point at slow.
 vtmp tmp hold dc 0 ac 0.5
 vtmn tmn hold dc 0 ac -0.5
 xtapm tmp tmn mtapn mtapp hi hi_b vbp vbn vdd 0 nf_gm
 xtapml mtapp mtapn mtapp mtapn hi hi_b vbp vbn vdd 0 nf_gm
-xmuxm mtapp mtapn hold hold hold hold mmuxp mmuxn b0 b0 b0 vdd 0 nf_mux
-xbufm mmuxp mmuxn mpadp mpadn b0 vbt vddt 0 nf_buf
-xmpadp mpadp vddt 0 nf_pad
-xmpadn mpadn vddt 0 nf_pad
-rmpp mpadp vddt 50
-rmpn mpadn vddt 50
+xmuxm mtapp mtapn hold hold hold hold hold hold b0 b0 b0 vdd 0 nf_mux
 
 * output tap into the test path, channel 0 on, buffer on, pads as in the benches
 vtpp tpp hold dc 0 ac 0.5
