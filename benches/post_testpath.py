@@ -1,4 +1,4 @@
-"""Tester-path cutoff after reference subtraction at the four end settings, and test mux off-isolation."""
+"""Tester-path cutoff after reference subtraction at the end settings, and test mux off-isolation."""
 import os
 import pathlib
 import sys

@@ -394,6 +394,72 @@ Planted model fault
    the agreement row at tt, because a fault in the filter's configuration reruns all of its
    rows for the clean baseline.
 
+Test path at four settings
+--------------------------
+
+The tester's de-embedded cutoff is now checked at all four end settings, where the testpath
+bench ran hi0 and lo15 only, and the model gives the same four. The table lists the tester's
+cutoff against the core probe in percent, with its sign from the bench's fc_core and fc_tester.
+The transistor columns are ``signoff sim signoff/nectunefilter.toml testpath --corner tt -j 2``
+and ``--corner slow`` with nf_gm and nf_cap extracted and the other cells on their schematics,
+at commit 1b3057d for refp and refn at vdd/2 and at 5b0c8fb for the output's level. The model
+columns are ``signoff sim signoff/nectunefilter.toml model`` at commit 15f6732 on the same
+netlists, and its vdd/2 column is that bench at tt at commit 21a2ab3 with the reference chain
+moved to vdd/2 in a scratch copy of benches/model_blocks.sp.
+
+=======  =========  ============  ===========  ============  ===========  ============  ============
+Setting  tt, vdd/2  tt, output    slow, vdd/2  slow, output  Model tt,    Model tt,     Model slow,
+                    level                      level         vdd/2        output level  output level
+=======  =========  ============  ===========  ============  ===========  ============  ============
+hi0      -1.65      +0.49         -2.42        +0.52         -2.21        +0.66         +0.44
+hi15     -0.63      -0.23         -0.47        -0.13         -0.54        -0.02         -0.03
+lo0      +0.10      +0.37         -0.21        +0.36         -0.24        +0.34         +0.29
+lo15     -0.07      -0.05         -0.07        -0.03         -0.11        -0.06         -0.04
+=======  =========  ============  ===========  ============  ===========  ============  ============
+
+With the reference at vdd/2 the error was largest in high mode at code 0, and small in low mode
+at code 0, where the tap's own pole lies near the cutoff. The filter's output sits 17 to 27 mV
+below vdd/2 at tt and 22 to 24 mV below at slow (ref_level figures of the 5b0c8fb runs), and a
+tap's output moves about as far the other way. In a scratch copy of the testpath deck at tt,
+high mode, code 0, the reference tap's output sat at 516 mV against 541 mV for the main tap.
+Channel 0 passes the tap's output into the buffer's input with a pole near 1.2 GHz, and its
+on-resistance follows that level. At 1 GHz the reference channel lost 0.35 dB less than the
+main one while the two taps differed by 0.03 dB, so the subtraction left part of the main
+path's roll-off in the tester's view.
+
+The fix is in the test procedure. The tester drives refp and refn at the output's level,
+which it finds at the pins: vcmref on refp and refn with its sources at high impedance, plus
+vcm - vcmref from the common-mode channel, scaled by the DC gain and offset that the bypass
+gives (datasheet, Production test). The bench takes the same steps through the pins and lands
+within 0.7 to 0.8 mV of the output's level at tt and 1.2 to 1.5 mV at slow. What is left is
+mostly the change of the tap's load on the output when channel 0 and the buffer come on. The
+same scratch copy, probing the core with test_en high, gives +0.13, -0.28, +0.32 and -0.05
+percent at tt in the table's order. Note also that a level on refp and refn away from vcmref
+pulls vcmref through the 62 kOhm hold resistors. At slow in low mode vcmref moved 0.74 mV
+between open pins and vdd/2 through 50 Ohm, which is why the low-mode core cutoffs of the two
+slow runs differ by up to 0.09 percent.
+
+The model took its reference path from the main path's block run, so it could not see the
+level and gave 0.27 percent where the transistors gave 1.65 (tt, fresh-clone CI at b28dd4d).
+The block runs now hold a reference chain of their own (tap, load, a mux copy with channel 0
+on, buffer and pads, as in the top cell), driven at the level that the tester sets. That level
+is the output's, and the block runs hold every filter node at vcmref, so the reference tap is
+held there too. At vdd/2, 36 mV above vcmref at tt, the model gives 2.21 percent at hi0,
+against 1.65 percent on the transistors with their output 27 mV below vdd/2.
+
+A third tap copy with every channel open now gives the tap's load in mission mode. In high mode
+at tt that load is 127 to 128 fF between 190 MHz and 1 GHz, while the tap in test shows 127 fF
+at 190 MHz and 120 fF at 1 GHz (the model bench's block runs at tt). The mission load is fitted
+like the other loads. The two taps' inputs in test are kept as tables, because a capacitance
+with its series resistance, fitted at the code-0 pole frequency, gave the test load's shift of
+the code-15 cutoff the wrong sign in both modes. The mission load moved model_agreement from
+0.74 to 0.35 percent at tt, from 0.70 to 0.36 percent at fast and from 0.68 to 0.79 percent at
+slow, where low mode now reads 0.5 and 0.8 percent low at codes 0 and 15 (model bench at each
+corner, commit 15f6732). The mission tap's mux outputs are held at vcmref in the block runs.
+Left floating on an idle buffer as in the top cell, they sent the high-mode DC sweep at slow
+into a transient operating point that had not ended after 8 minutes, and held they give the
+same figures at tt.
+
 nf_ctrl
 -------
 

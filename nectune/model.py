@@ -39,7 +39,7 @@ TRANSCONDUCTORS = (
 )
 
 # One-port loads on each node; "cap" is the node's capacitor array at the selected code, and
-# "tap" the output tap as mission mode leaves it (channel 0 open, buffer off)
+# "tap" the output tap as mission mode leaves it, with every test channel open
 NODE_LOADS = {
     "v1a": ("cml", "cmload", "gdq1", "cap"),
     "v2a": ("cml", "cap"),
@@ -232,8 +232,9 @@ def mode_parameters(table, where):
             raise ModelError(f"{where}.noise.{name} must be positive")
         noise[name] = Spectrum(noise_freq, density)
 
-    test = [_table(table, name, where) for name in ("tap_test", "reference_tap", "main_path", "reference_path")]
-    return ModeParameters(gm, loads, caps, curves, noise, *test)
+    tables = [_table(table, name, where)
+              for name in ("tap_test", "reference_tap", "main_path", "reference_path")]
+    return ModeParameters(gm, loads, caps, curves, noise, *tables)
 
 
 def load_parameters(path):

@@ -14,7 +14,7 @@ Q1, Q2 = 0.5412, 1.3066
 IDEAL = {"source_ohms": 1e-3, "next_stage_f": 0.0}
 
 
-def table(freq, values):
+def tabulated(freq, values):
     values = np.asarray(values, dtype=complex)
     return {"freq": list(freq), "re": values.real.tolist(), "im": values.imag.tolist()}
 
@@ -37,8 +37,10 @@ def ideal_table(noise_density=1e-30, sense_density=1e-30, cubic=0.0):
         "noise": {"freq": freq, **{name: quiet for name in
                                    ("gm", "cml", "cmload", "gdq1", "gdq2", "cap0", "cap15")},
                   "sense": [sense_density] * len(freq)},
-        **{name: table(freq, np.full(len(freq), value))
-           for name, value in (("tap_test", 0.0), ("reference_tap", 0.0), ("main_path", 1.0), ("reference_path", 1.0))},
+        "tap_test": tabulated(freq, np.zeros(len(freq))),
+        "reference_tap": tabulated(freq, np.zeros(len(freq))),
+        "main_path": tabulated(freq, np.ones(len(freq))),
+        "reference_path": tabulated(freq, np.ones(len(freq))),
     }
     return {"modes": {"hi": mode, "lo": json.loads(json.dumps(mode))}}
 
@@ -126,22 +128,23 @@ def pole(f_hz):
     return lambda freq: 1 / (1 + 1j * freq / f_hz)
 
 
-def params_with_paths(tmp_path, main=pole(1.5e9), reference=pole(1.5e9), tap_test_f=0.0, reference_tap_f=0.0):
+def params_with_paths(tmp_path, main=pole(1.5e9), reference=pole(1.5e9),
+                      tap_test_f=0.0, reference_tap_f=0.0):
     """Ideal filter with the given test paths, and each tap's input in test as a capacitance."""
     parameters = ideal_table()
     for mode in parameters["modes"].values():
         freq = np.array(mode["main_path"]["freq"])
-        mode["main_path"] = table(freq, main(freq))
-        mode["reference_path"] = table(freq, reference(freq))
-        mode["tap_test"] = table(freq, 2j * math.pi * freq * tap_test_f)
-        mode["reference_tap"] = table(freq, 2j * math.pi * freq * reference_tap_f)
+        mode["main_path"] = tabulated(freq, main(freq))
+        mode["reference_path"] = tabulated(freq, reference(freq))
+        mode["tap_test"] = tabulated(freq, 2j * math.pi * freq * tap_test_f)
+        mode["reference_tap"] = tabulated(freq, 2j * math.pi * freq * reference_tap_f)
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(parameters))
     return model.load_parameters(path)["hi"]
 
 
 def expected_cutoff(params, extra):
-    """Cutoff of the mission-mode core times an extra response, solved apart from the model's tester view."""
+    """Cutoff of the mission-mode core times an extra response, outside the model's tester view."""
     freq = model.sweep_grid(params, 0)
     return cutoff(freq, model.response(freq, params, 0) * extra(freq))
 
