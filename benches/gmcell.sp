@@ -1,4 +1,4 @@
-nectunefilter gmcell: nf_gm transconductance in both modes and the integrator DC gain
+nectunefilter gmcell: nf_gm transconductance in both modes, the tails' own cut, low-mode THD and the integrator DC gain
 .option method=gear reltol=1e-4
 
 vsup vsup 0 {vdd}
@@ -17,13 +17,17 @@ rhib hi_b_s hi_b 1k
 
 * transconductance: outputs held at mid-rail
 vcmb cmbuf 0 {vdd/2}
-vgp gp_s cmbuf dc 0 ac 0.5
-vgn gn_s cmbuf dc 0 ac -0.5
+vgp gp_s cmbuf dc 0 ac 0.5 sin(0 0.0375 25e6)
+vgn gn_s cmbuf dc 0 ac -0.5 sin(0 -0.0375 25e6)
 rgp gp_s gp 50
 rgn gn_s gn 50
 vop op cmbuf 0
 von on cmbuf 0
 xgm gp gn op on hi hi_b vbp vbn vdd 0 nf_gm
+
+* joins the two sides' inner rails for the tails' own cut, open otherwise
+rjoinp xgm.vddip xgm.vddin 1e12
+rjoinn xgm.vssip xgm.vssin 1e12
 
 * integrator: nf_gm into its node load and the next stage's input
 vip ip_s cmbuf dc 0 ac 0.5
@@ -87,21 +91,51 @@ if real(ratio) >= 0
   let adc_lo = -abs(ratio)
 end
 
+
+* The tails' own cut is the high-mode gm over the low-mode gm with the sides' rails joined,
+* which takes the degeneration out and leaves the tails alone.
+alter rjoinp = 1e-3
+alter rjoinn = 1e-3
+set before = "$curplot"
+ac lin 1 1e3 1e3
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
+let gm_joined = real(i(von) - i(vop))
+set gmjoined = "$&gm_joined"
+alter rjoinp = 1e12
+alter rjoinn = 1e12
+
+* 75 mV differential peak at 25 MHz into the held outputs, low mode; post_gmcell.py takes
+* the THD of the output current over the last four periods
+set before = "$curplot"
+tran 50p 320n 0 50p
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
+let iout = i(von) - i(vop)
+write gmcell_lo.raw iout
+
 let gm_hi_ms = 0
 let gm_lo_ms = 0
 let gm_ratio = 0
+let tail_cut = 0
 let adc_hi_vv = 0
 let adc_lo_vv = 0
 if $good = 1
   let gm_hi_ms = $gmhi * 1000
   let gm_lo_ms = gm_lo * 1000
   let gm_ratio = $gmhi / gm_lo
+  let tail_cut = $gmhi / $gmjoined
   let adc_hi_vv = $adchi
   let adc_lo_vv = adc_lo
 end
 echo "gm_hi_ms = $&gm_hi_ms"
 echo "gm_lo_ms = $&gm_lo_ms"
 echo "gm_ratio = $&gm_ratio"
+echo "tail_cut = $&tail_cut"
 echo "adc_hi = $&adc_hi_vv"
 echo "adc_lo = $&adc_lo_vv"
 .endc

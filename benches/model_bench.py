@@ -229,7 +229,7 @@ def main():
     _, error = model.worst_error_pct(predicted, transistors)
     figure("fc_err_pct", abs(error))
 
-    # noise, linearity and dynamic range at code 0, high mode
+    # noise, linearity and dynamic range at code 0, both modes
     high = params["hi"]
     sense = high.noise["sense"].density[0] / (4 * model.BOLTZMANN * kelvin() * high.loads["sense"].g)
     figure("sense_noise_ratio", sense)
@@ -240,9 +240,10 @@ def main():
     figure("noise_uvrms", dynamic["noise_rms_v"] * 1e6)
     figure("thd40_vppd", dynamic["input_vppd"])
     figure("dr_db", dynamic["dr_db"])
+    figure("thd_lo_dbc", model.third_harmonic_dbc(params["lo"], 0, THD_VPPD / 2, predicted["lo0"] / 4))
     low = model.dynamic_range_db(params["lo"], 0)
     figure("noise_lo0_uvrms", low["noise_rms_v"] * 1e6)
-    figure("dr_lo0_db", low["dr_db"])
+    figure("dr_lo_db", low["dr_db"])
 
     # tester's view, raw and with the reference path subtracted, over all 32 settings
     errors = {}

@@ -18,8 +18,8 @@ xtp_p vddip vbp vdd vdd sg13_lv_pmos w=113.3u l=0.5u ng=14
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=113.3u l=0.5u ng=14
 xtn_p vssip vbn vss vss sg13_lv_nmos w=5.31u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=5.31u l=1u ng=1
-xrdp vddip vddin vss rppd w=1.6u l=10u b=0
-xrdn vssip vssin vss rppd w=1.6u l=10u b=0
+xrdp vddip vddin vss rppd w=1.3u l=10u b=0
+xrdn vssip vssin vss rppd w=1.3u l=10u b=0
 
 * wire load estimate
 cwp p vss 5f

@@ -18,8 +18,8 @@ xtp_p vddip vbp vdd vdd sg13_lv_pmos w=43.52u l=0.5u ng=5
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=43.52u l=0.5u ng=5
 xtn_p vssip vbn vss vss sg13_lv_nmos w=2.04u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=2.04u l=1u ng=1
-xrdp vddip vddin vss rppd w=0.58u l=10u b=0
-xrdn vssip vssin vss rppd w=0.58u l=10u b=0
+xrdp vddip vddin vss rppd w=0.44u l=10u b=0
+xrdn vssip vssin vss rppd w=0.44u l=10u b=0
 
 * wire load estimate
 cwp p vss 5f

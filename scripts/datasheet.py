@@ -189,7 +189,7 @@ MODEL_ROWS = (
     ("thd40_vppd", "Input at -40 dBc THD, high mode, code 0", "Vppd"),
     ("dr_db", "Dynamic range, output at -40 dBc THD against the output noise", "dB"),
     ("noise_lo0_uvrms", "Output noise, low mode, code 0", "uVrms"),
-    ("dr_lo0_db", "Dynamic range, low mode, code 0", "dB"),
+    ("dr_lo_db", "Dynamic range, low mode, code 0", "dB"),
     ("pad_err_pct", "Pad cutoff against the core's, worst of 32 settings, no subtraction", "%"),
     ("deembed_err_pct", "The same after the reference path is subtracted", "%"),
 )
