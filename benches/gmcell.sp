@@ -90,6 +90,8 @@ let adc_lo = abs(ratio)
 if real(ratio) >= 0
   let adc_lo = -abs(ratio)
 end
+set gmlo = "$&gm_lo"
+set adclo = "$&adc_lo"
 
 
 * The tails' own cut is the high-mode gm over the low-mode gm with the sides' rails joined,
@@ -126,11 +128,11 @@ let adc_hi_vv = 0
 let adc_lo_vv = 0
 if $good = 1
   let gm_hi_ms = $gmhi * 1000
-  let gm_lo_ms = gm_lo * 1000
-  let gm_ratio = $gmhi / gm_lo
+  let gm_lo_ms = $gmlo * 1000
+  let gm_ratio = $gmhi / $gmlo
   let tail_cut = $gmhi / $gmjoined
   let adc_hi_vv = $adchi
-  let adc_lo_vv = adc_lo
+  let adc_lo_vv = $adclo
 end
 echo "gm_hi_ms = $&gm_hi_ms"
 echo "gm_lo_ms = $&gm_lo_ms"

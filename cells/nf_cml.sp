@@ -9,17 +9,17 @@ xmcn_p p p vsscp vss sg13_lv_nmos w=11.25u l=0.4u ng=6
 xmcp_p p p vddcp vdd sg13_lv_pmos w=30.38u l=0.24u ng=16
 xmcn_n n n vsscn vss sg13_lv_nmos w=11.25u l=0.4u ng=6
 xmcp_n n n vddcn vdd sg13_lv_pmos w=30.38u l=0.24u ng=16
-xsscp_p vddcp hi_b vdd vdd sg13_lv_pmos w=122.5u l=0.13u ng=31
-xsscp_n vddcn hi_b vdd vdd sg13_lv_pmos w=122.5u l=0.13u ng=31
+xsscp_p vddcp hi_b vdd vdd sg13_lv_pmos w=91.9u l=0.13u ng=6
+xsscp_n vddcn hi_b vdd vdd sg13_lv_pmos w=91.9u l=0.13u ng=6
 xsscn_p vsscp hi vss vss sg13_lv_nmos w=42.11u l=0.13u ng=11
 xsscn_n vsscn hi vss vss sg13_lv_nmos w=42.11u l=0.13u ng=11
-xtpc_p vddcp vbp vdd vdd sg13_lv_pmos w=30.64u l=0.5u ng=4
-xtpc_n vddcn vbp vdd vdd sg13_lv_pmos w=30.64u l=0.5u ng=4
+xtpc_p vddcp vbp vdd vdd sg13_lv_pmos w=26.81u l=0.5u ng=4
+xtpc_n vddcn vbp vdd vdd sg13_lv_pmos w=26.81u l=0.5u ng=4
 xtnc_p vsscp vbn vss vss sg13_lv_nmos w=1.44u l=1u ng=1
 xtnc_n vsscn vbn vss vss sg13_lv_nmos w=1.44u l=1u ng=1
 * nf_gm's resistors scaled to the narrower devices
-xrdcp vddcp vddcn vss rppd w=1u l=20u b=0
-xrdcn vsscp vsscn vss rppd w=1u l=20u b=0
+xrdcp vddcp vddcn vss rppd w=1u l=18u b=0
+xrdcn vsscp vsscn vss rppd w=1u l=18u b=0
 
 * Gmb, cross-coupled, 9 percent wider than Gmc, so gmb - gmc cancels most of the node's
 * output conductance in high mode while the nominal net stays positive at every corner
@@ -27,20 +27,20 @@ xmbn_p n p vssbp vss sg13_lv_nmos w=12.26u l=0.4u ng=6
 xmbp_p n p vddbp vdd sg13_lv_pmos w=33.1u l=0.24u ng=16
 xmbn_n p n vssbn vss sg13_lv_nmos w=12.26u l=0.4u ng=6
 xmbp_n p n vddbn vdd sg13_lv_pmos w=33.1u l=0.24u ng=16
-xssbp_p vddbp hi_b vdd vdd sg13_lv_pmos w=133.5u l=0.13u ng=33
-xssbp_n vddbn hi_b vdd vdd sg13_lv_pmos w=133.5u l=0.13u ng=33
+xssbp_p vddbp hi_b vdd vdd sg13_lv_pmos w=100.1u l=0.13u ng=6
+xssbp_n vddbn hi_b vdd vdd sg13_lv_pmos w=100.1u l=0.13u ng=6
 xssbn_p vssbp hi vss vss sg13_lv_nmos w=45.89u l=0.13u ng=11
 xssbn_n vssbn hi vss vss sg13_lv_nmos w=45.89u l=0.13u ng=11
-xtpb_p vddbp vbp vdd vdd sg13_lv_pmos w=33.36u l=0.5u ng=4
-xtpb_n vddbn vbp vdd vdd sg13_lv_pmos w=33.36u l=0.5u ng=4
+xtpb_p vddbp vbp vdd vdd sg13_lv_pmos w=29.19u l=0.5u ng=4
+xtpb_n vddbn vbp vdd vdd sg13_lv_pmos w=29.19u l=0.5u ng=4
 xtnb_p vssbp vbn vss vss sg13_lv_nmos w=1.56u l=1u ng=1
 xtnb_n vssbn vbn vss vss sg13_lv_nmos w=1.56u l=1u ng=1
 * In low mode the devices run at about three times the old current density, where go over
 * gm is higher, and a 9 percent Gmb excess no longer covers it. Gmb's resistors are 10 percent
 * shorter than Gmc's, so Gmb is degenerated less and its excess grows to about 15 percent in
-* low mode alone (20 um left the gmcell bench's low-mode gain at 18, 17 um at 466 at slow).
-xrdbp vddbp vddbn vss rppd w=1u l=18u b=0
-xrdbn vssbp vssbn vss rppd w=1u l=18u b=0
+* low mode alone (equal lengths left the gmcell bench's low-mode gain at 18 at tt).
+xrdbp vddbp vddbn vss rppd w=1u l=16.2u b=0
+xrdbn vssbp vssbn vss rppd w=1u l=16.2u b=0
 
 * wire load estimate
 cwp p vss 5f

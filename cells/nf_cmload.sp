@@ -15,16 +15,16 @@ xmbn_n p n vssin vss sg13_lv_nmos w=12u l=0.4u ng=6
 xmbp_n p n vddin vdd sg13_lv_pmos w=32.4u l=0.24u ng=16
 
 * shunts, tails and degeneration as nf_cml
-xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=64
-xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=64
+xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=192u l=0.13u ng=12
+xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=192u l=0.13u ng=12
 xssn_p vssip hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
 xssn_n vssin hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
-xtp_p vddip vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
-xtp_n vddin vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=4
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=4
 xtn_p vssip vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
-xrdp vddip vddin vss rppd w=1u l=10u b=0
-xrdn vssip vssin vss rppd w=1u l=10u b=0
+xrdp vddip vddin vss rppd w=1u l=9u b=0
+xrdn vssip vssin vss rppd w=1u l=9u b=0
 
 * wire load estimate
 cwp p vss 5f

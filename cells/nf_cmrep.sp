@@ -8,7 +8,7 @@ xhp vcmref vcmref vdd vdd sg13_lv_pmos w=16.2u l=0.24u ng=8
 * low-mode replica, half of one signal inverter on half of one side's nf_gm tails
 xln vrep vrep rn vss sg13_lv_nmos w=12u l=0.4u ng=6
 xlp vrep vrep rp vdd sg13_lv_pmos w=32.4u l=0.24u ng=16
-xtp rp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xtp rp vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 
 * half of a side's triode tail as two unit devices in series, which tracks the
 * unit tail better than one narrower or longer device

@@ -10,16 +10,16 @@ xmn_n n n vssin vss sg13_lv_nmos w=42.48u l=0.4u ng=21
 xmp_n n n vddin vdd sg13_lv_pmos w=114.7u l=0.24u ng=57
 
 * shunts, tails and degeneration as nf_gm, scaled
-xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=453.2u l=0.13u ng=114
-xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=453.2u l=0.13u ng=114
+xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=339.8u l=0.13u ng=21
+xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=339.8u l=0.13u ng=21
 xssn_p vssip hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=38
 xssn_n vssin hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=38
-xtp_p vddip vbp vdd vdd sg13_lv_pmos w=113.3u l=0.5u ng=14
-xtp_n vddin vbp vdd vdd sg13_lv_pmos w=113.3u l=0.5u ng=14
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=99.1u l=0.5u ng=7
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=99.1u l=0.5u ng=7
 xtn_p vssip vbn vss vss sg13_lv_nmos w=5.31u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=5.31u l=1u ng=1
-xrdp vddip vddin vss rppd w=1.3u l=10u b=0
-xrdn vssip vssin vss rppd w=1.3u l=10u b=0
+xrdp vddip vddin vss rppd w=1.52u l=9u b=0
+xrdn vssip vssin vss rppd w=1.52u l=9u b=0
 
 * wire load estimate
 cwp p vss 5f

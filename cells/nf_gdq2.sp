@@ -10,16 +10,16 @@ xmn_n n n vssin vss sg13_lv_nmos w=16.32u l=0.4u ng=8
 xmp_n n n vddin vdd sg13_lv_pmos w=44.06u l=0.24u ng=22
 
 * shunts, tails and degeneration as nf_gm, scaled
-xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=174.08u l=0.13u ng=44
-xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=174.08u l=0.13u ng=44
+xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=130.6u l=0.13u ng=8
+xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=130.6u l=0.13u ng=8
 xssn_p vssip hi vss vss sg13_lv_nmos w=59.84u l=0.13u ng=16
 xssn_n vssin hi vss vss sg13_lv_nmos w=59.84u l=0.13u ng=16
-xtp_p vddip vbp vdd vdd sg13_lv_pmos w=43.52u l=0.5u ng=5
-xtp_n vddin vbp vdd vdd sg13_lv_pmos w=43.52u l=0.5u ng=5
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=38.08u l=0.5u ng=3
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=38.08u l=0.5u ng=3
 xtn_p vssip vbn vss vss sg13_lv_nmos w=2.04u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=2.04u l=1u ng=1
-xrdp vddip vddin vss rppd w=0.44u l=10u b=0
-xrdn vssip vssin vss rppd w=0.44u l=10u b=0
+xrdp vddip vddin vss rppd w=0.54u l=9u b=0
+xrdn vssip vssin vss rppd w=0.54u l=9u b=0
 
 * wire load estimate
 cwp p vss 5f

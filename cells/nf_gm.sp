@@ -20,24 +20,24 @@ xmp2 outn inn vddin vdd sg13_lv_pmos w=64.8u l=0.24u ng=16
 * put its capacitance straight across the degeneration and cost low-mode Q at code 0
 * 16 um PMOS fingers keep the drawn cell's device count low; each switch row has a well tie
 * beside it for the latch-up rule
-xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=16
-xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=256u l=0.13u ng=16
+xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=192u l=0.13u ng=12
+xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=192u l=0.13u ng=12
 xssn_p vssip hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
 xssn_n vssin hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
 
 * low-mode tails, one pair a side
-* PMOS tail mirrors nf_bias, about 53 uA a side at tt; 0.5 um rather than the reference's
-* 1 um keeps the gate load on vbp, and so the start-up time, low, at 64 um; 16 um fingers as the shunts
-xtp_p vddip vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=4
-xtp_n vddin vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=4
+* PMOS tail mirrors nf_bias, about 45 uA a side at tt; 0.5 um rather than the reference's
+* 1 um keeps the gate load on vbp, and so the start-up time, low, at 56 um; 16 um fingers as the shunts
+xtp_p vddip vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=4
+xtp_n vddin vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=4
 * NMOS tails in triode, gate set by the replica loop; 3 um keeps vbn near 0.6 V
 xtn_p vssip vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 
-* low-mode degeneration between the sides' rails, about 2.7 kOhm each
+* low-mode degeneration between the sides' rails, about 2.4 kOhm each
 * The devices run at three times the old low-mode current and the resistors take gm down to
 * about 0.8 mS at tt, so the inverters keep their overdrive at the specified swing. The
 * resistors carry almost no current in high mode, where the shunts tie both ends to the supply.
-xrdp vddip vddin vss rppd w=1u l=10u b=0
-xrdn vssip vssin vss rppd w=1u l=10u b=0
+xrdp vddip vddin vss rppd w=1u l=9u b=0
+xrdn vssip vssin vss rppd w=1u l=9u b=0
 .ends nf_gm
