@@ -218,7 +218,7 @@ nf_gm (doc/layout_nf_gm.png) is built in six device rows, from the bottom:
 - NMOS inverters
 - PMOS inverters
 - well tie (vdd)
-- PMOS shunts, xssp_p on the left and xssp_n on the right
+- PMOS shunts, xssp_p on the left and xssp_n on the right, 2 um apart
 - PMOS tails, interleaved ABBA
 - well tie (vdd), and xrdp above the well
 
@@ -242,14 +242,26 @@ from the middle and the input straps 1.8 and 4.2 um. Of 23 strap placements that
 extracted these gave the least capacitance, because the straps cross the rows' Metal1
 columns and the place of each crossing counts.
 
-Each half of a rail track is strapped in Metal3 past the end of its row and near its middle.
-The NMOS straps end on full-length tracks of vssip and vssin above the NMOS switch row, and
-the PMOS straps run on over both PMOS switch rows to the tracks of vddip and vddin below each
-of them. The rails carry Metal2 labels with their own names, so the extracted netlist keeps
-vddip, vddin, vssip and vssin and a testbench can reach them as, for example, xgm.vddip. In
-the switch rows the p side's devices sit on the left and the n side's on the right. Where the
-schematic has bridge switches (xbrp, xbrn), each half of a switch row also holds half of the
-bridge next to the middle. The tie strips lie between the signal tracks and the switch rows,
+The inner rails are routed so that the two rails of a pair never run side by side, because
+every capacitance on them shunts the low-mode degeneration and one between vddip and vddin
+(or vssip and vssin) sits straight across the resistor. In the switch rows the p side's
+devices sit on the left and the n side's on the right, and each switch row has one Metal2
+track below (PMOS) or above (NMOS) it, cut at the middle, whose left half is the p rail and
+whose right half is the n rail. The near rail track of an inverter row carries the p rail on
+the left and the n rail on the right, so each side straps its near half-track in Metal3 to
+its own half of the switch row's track, twice past the row's end and once near the middle of
+the half. The far half-tracks, which end at their last column, are reached at the middle of
+the row, where the near track's left half steps up to the far track's right half through a
+Metal2 jog and the far track's left half crosses over to the near track's right half in
+Metal5. Each end of that crossing has two via stacks, since it carries the high-mode current
+of half a side (up to about 0.65 mA). The crossing is in Metal5 rather than Metal4 because in
+Metal4 it lay beside the output joins and added about 0.1 fF to each output. The PMOS tails
+and xrdp reach the rails through one Metal3 strap a side, from the resistor's end down to the
+PMOS switch row's track, and the tails' two drain tracks stand 1.2 um apart. The rails carry
+Metal2 labels with their own names, so the extracted netlist keeps vddip, vddin, vssip and
+vssin and a testbench can reach them as, for example, xgm.vddip. Where the schematic has
+bridge switches (xbrp, xbrn), each half of a switch row also holds half of the bridge next
+to the middle. The tie strips lie between the signal tracks and the switch rows,
 2.15 um from the far signal track, and the PMOS tails have their own well tie above them.
 Every P+ Activ is then within 10 um of a well tie, against the latch-up rule's 20 um.
 
@@ -257,9 +269,9 @@ Both rppd lie along x on the cell's axis, so the end on the p rail is the mirror
 end on the n rail. xrdn sits between the halves of the NMOS switch row and reaches its rails
 in Metal1. xrdp lies above the top well tie and outside the well, because Magic takes the
 well under an rppd as its third terminal and the schematic's is vss. Its ends reach their
-rails through Metal3 straps over the tie. Magic gives each resistor body a node of its own,
-with about 1.7 fF to vss, which the extracted netlist ties off through 1e15 Ohm, so the body's
-capacitance does not load the rails.
+rails through Metal3 straps over the tie and the PMOS switch rows. Magic gives each resistor
+body a node of its own, with about 1.7 fF to vss, which the extracted netlist ties off through
+1e15 Ohm, so the body's capacitance does not load the rails.
 
 In nf_cap each bit's two MIMs are mirrored about the base capacitor, so every pair shares its
 centroid with it, and the base capacitor is two halves of opposite orientation, so p and n
@@ -268,26 +280,57 @@ each carry one bottom plate.
 =======  ===================  ==========  ====  =========  ================  =======
 Cell     Size (um)            Area (um2)  DRC   LVS        Wiring C (fF)     Devices
 =======  ===================  ==========  ====  =========  ================  =======
-nf_gm    34.34 x 65.60        2253        0     match      300.4             160
+nf_gm    27.18 x 81.00        2202        0     match      223.1             112
 nf_cap   281.08 x 69.12       19428       0     match      250.5             56
 =======  ===================  ==========  ====  =========  ================  =======
 
 (``signoff run signoff/nf_core.toml``, which ended SIGNOFF PASS with the sizes above and no
 bridge switches in nf_gm. The device count is that of the extracted netlist.) The wiring
 of each node in the extracted nf_gm is given below. Between inp and inn lie 3.18 fF of it and
-between outp and outn 3.98 fF, against 4.13 and 4.62 fF in the cell on shared rails, whose
+between outp and outn 3.96 fF, against 4.13 and 4.62 fF in the cell on shared rails, whose
 pins carried 15.31 and 14.94 fF (inp, inn) and 20.50 and 20.34 fF (outp, outn). The same run
-gives gm_high as 5.13 mS at slow, 9.04 mS at tt and 11.78 mS at fast. Every nf_gm and nf_cap
+gives gm_high as 5.13 mS at slow, 9.03 mS at tt and 11.77 mS at fast. Every nf_gm and nf_cap
 in the filter simulates the extracted netlist.
 
 ============  =========  =========
 Nodes         p (fF)     n (fF)
 ============  =========  =========
-inp, inn      14.55      14.55
-outp, outn    20.85      20.83
-vddip, vddin  93.69      87.86
-vssip, vssin  29.86      31.37
+inp, inn      14.58      14.57
+outp, outn    20.84      20.84
+vddip, vddin  57.28      57.08
+vssip, vssin  21.26      21.66
 ============  =========  =========
+
+The inner rails were first strapped in pairs 0.6 um apart, with the PMOS straps running on
+over both PMOS switch rows to full-length tracks of vddip and vddin beside each row. In that
+cell (27.18 x 81.60 um) the rail wiring gave the low-mode gm a phase lead and lowered the
+low-mode Q at code 0, so the attenuation at twice the cutoff fell to 19.5 dB at fast,
+extracted, against 21.3 dB on the schematic. The routing above cut the wiring on the rails as follows (fF, the same schematic,
+``signoff extract signoff/nf_core.toml nf_gm``).
+
+==============  ==========  =========
+Capacitance     Paired      Own rails
+==============  ==========  =========
+vddip-vddin     41.16       5.22
+vssip-vssin     11.65       3.28
+vdd-vddip       44.03       38.91
+vdd-vddin       40.06       38.16
+vss-vssip       13.86       13.75
+vss-vssin       15.50       14.05
+vddip total     99.96       57.28
+vddin total     96.51       57.08
+vssip total     29.86       21.26
+vssin total     31.37       21.66
+==============  ==========  =========
+
+The signal pins stayed within 0.03 fF (inp and inn 14.55 before, outp and outn 20.84 and
+20.83), and the cell's wiring fell from 279.0 to 223.1 fF. Most of what is left between
+vddip and vddin lies where the near and far rail tracks of the inverter rows run side by
+side, 0.6 um apart. In the paired routing, spacing them 1.2 um apart took 2.8 fF off the
+PMOS pair but added 1.1 fF to each output, because the drain columns to the output tracks
+grow longer, so the spacing was kept. The rails' coupling to vdd fell least, since the PMOS
+switch rows, where the shunts' vdd and rail columns alternate along 16 um fingers, are drawn
+much as before.
 
 The extracted netlist holds every finger as its own device. With 2 um fingers and 4 um shunt
 fingers nf_gm had 195 devices against the schematic's 8, each filter run took about five
@@ -356,6 +399,11 @@ Output strap on a rail strap
 Cut of the rail tracks
    The two sides' middle source columns stand only a device gap apart, too close for the
    0.5 um cut of the signal tracks, so the rail tracks are cut 0.3 um wide.
+
+Metal3 and Metal4 area at the rail crossing
+   The crossing's via stacks first had only their landing pads on Metal3 and Metal4, 0.06 um2
+   each (M3.d and M4.d ask 0.144). The two stacks at each end now share a Metal3 and a Metal4
+   bar.
 
 Failures met and their fixes
 ----------------------------

@@ -65,6 +65,7 @@ GAP = 0.70  # Activ to Activ between unabutted devices, for pSD (0.18 past a PMO
 CUT = 0.25  # half the gap where a signal track is cut at x = 0
 SIGNAL_PITCH = 1.2  # Metal2 track pitch beside a signal track, half the coupling of the rails' 0.6
 TIGHT_GAP = 0.30  # Activ to Activ where both devices' pSD and NWell merge over the gap
+HALF_GAP = 2.0  # between the two sides' PMOS shunts, whose middle columns are the two inner rails
 
 
 def snap(value):
@@ -377,6 +378,50 @@ def finger_w(size):
     return size[1] / size[3]
 
 
+def crossing(cell, router, near, far, straps, drains):
+    """Join the two halves of each inner rail at the middle of an inverter row.
+
+    The near track's left half meets the far track's right half through a Metal2 jog left of
+    the cut, and the far track's left half reaches the near track's right half in Metal5 above
+    it. Each end of the Metal5 bar has two via stacks, for the high-mode current of half a
+    side, between the output straps (straps gives their distances from the middle). A stack
+    sits right on a column's Via1 or clear of it, and as far from the drain columns (the
+    tracks in drains) as the row allows. The far tracks end at their last column, because
+    beyond it an output track only trades one rail for the other."""
+    y_near, y_far = router.y(near + "L"), router.y(far + "L")
+    low, high = straps[0] + 0.15 + 0.21 + 0.105, straps[1] - 0.15 - 0.21 - 0.105
+    columns = [abs(x) for key in drains for half_name in "LR" for x in router.tracks[key + half_name][1]]
+
+    def clear(x, key):
+        return all(abs(x - abs(t)) >= 0.3 or abs(x - abs(t)) < 0.001 for t in router.tracks[key][1])
+
+    places = [snap(low + 0.005 * k) for k in range(int((high - low) / 0.005) + 1)]
+    places = [x for x in places if clear(x, far + "L") and clear(x, near + "R")]
+    pairs = [(a, b) for a in places for b in places if b - a >= 0.42]
+    first, second = max(pairs, key=lambda pair: min(abs(x - c) for x in pair for c in columns))
+
+    # Metal4 here would lie beside the output joins and add about 0.1 fF to each output
+    for x in (first, second):
+        for stack_x, stack_y in ((-x, y_far), (x, y_near)):
+            via(cell, M3, stack_x, stack_y, horizontal=False)
+            via(cell, M4, stack_x, stack_y, horizontal=False)
+            via(cell, M5, stack_x, stack_y, horizontal=False)
+    for sign, stack_y in ((-1, y_far), (1, y_near)):
+        for layer in (M3, M4):
+            rect(cell, layer, sign * (first - 0.105), stack_y - 0.145, sign * (second + 0.105), stack_y + 0.145)
+    rect(cell, M5, -second - 0.2, y_near - 0.2, second + 0.2, y_near + 0.2)
+    rect(cell, M5, -second - 0.2, y_near, -first + 0.2, y_far)
+
+    jog = (-0.6, -0.3)
+    rect(cell, M2, jog[0], y_near, jog[1], y_far)
+    outer_near = max(abs(x) for key in (near + "L", near + "R") for x in router.tracks[key][1]) + 0.3
+    outer_far = max(abs(x) for key in (far + "L", far + "R") for x in router.tracks[key][1]) + 0.3
+    router.span(near + "L", -outer_near, -0.15, 0.1)
+    router.span(near + "R", 0.15, outer_near, 0.1)
+    router.span(far + "L", -outer_far, -first + 0.2, 0.1)
+    router.span(far + "R", jog[0], outer_far, 0.1)
+
+
 def build_gm():
     sizes = read_sizes("nf_gm")
     cell = gdstk.Cell("nf_gm")
@@ -399,7 +444,8 @@ def build_gm():
     stack(router, 0.5, [("hi", 0), ("vbn", pitch)])
     y_ns = router.y("vbn") + 1.4
     top_ns = y_ns + max(finger_w(sizes[name]) for name in ("xssn_p", "xbrn", "xtn_p") if name in sizes)
-    y = stack(router, top_ns + 0.5, [("vssip_s", 0), ("vssin_s", pitch)])
+    y = stack(router, top_ns + 0.5, [("vssip_s", 0)])
+    router.declare("vssin_s", y)
     y_ptap = y + 0.5
     y = stack(router, y_ptap, [("vss_rail", 0.5)])
     y = pairs(y, [("on2", tie_space), ("on1", wide), ("rn2", wide), ("rn1", pitch)])
@@ -411,13 +457,14 @@ def build_gm():
     y = pairs(top_pi + 0.5, [("rp1", 0), ("rp2", pitch), ("op1", wide), ("op2", wide)])
     y = stack(router, y, [("vdd_rail", tie_space)])
     y_ntap = y - 0.5
-    y = stack(router, y_ntap + 1.0, [("vddip_a", 0.5), ("vddin_a", pitch)])
+    y = stack(router, y_ntap + 1.0, [("vddip_a", 0.5)])
+    router.declare("vddin_a", y)
     y_ps = y + 0.5
     top_ps = y_ps + max(finger_w(sizes[name]) for name in ("xssp_p", "xbrp") if name in sizes)
     stack(router, top_ps + 1.1, [("hi_b", 0), ("vbp", pitch)])
     y_pt = router.y("vbp") + 1.1
     top_pt = y_pt + finger_w(sizes["xtp_p"])
-    y = stack(router, top_pt + 0.5, [("vddin_b", 0), ("vddip_b", pitch)])
+    y = stack(router, top_pt + 0.5, [("vddin_b", 0), ("vddip_b", wide)])
     y_ntap_top = y + 0.5
     router.declare("vdd_top", y_ntap_top + 0.5)
 
@@ -472,7 +519,7 @@ def build_gm():
 
     tracks = {"hi_b": "hi_b", "vdd": "vdd_rail", "vddip": "vddip_a", "vddin": "vddin_a"}
     units = pmos_half("vddip", "vddin", "_p") + reversed_units(pmos_half("vddin", "vddip", "_n"))
-    right_ps = centred_row(cell, router, units, y_ps, +1, tracks, TIGHT_GAP)
+    right_ps = centred_row(cell, router, units, y_ps, +1, tracks, HALF_GAP)
 
     # PMOS tails, ABBA
     a = units_of(sizes["xtp_p"], "vdd", "vddip", "vbp")
@@ -492,20 +539,20 @@ def build_gm():
     # PMOS resistor above the well, on the substrate like the schematic's third terminal
     size = sizes["xrdp"]
     pads = resistor(cell, size, 0.0, well_top + 1.2 + size[1] / 2)
-    for (px, py), key in zip(pads, ("vddip_b", "vddin_b")):
-        router.strap(px, [key], top=py)
+    for (px, py), net in zip(pads, ("vddip", "vddin")):
+        router.strap(px, [net + "_a", net + "_b"], top=py)
         via(cell, M3, px, py, horizontal=False)
         via(cell, M2, px, py, horizontal=False)
         rect(cell, M2, px - 0.145, py - 0.3, px + 0.145, py + 0.3)
 
-    # Inner rails: every half-track is strapped past the row's end and near its middle. The NMOS
-    # straps end on the switch row's rails, the PMOS ones run on over both switch rows.
-    for (near, far), extent, targets in ((("rn1", "rn2"), right_ni, ["vss{}_s"]),
-                                         (("rp1", "rp2"), right_pi, ["vdd{}_a", "vdd{}_b"])):
-        for x in (extent + 0.5, extent / 2):
-            for sign, half_name, near_net, far_net in ((-1, "L", "ip", "in"), (+1, "R", "in", "ip")):
-                router.strap(snap(sign * x), [near + half_name] + [key.format(near_net) for key in targets])
-                router.strap(snap(sign * (x + 0.6)), [far + half_name] + [key.format(far_net) for key in targets])
+    # Inner rails. Each side's near half-track is strapped past the row's end and near its middle
+    # to that side's half of the switch row's track, and the far half-track is reached through
+    # the crossing at the middle, so the two rails of a pair never run side by side over a switch
+    # row or along a strap.
+    for near, extent, target in (("rn1", right_ni, "vss{}_s"), ("rp1", right_pi, "vdd{}_a")):
+        for x in (extent + 0.5, extent + 1.1, extent / 2):
+            router.strap(snap(-x), [near + "L", target.format("ip")])
+            router.strap(snap(x), [near + "R", target.format("in")])
 
     # well ties joined over the PMOS switch rows
     for x in (-p_right + 0.75, 0.0, p_right - 0.75):
@@ -528,15 +575,25 @@ def build_gm():
     side(["gn1L", "gp1L"], ["gn2R", "gp2R"], -in_near, in_far, "gn1L")
     side(["gn1R", "gp1R"], ["gn2L", "gp2L"], in_near, -in_far, "gp1L")
 
-    # Every half-track runs from the cut to the same outer end as its partners. The rails' cut is
-    # narrower, since the two sides' middle source columns stand only a device gap apart.
-    for names, cut, margin in ((("on1", "on2"), CUT, 0.3), (("gn1", "gn2"), CUT, 0.3), (("gp1", "gp2"), CUT, 0.3),
-                               (("op1", "op2"), CUT, 0.3), (("rn1", "rn2"), 0.15, 0.1), (("rp1", "rp2"), 0.15, 0.1)):
+    # Every signal half-track runs from the cut to the same outer end as its partners.
+    for names in (("on1", "on2"), ("gn1", "gn2"), ("gp1", "gp2"), ("op1", "op2")):
         keys = [name + half_name for name in names for half_name in "LR"]
         outer = max(abs(x) for key in keys for x in router.tracks[key][1]) + 0.3
         for name in names:
-            router.span(name + "L", -outer, -cut, margin)
-            router.span(name + "R", cut, outer, margin)
+            router.span(name + "L", -outer, -CUT)
+            router.span(name + "R", CUT, outer)
+
+    # The rails are cut only 0.3 um wide, since the two sides' middle source columns stand only
+    # a device gap apart.
+    for near, far, drains in (("rn1", "rn2", ("on1", "on2")), ("rp1", "rp2", ("op1", "op2"))):
+        crossing(cell, router, near, far, (out_far, out_near), drains)
+
+    # each switch row's track, its p half left and its n half right
+    for left, right in (("vddip_a", "vddin_a"), ("vssip_s", "vssin_s")):
+        xs = router.tracks[left][1]
+        router.span(left, min(xs) - 0.3, min(max(xs) + 0.3, -0.15), 0.1)
+        xs = router.tracks[right][1]
+        router.span(right, max(min(xs) - 0.3, 0.15), max(xs) + 0.3, 0.1)
     router.draw()
 
     # ports, and the inner rails by name
