@@ -5,14 +5,14 @@
 * pushes the whole supply ripple into V1 as common-mode current. Equal self-connected
 * and cross-coupled inverters double the common-mode conductance there while their
 * differential conductances cancel, which leaves Q and the cutoff alone.
-xmcn_p p p vssip vss sg13_lv_nmos w=12u l=0.4u ng=6
-xmcp_p p p vddip vdd sg13_lv_pmos w=32.4u l=0.24u ng=16
-xmcn_n n n vssin vss sg13_lv_nmos w=12u l=0.4u ng=6
-xmcp_n n n vddin vdd sg13_lv_pmos w=32.4u l=0.24u ng=16
-xmbn_p n p vssip vss sg13_lv_nmos w=12u l=0.4u ng=6
-xmbp_p n p vddip vdd sg13_lv_pmos w=32.4u l=0.24u ng=16
-xmbn_n p n vssin vss sg13_lv_nmos w=12u l=0.4u ng=6
-xmbp_n p n vddin vdd sg13_lv_pmos w=32.4u l=0.24u ng=16
+xmcn_p p p vssip vss sg13_lv_nmos w=12u l=0.4u ng=4
+xmcp_p p p vddip vdd sg13_lv_pmos w=32.4u l=0.24u ng=8
+xmcn_n n n vssin vss sg13_lv_nmos w=12u l=0.4u ng=4
+xmcp_n n n vddin vdd sg13_lv_pmos w=32.4u l=0.24u ng=8
+xmbn_p n p vssip vss sg13_lv_nmos w=12u l=0.4u ng=4
+xmbp_p n p vddip vdd sg13_lv_pmos w=32.4u l=0.24u ng=8
+xmbn_n p n vssin vss sg13_lv_nmos w=12u l=0.4u ng=4
+xmbp_n p n vddin vdd sg13_lv_pmos w=32.4u l=0.24u ng=8
 
 * shunts, tails and degeneration as nf_cml
 xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=192u l=0.13u ng=12
