@@ -24,26 +24,33 @@ xs2 x2 c2 y2 vss sg13_lv_nmos w=32u l=0.13u ng=8
 xs3 x3 c3 y3 vss sg13_lv_nmos w=64u l=0.13u ng=16
 
 * pull-downs hold the switch nodes at vss while the bit is on
-xd0x x0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd0y y0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd1x x1 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd1y y1 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2x x2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2y y2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd3x x3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd3y y3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* An off bit's nodes stay at vss on leakage, so turning the bit on moves no switch node and
+* puts no common mode on p and n. Leaked up to vdd, every code change swung them by the supply.
+* 1 um clears the switch's charge three times faster at slow than 0.5 um did
+xd0x x0 h0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xd0y y0 h0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xd1x x1 h1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xd1y y1 h1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xd2x x2 h2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xd2y y2 h2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xd3x x3 h3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xd3y y3 h3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* always-off PMOS leak the switch nodes of an off bit up to vdd, so the switch junctions
-* stay reverse-biased and add less to code 0; an on bit's pull-downs override their
-* leakage, and a gated pull-up loaded the low-mode nodes through the MIMs
-xu0x x0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xu0y y0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xu1x x1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xu1y y1 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xu2x x2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xu2y y2 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xu3x x3 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xu3y y3 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* pull-down gate delay
+* The pull-downs turn off 2 to 5 ns after the switch, so they take back the charge that the
+* switch leaves on its nodes when it turns off. Turning off with it, they left that charge on
+* p and n as common mode, which low mode took over 100 ns to clear.
+* 0.15/2 um pass devices with gate at vdd, the resistor of the delay
+xh0 c0 vdd h0 vss sg13_lv_nmos w=0.15u l=2u ng=1
+xh1 c1 vdd h1 vss sg13_lv_nmos w=0.15u l=2u ng=1
+xh2 c2 vdd h2 vss sg13_lv_nmos w=0.15u l=2u ng=1
+xh3 c3 vdd h3 vss sg13_lv_nmos w=0.15u l=2u ng=1
+* 2/2 um gate capacitors, about 60 fF, the capacitor of the delay
+* Without them the pass device's channel charge lifted h_k to about twice vdd when c_k fell.
+xm0 vss h0 vss vss sg13_lv_nmos w=2u l=2u ng=1
+xm1 vss h1 vss vss sg13_lv_nmos w=2u l=2u ng=1
+xm2 vss h2 vss vss sg13_lv_nmos w=2u l=2u ng=1
+xm3 vss h3 vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * The MIM bottom plates' capacitance to the substrate (about 1 percent of each MIM) is not
 * in the kit's model; it comes with the extracted layout, which carries the Metal5 plates.

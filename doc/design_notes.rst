@@ -184,14 +184,130 @@ percent before.
 nf_cap off state
 ----------------
 
-The switch nodes of a bit that is off floated, and their level was set by leakage. Eight
-always-off PMOS (1/0.13 um, gate at vdd) now leak the off nodes up to vdd, so the switch
-junctions stay reverse-biased. An on bit's 0.5 um pull-downs override them. cap_ratio at tt,
-27 C went from 6.310 to 6.366 and fc_hi0 from 1451 to 1464 MHz. Two attempts failed first.
-A PMOS pull-up gated by c_k at 0.15/4 um took att_lo0 to 21.1 dB and fc_lo0 to 118.5 MHz,
-because its on-conductance through the MIM loads the low-mode nodes, whose net conductance
-is only about gm_lo/50. At 12 um length its gate capacitance loaded the switch node and
-fc_hi0 fell to 1437 MHz.
+The switch nodes of a bit that is off (x_k and y_k) are held by leakage alone. They sit at
+vss, the level that the on state holds them at, so a code change moves no switch node. The
+off bit's pull-downs and the switch junctions leak to vss and keep them there.
+
+An earlier revision leaked the off nodes up to vdd through eight always-off PMOS (1/0.13 um,
+gate at vdd), so that the switch junctions stayed reverse-biased. That raised cap_ratio at
+tt, 27 C from 6.310 to 6.366 and fc_hi0 from 1451 to 1464 MHz on the schematic. Every code
+change then swung the nodes through the whole supply, which low mode took more than a
+microsecond to recover from (next section), so the PMOS were removed. With the nodes at vss,
+the drawn array's cap_code0 reads 312.9 fF against 306.0 fF with the PMOS (``signoff run
+signoff/nf_core.toml`` and ``signoff sim signoff/nf_core.toml cap_core --corner tt``).
+At 85 C, cutoff_high at slow reads 560.5 MHz against 566.5 MHz, and atten_lo0 at fast 22.07
+dB against 22.28 dB (``signoff sim signoff/nectunefilter.toml ac --corner slow`` and
+``--corner fast``, nf_gm and nf_cap extracted).
+
+Two attempts failed before the PMOS. A PMOS pull-up gated by c_k at 0.15/4 um took att_lo0
+to 21.1 dB and fc_lo0 to 118.5 MHz, because its on-conductance through the MIM loads the
+low-mode nodes, whose net conductance is only about gm_lo/50. At 12 um length its gate
+capacitance loaded the switch node and fc_hi0 fell to 1437 MHz.
+
+Code changes while running
+--------------------------
+
+A code change turns the bit switches on or off while the filter runs. Each switch holds
+channel and overlap charge, which it gives to its switch nodes when the gate falls and takes
+from them when the gate rises. The MIMs pass whatever moves the switch nodes onto p and n as
+common mode, and in low mode the nodes' common-mode conductance is weak, so the array must
+leave the switch nodes where it found them. Two things see to that.
+
+- An off bit's nodes rest at vss (previous section), so turning a bit on does not step them.
+- The pull-downs are gated by h_k, a copy of c_k delayed by an RC of a 0.15/2 um pass device
+  (gate at vdd) and a 2/2 um gate capacitor. When c_k falls, the pull-downs stay on for a
+  few ns after the switch has turned off and take its charge back to vss. When c_k rises,
+  they come on after the switch and bring the nodes back to vss.
+
+The codestep bench checks this on the top cell. A 2 MHz tone of 40 mVppd runs from the 50
+Ohm source, and all four code pins step from 0 to 15 and back with 100 ps edges through
+their 100 Ohm. In low mode the steps come at 0.2 and 0.7 us and the run ends at 1.2 us, in
+high mode at 0.1 and 0.2 us with the end at 0.3 us. The output common mode, (outp + outn)/2,
+is held against its mean over the 100 ns before the first step, because the operating point
+does not depend on the code. The bench prints the largest excursion from that level and the
+time after each step until the common mode stays within 10 mV of it, the worst of the two
+steps in each mode. Over a whole period the tone leaves at most 0.4 mV peak to peak on the
+common mode, so the bench does not filter it. A run whose common mode moves by more than
+10 mV before the first step fails, and a step that has not recovered at the end of its
+segment reads 10000 ns.
+
+=====================  ======  =========================================================
+Row                    Limit   Meaning
+=====================  ======  =========================================================
+code_recovery_low      200 ns  low-mode recovery, 20 time constants of 18 MHz (code 15)
+code_recovery_high     20 ns   high-mode recovery, 20 time constants of 190 MHz
+code_kick_low          none    low-mode excursion in mV, reported
+code_kick_high         none    high-mode excursion in mV, reported
+codestep_runs          2       runs completed with every measure taken
+=====================  ======  =========================================================
+
+Every row holds at every corner at -40 and 85 C. Each run takes about a minute with the core
+extracted. The low-mode figures will move when nf_gm's low mode changes, and the bench does
+not depend on how low mode sets its common mode.
+
+With the PMOS leakers, an off bit's nodes sat at about 0.85 V at tt. Turning the bits on
+pulled them to vss, and in low mode the output common mode fell from 0.585 to -0.21 V and
+was still 82 mV low 1 us later. Stepping back to code 0 dipped it to 0.368 V (codestep at tt
+with 1 us segments, extracted). High mode recovered in 21 to 24 ns. The table gives the
+figures before and after (``signoff sim signoff/nectunefilter.toml codestep --corner C``,
+nf_gm and nf_cap extracted). Before, each corner ran at its own temperature, and after, the
+table holds the worse of -40 and 85 C.
+
+======  ============  =====================  ==================  =====================
+Corner  Array         Low excursion, mV      Low recovery, ns    High recovery, ns
+======  ============  =====================  ==================  =====================
+tt      PMOS leakers  793                    not within 500      24.1
+slow    PMOS leakers  215                    not within 500      22.2
+fast    PMOS leakers  1050                   not within 500      20.7
+tt      kept          134 (-40 C)            8.2 (-40 C)         1.05 (85 C)
+slow    kept          109 (-40 C)            19.5 (-40 C)        1.70 (-40 C)
+fast    kept          159 (-40 C)            5.1 (85 C)          0.79 (85 C)
+======  ============  =====================  ==================  =====================
+
+The high-mode excursion is now 34 to 39 mV everywhere, against 76 to 149 mV before.
+
+The attempts on the way:
+
+Leakers removed, pull-downs on c_k
+   Turning bits on now recovered in 1.1 ns at tt, but turning them off left the switch's
+   charge on the nodes, since the pull-downs turned off with it. The recovery read 165, 62
+   and 279 ns at tt, slow and fast (codestep with 1 us segments, schematic).
+
+Slower gate edges
+   A series resistance in each bit's gate line (edges of 1 to 3 ns) with 0.5 to 2 um
+   pull-downs cut the tail by only two to three times, 74 to 234 ns at fast (scratch runs on
+   the schematic with ideal resistors). The switch and the pull-downs still turned off
+   together, and the overlap charge below threshold stayed on the nodes.
+
+Delayed pull-downs without the gate capacitor
+   A 0.15/5 um pass device alone recovered within 11 ns at every corner (schematic), but its
+   channel charge lifted the small h_k node to 2.5 V at fast when c_k fell, beyond what the
+   lv gates take. A gate capacitor on h_k keeps it within the supply.
+
+Delayed pull-downs, kept
+   With 0.5 um pull-downs the turn-off at slow took 36 ns and with 1 um 12 ns (schematic),
+   so the pull-downs are 1 um. The pass device went from 0.3/4 to 0.15/2 um, the same ratio
+   with a quarter of the channel charge, to keep the slices narrow. Extracted, a 2/1 um gate
+   capacitor gave 35.4 ns at slow and -40 C, where h_k falls below 0.4 V only 1.2 ns after
+   c_k. The 2/2 um capacitor doubles that and gives 19.5 ns.
+
+The drawn array now has no PMOS and no well. Each bit's slice holds the gate capacitor, the
+pull-downs and the switch in one NMOS row, with the pass device at its end. The array
+measures 281.08 x 65.72 um (18473 um2) and carries 267.3 fF of wiring, with 56 devices
+extracted. The layout script places bit 0's slice second from the left, because a bit's x
+and y buses run at one height and bit 0's MIMs are the innermost, so its slice must lie
+between them. DRC is clean and LVS matches (``signoff run signoff/nf_core.toml``, which ends
+SIGNOFF PASS with both planted faults caught).
+
+With a 2/1 um gate capacitor, the slow psrr deck of sample 10 lost its operating point,
+because every gmin and source step failed in the sparse solver. The same decks with KLU
+converged on all 16 samples, sample 10 at 48.74 dB against 48.75 dB with the PMOS leakers,
+and with a 1e12 Ohm rshunt sample 10 converged and sample 8 failed (the decks of ``signoff
+sim signoff/nectunefilter.toml psrr --corner slow``, rerun by hand in ngspice). That points
+to the solver's pivoting, as met before under Supply rejection, rather than to the circuit.
+With the kept array all 16 samples converge, and the worst is 34.36 dB (sample 12) as before.
+psrr at tt and fast, and cmstep, startup and main at tt, give the figures of the results
+table within 1 percent (``signoff sim`` of each bench, nf_gm and nf_cap extracted).
 
 Start-up
 --------

@@ -467,56 +467,51 @@ def build_cap():
     pitch = 0.6
     bits = range(4)
 
-    # device rows from the bottom: vss tap, NMOS switches and pull-downs, PMOS pull-ups, vdd tap
+    # from the bottom: vss tap, gate tracks, one NMOS row, then the vss, switch node and vdd tracks
     y_n = 3.0
     top_n = y_n + max(finger_w(sizes[f"xs{k}"]) for k in bits)
     router.declare("vss", top_n + 0.5)
-    y_p = top_n + 0.5 + 6 * pitch
-    y_ntap = y_p + max(finger_w(sizes[f"xu{k}x"]) for k in bits) + 1.1
-    tracks_n, tracks_p = {"vss": "vss"}, {"vdd": "vdd"}
+    tracks = {"vss": "vss", "vdd": "vdd"}
     for k in bits:
         router.declare(f"c{k}", y_n - 1.0)
+        router.declare(f"h{k}", y_n - 1.6)
         router.declare(f"x{k}_n", top_n + 0.5 + pitch)
         router.declare(f"y{k}_n", top_n + 0.5 + 2 * pitch)
-        router.declare(f"x{k}_p", top_n + 0.5 + 3 * pitch)
-        router.declare(f"y{k}_p", top_n + 0.5 + 4 * pitch)
-        tracks_n |= {f"c{k}": f"c{k}", f"x{k}": f"x{k}_n", f"y{k}": f"y{k}_n"}
-        tracks_p |= {f"x{k}": f"x{k}_p", f"y{k}": f"y{k}_p"}
-    router.declare("vdd", top_n + 0.5 + 5 * pitch)
+        tracks |= {f"c{k}": f"c{k}", f"h{k}": f"h{k}", f"x{k}": f"x{k}_n", f"y{k}": f"y{k}_n"}
+    router.declare("vdd", top_n + 0.5 + 3 * pitch)
 
-    # one slice per bit: pull-down, switch, pull-down, with the pull-ups above them
+    # one slice per bit: gate capacitor, pull-down, switch, pull-down, then the pass device,
+    # whose gate goes up to vdd and whose columns go down to the gate tracks
+    # A bit's x and y buses run at one height, so its slice must lie between its two MIM
+    # centres. Bit 0 has the innermost MIMs, so its slice goes second from the left.
     slices = []
-    for k in bits:
-        units = (units_of(sizes[f"xd{k}x"], "vss", f"x{k}", f"c{k}")
+    for k in (1, 0, 2, 3):
+        units = (units_of(sizes[f"xm{k}"], "vss", "vss", f"h{k}")
+                 + units_of(sizes[f"xd{k}x"], "vss", f"x{k}", f"h{k}")
                  + units_of(sizes[f"xs{k}"], f"y{k}", f"x{k}", f"c{k}")
-                 + units_of(sizes[f"xd{k}y"], "vss", f"y{k}", f"c{k}"))
-        pull_x = units_of(sizes[f"xu{k}x"], "vdd", f"x{k}", "vdd")
-        pull_y = units_of(sizes[f"xu{k}y"], "vdd", f"y{k}", "vdd")
-        pull_y_width = row_width(pull_y, y_p, +1, tracks_p)
-        width = max(row_width(units, y_n, -1, tracks_n),
-                    row_width(pull_x, y_p, +1, tracks_p) + GAP + pull_y_width)
-        slices.append((k, units, pull_x, pull_y, pull_y_width, width))
+                 + units_of(sizes[f"xd{k}y"], "vss", f"y{k}", f"h{k}"))
+        kind, w, length, fingers = sizes[f"xh{k}"]
+        passing = [(Device(kind, w / fingers, length, fingers), (f"c{k}", f"h{k}"), "vdd")]
+        width = row_width(units, y_n, -1, tracks) + GAP + row_width(passing, y_n, +1, tracks)
+        slices.append((k, units, passing, width))
     slice_gap = 3.0
     x = -(sum(entry[-1] for entry in slices) + slice_gap * (len(slices) - 1)) / 2
     edges = []
-    for k, units, pull_x, pull_y, pull_y_width, width in slices:
+    for k, units, passing, width in slices:
         x = snap(x)
-        row(cell, router, x, y_n, units, -1, tracks_n)
-        row(cell, router, x, y_p, pull_x, +1, tracks_p)
-        row(cell, router, snap(x + width - pull_y_width), y_p, pull_y, +1, tracks_p)
+        end = row(cell, router, x, y_n, units, -1, tracks)
+        row(cell, router, snap(end + GAP), y_n, passing, +1, tracks)
         edges.append((x, x + width))
         x += width + slice_gap
     left, right = edges[0][0] - 1.5, edges[-1][1] + 1.5
     tap(cell, router, "ptap1", "vss_rail", left, right, 0.0)
-    tap(cell, router, "ntap1", "vdd_rail", left, right, y_ntap)
-    nwell(cell, left - 0.4, y_p - 0.4, right + 0.4, y_ntap + 1.4)
     for x in [left + 0.75] + [a - slice_gap / 2 for a, _ in edges[1:]] + [right - 0.75]:
         router.strap(snap(x), ["vss_rail", "vss"])
-        router.strap(snap(x), ["vdd", "vdd_rail"])
+    y_top = router.y("vdd") + 0.5
 
     # capacitors in one row, each bit's halves mirrored about the base capacitor, whose two
     # halves sit side by side with p's top plate on the left and n's on the right
-    y_bus = [y_ntap + 2.5 + 1.5 * (3 - k) for k in bits]
+    y_bus = [y_top + 2.5 + 1.5 * (3 - k) for k in bits]
     widths = {name: sizes[name][1] for name in sizes if sizes[name][0] == "cmim"}
     largest = max(widths.values())
     yc = snap(max(y_bus) + 1.5 + 0.6 + largest / 2)
@@ -547,7 +542,7 @@ def build_cap():
                 rect(cell, V4, cx + dx - 0.095, ybus - 0.095, cx + dx + 0.095, ybus + 0.095)
             rect(cell, M4, min(cx - 1.0, strap_x - 0.3), ybus - 0.5, max(cx + 1.0, strap_x + 0.3), ybus + 0.5)
             strap_x = snap(strap_x)
-            router.strap(strap_x, [f"{side}{k}_n", f"{side}{k}_p"], top=ybus)
+            router.strap(strap_x, [f"{side}{k}_n"], top=ybus)
             via(cell, M4, strap_x, ybus, horizontal=False)
 
     # top plates: p on the left, n on the right, each over its own half of the base
@@ -575,7 +570,7 @@ def build_cap():
     label(cell, TM1, "n", centres["xc1n"], yc)
     for k in bits:
         label(cell, M2, f"c{k}", min(router.tracks[f"c{k}"][1]), router.y(f"c{k}"))
-    label(cell, M2, "vdd", left + 0.5, router.y("vdd_rail"))
+    label(cell, M2, "vdd", min(router.tracks["vdd"][1]), router.y("vdd"))
     label(cell, M2, "vss", left + 0.5, router.y("vss_rail"))
     return cell
 
