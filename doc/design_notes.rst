@@ -764,3 +764,29 @@ Open
 
 The tuning coverage and the remaining open figures are given with the run that made them in
 the README's results and in signoff/pending.
+
+Low mode by degeneration
+------------------------
+
+The tails bounded each transconductor's differential current at about 37 uA in low mode, so
+150 mVppd gave -23.4 dBc in the filter at tt. Three low-mode mechanisms were compared on one
+nf_gm with its outputs held, low mode, tt, 75 mV differential peak at 25 MHz (scratch cell
+bench on the schematic).
+
+======================================  ========  =========  ==========================
+Mechanism                               THD dBc   gm ratio   Note
+======================================  ========  =========  ==========================
+Shared rails, tails as before           -26.3     11.2       the landed design
+Shared rails, three times the tails     -32.3     4.9        needs an array near 14
+Four width segments, one on tails       -37.3     11.9       tails' own cut about 3
+Split rails, 2.7 kOhm degeneration      -53.4     11.2       tails' own cut 4.7
+======================================  ========  =========  ==========================
+
+Each side of every integrator cell now has its own inner rails, shunts and tails, and an rppd
+resistor between the sides' rails degenerates the differential signal in low mode. A bridge
+switch between the sides' rails put its capacitance across the resistor and cost low-mode Q,
+so each side has its own full shunt instead. The gmcell bench prints the tails' own cut (the
+low-mode gm with the sides' rails joined by name) and one cell's THD. On the extracted core
+(``signoff sim ... --corner tt``) thd_low is -46.8 dBc and thd -65.7 dBc, cutoff_high at slow
+is 549.9 MHz, psrr is 40.1 dB worst of 16 at tt and 32.7 dB at slow. cmloop_margin falls to
+35.2 deg at fast and -40 C, which is open.
