@@ -21,11 +21,16 @@ xn2 out ref tail vss sg13_lv_nmos w=4u l=4u ng=1
 xp1 d1 d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 xp2 out d1 vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 
-* compensation, about 6 pF with a 17 kOhm zero resistor
+* compensation, about 19 pF with a 6 kOhm zero resistor
 * The replica's gain from vbn to vrep spans 0.3 to 15 over the corners, since the
 * NMOS tails come close to saturation at fast and cold. The cap sets the dominant
 * pole at the low end, and the zero holds the phase where the replica node turns
-* into a second integrator at the high end.
-xrz out cz vss rppd w=1u l=65u b=0
-xcc vss cz vss vss sg13_lv_nmos w=20u l=25u ng=1
+* into a second integrator at the high end. Above the zero the amplifier drives the
+* zero resistor in parallel with the whole filter's tail gates on vbn, which makes a
+* pole; with 17 kOhm and 6 pF that pole left 35 degrees in high mode at fast and
+* -40 C, where vbn carries less load than in low mode and the crossover is highest.
+* A third of the resistor and three times the cap keep the zero where it was and
+* move that pole up threefold.
+xrz out cz vss rppd w=1u l=22u b=0
+xcc vss cz vss vss sg13_lv_nmos w=60u l=25u ng=3
 .ends nf_cmamp

@@ -22,7 +22,11 @@ xtnc2_p tcp vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 xtnc_n vsscn vbn tcn vss sg13_lv_nmos w=3u l=1u ng=1
 xtnc2_n tcn vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 * nf_gm's resistors scaled to the narrower devices
-xrdcp vddcp vddcn vss rppd w=1u l=18u b=0
+* PMOS rails' resistor split at its middle with a gate capacitor to vss, as in nf_gm,
+* half of nf_gm's for half its tails
+xrdcp_a vddcp vddcm vss rppd w=1u l=9u b=0
+xrdcp_b vddcm vddcn vss rppd w=1u l=9u b=0
+xcdcp vss vddcm vss vss sg13_lv_nmos w=13u l=12u ng=1
 xrdcn vsscp vsscn vss rppd w=1u l=18u b=0
 
 * Gmb, cross-coupled, 9 percent wider than Gmc, so gmb - gmc cancels most of the node's
@@ -45,7 +49,10 @@ xtnb2_n tbn vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 * gm is higher, and a 9 percent Gmb excess no longer covers it. Gmb's resistors are a sixth
 * shorter than Gmc's, so Gmb is degenerated less and its excess grows in low mode alone
 * (equal lengths left the gmcell bench's low-mode gain near 20 at tt).
-xrdbp vddbp vddbn vss rppd w=1u l=15.0u b=0
+* PMOS rails' resistor split with a gate capacitor to vss, as for Gmc
+xrdbp_a vddbp vddbm vss rppd w=1u l=7.5u b=0
+xrdbp_b vddbm vddbn vss rppd w=1u l=7.5u b=0
+xcdbp vss vddbm vss vss sg13_lv_nmos w=13u l=12u ng=1
 xrdbn vssbp vssbn vss rppd w=1u l=15.0u b=0
 
 * wire load estimate

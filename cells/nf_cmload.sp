@@ -23,7 +23,10 @@ xtp_p vddip vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=4
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=4
 xtn_p vssip vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 xtn_n vssin vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
-xrdp vddip vddin vss rppd w=1u l=9u b=0
+* PMOS rails' resistor split at its middle with a gate capacitor to vss, as in nf_gm
+xrdp_a vddip vddim vss rppd w=1u l=4.5u b=0
+xrdp_b vddim vddin vss rppd w=1u l=4.5u b=0
+xcdp vss vddim vss vss sg13_lv_nmos w=26u l=12u ng=2
 xrdn vssip vssin vss rppd w=1u l=9u b=0
 
 * wire load estimate

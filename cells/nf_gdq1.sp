@@ -20,7 +20,11 @@ xtp_p vddip vbp vdd vdd sg13_lv_pmos w=112u l=0.5u ng=8
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=112u l=0.5u ng=8
 xtn_p vssip vbn vss vss sg13_lv_nmos w=6u l=1u ng=2
 xtn_n vssin vbn vss vss sg13_lv_nmos w=6u l=1u ng=2
-xrdp vddip vddin vss rppd w=1.52u l=9u b=0
+* PMOS rails' resistor split at its middle with a gate capacitor to vss, as in nf_gm,
+* twice nf_gm's for twice its tails
+xrdp_a vddip vddim vss rppd w=1.52u l=4.5u b=0
+xrdp_b vddim vddin vss rppd w=1.52u l=4.5u b=0
+xcdp vss vddim vss vss sg13_lv_nmos w=52u l=12u ng=4
 xrdn vssip vssin vss rppd w=1.52u l=9u b=0
 
 * wire load estimate

@@ -22,7 +22,11 @@ xtn_p vssip vbn tp vss sg13_lv_nmos w=3u l=1u ng=1
 xtn2_p tp vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 xtn_n vssin vbn tn vss sg13_lv_nmos w=3u l=1u ng=1
 xtn2_n tn vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
-xrdp vddip vddin vss rppd w=0.54u l=9u b=0
+* PMOS rails' resistor split at its middle with a gate capacitor to vss, as in nf_gm,
+* half of nf_gm's for half its tails
+xrdp_a vddip vddim vss rppd w=0.54u l=4.5u b=0
+xrdp_b vddim vddin vss rppd w=0.54u l=4.5u b=0
+xcdp vss vddim vss vss sg13_lv_nmos w=13u l=12u ng=1
 xrdn vssip vssin vss rppd w=0.54u l=9u b=0
 
 * wire load estimate

@@ -38,6 +38,14 @@ xtn_n vssin vbn vss vss sg13_lv_nmos w=3u l=1u ng=1
 * The devices run at three times the old low-mode current and the resistors take gm down to
 * about 0.8 mS at tt, so the inverters keep their overdrive at the specified swing. The
 * resistors carry almost no current in high mode, where the shunts tie both ends to the supply.
-xrdp vddip vddin vss rppd w=1u l=9u b=0
+* The PMOS rails' resistor is split at its middle, which no differential current reaches,
+* and a gate capacitor holds that middle to vss. On a supply step the inner PMOS rails,
+* which their shunts and tails tie to vdd, otherwise jumped with vdd and the low-mode
+* common mode overshot its settled level by 37 percent of the step at fast and -40 C.
+* About 3.9 pF (312 um2 at about 12.6 fF/um2, the gate inverted at about 1.07 V) on each
+* unit of tail current; two 13 um fingers at 12 um fill the drawn cell's width.
+xrdp_a vddip vddim vss rppd w=1u l=4.5u b=0
+xrdp_b vddim vddin vss rppd w=1u l=4.5u b=0
+xcdp vss vddim vss vss sg13_lv_nmos w=26u l=12u ng=2
 xrdn vssip vssin vss rppd w=1u l=9u b=0
 .ends nf_gm

@@ -536,14 +536,42 @@ def build_gm():
     well_top = y_ntap_top + 1.4
     nwell(cell, -p_right - 0.4, y_pi - 0.4, p_right + 0.4, well_top)
 
-    # PMOS resistor above the well, on the substrate like the schematic's third terminal
-    size = sizes["xrdp"]
-    pads = resistor(cell, size, 0.0, well_top + 1.2 + size[1] / 2)
-    for (px, py), net in zip(pads, ("vddip", "vddin")):
+    # PMOS resistor above the well, on the substrate like the schematic's third terminal, in two
+    # halves side by side. Each half's outer pad lies on the column of the strap that joins its
+    # rail's inverter track to the switch row's track, and the inner pads, the middle node, are
+    # joined over the cut in Metal2.
+    size_a, size_b = sizes["xrdp_a"], sizes["xrdp_b"]
+    y_res = well_top + 1.2 + size_a[1] / 2
+    outer = snap(right_pi / 2)
+    probe = gdstk.Cell("probe")
+    reach = max(abs(px) for px, _ in resistor(probe, size_a, 0.0, 0.0))
+    pads_a = resistor(cell, size_a, -outer + reach, y_res)
+    pads_b = resistor(cell, size_b, outer - reach, y_res)
+    for (px, py), net in ((pads_a[0], "vddip"), (pads_b[1], "vddin")):
         router.strap(px, [net + "_a", net + "_b"], top=py)
         via(cell, M3, px, py, horizontal=False)
         via(cell, M2, px, py, horizontal=False)
         rect(cell, M2, px - 0.145, py - 0.3, px + 0.145, py + 0.3)
+    (ax, ay), (bx, by) = pads_a[1], pads_b[0]
+    for px in (ax, bx):
+        via(cell, M2, px, ay)
+    rect(cell, M2, ax - 0.145, ay - TRACK / 2, bx + 0.145, ay + TRACK / 2)
+    via(cell, M3, 0.0, ay, horizontal=False)
+
+    # The middle node's gate capacitor above the resistor, its channel and the tie strip below
+    # it on vss, which reaches the substrate tie's track through a strap at each edge of the cell
+    cap = sizes["xcdp"]
+    y_tap = y_res + size_a[1] / 2 + 1.0
+    y_cap = y_tap + 1.0 + GAP
+    router.declare("vss_top", y_tap + 0.5)
+    router.declare("vddim", y_cap + finger_w(cap) + 1.0)
+    centred_row(cell, router, units_of(cap, "vss", "vss", "vddim"), y_cap, +1,
+                {"vss": "vss_top", "vddim": "vddim"})
+    edge = right + 2.0
+    tap(cell, router, "ptap1", "vss_top", -edge + 0.5, edge - 0.5, y_tap)
+    router.strap(0.0, ["vddim"], bottom=ay)
+    for x in (-edge, edge):
+        router.strap(snap(x), ["vss_rail", "vss_top"])
 
     # Inner rails. Each side's near half-track is strapped past the row's end and near its middle
     # to that side's half of the switch row's track, and the far half-track is reached through
