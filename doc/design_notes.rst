@@ -327,7 +327,7 @@ nf_gm and nf_cap are drawn by scripts/layout_core.py with gdstk on the kit's PCe
 KLayout makes one at a time. The script reads every device's W, L and finger count, and each
 rppd's W, L and bends, from the cells' SPICE files, so a resize needs only ``make layout``.
 
-nf_gm (doc/layout_nf_gm.png) is built in six device rows, from the bottom:
+nf_gm (doc/layout_nf_gm.png) is built in seven device rows, from the bottom:
 
 - NMOS shunts and tails, in two mirrored halves with xrdn between them
 - substrate tie (vss)
@@ -336,7 +336,8 @@ nf_gm (doc/layout_nf_gm.png) is built in six device rows, from the bottom:
 - well tie (vdd)
 - PMOS shunts, xssp_p on the left and xssp_n on the right, 2 um apart
 - PMOS tails, interleaved ABBA
-- well tie (vdd), and xrdp above the well
+- well tie (vdd), and xrdp's two halves above the well
+- substrate tie (vss) and the gate capacitor xcdp on the middle of xrdp
 
 Each signal transistor is split into two-finger units with the drain in the middle (four
 units a side for the NMOS, eight for the PMOS). Since each side has its own source rail, a
@@ -381,11 +382,16 @@ to the middle. The tie strips lie between the signal tracks and the switch rows,
 2.15 um from the far signal track, and the PMOS tails have their own well tie above them.
 Every P+ Activ is then within 10 um of a well tie, against the latch-up rule's 20 um.
 
-Both rppd lie along x on the cell's axis, so the end on the p rail is the mirror image of the
-end on the n rail. xrdn sits between the halves of the NMOS switch row and reaches its rails
-in Metal1. xrdp lies above the top well tie and outside the well, because Magic takes the
-well under an rppd as its third terminal and the schematic's is vss. Its ends reach their
-rails through Metal3 straps over the tie and the PMOS switch rows. Magic gives each resistor
+The resistors lie along x, placed as mirror images about the cell's axis, so the end on the p
+rail is the mirror image of the end on the n rail. xrdn sits between the halves of the NMOS
+switch row and reaches its rails in Metal1. xrdp's two halves lie side by side above the top
+well tie and outside the well, because Magic takes the well under an rppd as its third
+terminal and the schematic's is vss. Each outer end reaches its rail through a Metal3 strap
+over the tie and the PMOS switch rows, on the column of the strap that joins that rail's
+inverter track, and the inner ends meet over the axis in Metal2. A Metal3 strap on the axis
+takes that middle node up to the gate track of xcdp, whose two 13 um fingers span the cell;
+its channel ends and a substrate tie below it reach the vss track through a Metal3 strap at
+each edge of the cell. Magic gives each resistor
 body a node of its own, with about 1.7 fF to vss, which the extracted netlist ties off through
 1e15 Ohm, so the body's capacitance does not load the rails.
 
@@ -396,25 +402,27 @@ each carry one bottom plate.
 =======  ===================  ==========  ====  =========  ================  =======
 Cell     Size (um)            Area (um2)  DRC   LVS        Wiring C (fF)     Devices
 =======  ===================  ==========  ====  =========  ================  =======
-nf_gm    27.18 x 81.00        2202        0     match      223.1             112
-nf_cap   281.08 x 69.12       19428       0     match      250.5             56
+nf_gm    29.82 x 95.65        2852        0     match      238.9             107
+nf_cap   281.08 x 65.72       18473       0     match      267.3             56
 =======  ===================  ==========  ====  =========  ================  =======
 
-(``signoff run signoff/nf_core.toml``, which ended SIGNOFF PASS with the sizes above and no
-bridge switches in nf_gm. The device count is that of the extracted netlist.) The wiring
+(``signoff run signoff/nf_core.toml`` at commit 83251ca, which ended SIGNOFF PASS with the
+sizes above, no bridge switches in nf_gm and the gate capacitor at the middle of xrdp. The
+device count is that of the extracted netlist's subcircuit lines; the wiring is the sum of
+its capacitors.) The wiring
 of each node in the extracted nf_gm is given below. Between inp and inn lie 3.18 fF of it and
 between outp and outn 3.96 fF, against 4.13 and 4.62 fF in the cell on shared rails, whose
 pins carried 15.31 and 14.94 fF (inp, inn) and 20.50 and 20.34 fF (outp, outn). The same run
-gives gm_high as 5.13 mS at slow, 9.03 mS at tt and 11.77 mS at fast. Every nf_gm and nf_cap
+gives gm_high as 5.11 mS at slow, 8.95 mS at tt and 11.63 mS at fast. Every nf_gm and nf_cap
 in the filter simulates the extracted netlist.
 
 ============  =========  =========
 Nodes         p (fF)     n (fF)
 ============  =========  =========
-inp, inn      14.58      14.57
-outp, outn    20.84      20.84
-vddip, vddin  57.28      57.08
-vssip, vssin  21.26      21.66
+inp, inn      14.60      14.59
+outp, outn    20.85      20.85
+vddip, vddin  49.31      49.06
+vssip, vssin  21.18      21.58
 ============  =========  =========
 
 The inner rails were first strapped in pairs 0.6 um apart, with the PMOS straps running on
@@ -790,3 +798,50 @@ low-mode gm with the sides' rails joined by name) and one cell's THD. On the ext
 (``signoff sim ... --corner tt``) thd_low is -46.8 dBc and thd -65.7 dBc, cutoff_high at slow
 is 549.9 MHz, psrr is 40.1 dB worst of 16 at tt and 32.7 dB at slow. cmloop_margin falls to
 35.2 deg at fast and -40 C, which is open.
+
+Common mode after a supply step in the degenerated low mode
+-----------------------------------------------------------
+
+With the split rails, cm_ringing read 37.3 percent at fast and -40 C (limit 20), in low mode
+at code 0, and cmloop_margin 35.2 deg (limit 45), in high mode at the same corner. Neither was
+ringing in the loop. On the cmstep deck that ``signoff sim`` wrote for that corner, each
+inner PMOS rail, which its shunts and tail tie to vdd, jumped about 37 mV with a 50 mV supply
+step, and the nodes followed it: the output common mode rose 27 mV within 10 ns, then fell
+back over about 100 ns to its settled level, only 8.5 mV above the level before the step.
+The overshoot past that level is the row's figure.
+
+Candidates, each with ideal capacitors added to the same deck (low mode, code 0); X is the
+capacitance per unit of tail current (one nf_gm; nf_cml's Gmc and Gmb half each, nf_gdq1
+twice, nf_gdq2 half):
+
+=========================================================  =====  ============
+Where                                                      X pF   cm_ring_pct
+=========================================================  =====  ============
+none                                                       0      37.3
+from each side's PMOS rail to its NMOS rail                 2      37.6
+from each PMOS rail to vss                                  1      19.9
+from each PMOS rail to vss                                  2      8.5
+middle of the PMOS resistor to vss                          1      19.3
+middle of the PMOS resistor to vss                          2      15.8
+middle of the PMOS resistor to vss                          4      15.7
+middle of both resistors to vss                             1      14.5
+middle of the PMOS resistor to vss, load cells only         4      15.8
+=========================================================  =====  ============
+
+A capacitor straight from a rail to vss also lies across the degeneration for the
+differential signal (2 pF against 1.2 kOhm is a zero near 66 MHz, close to the low-mode
+cutoffs), so it was not taken. The middle of each degeneration resistor carries no
+differential current, and a capacitor there acts on the common mode alone. The NMOS
+resistor's middle sits near 0.27 V, where a gate capacitor is not inverted, so only the PMOS
+side has one. Capacitors in the load cells alone left the output common mode wandering by
+about 10 mV for microseconds with the replica loop. Each cell now has about 3.9 pF of NMOS
+gate (26/12 um) at the middle of its PMOS resistor, the resistor drawn in two halves.
+
+The high-mode margin was lost to a pole above the amplifier's zero: there the amplifier drives
+its 17 kOhm zero resistor in parallel with every tail gate on vbn, and in high mode the crossover
+is highest (6.9 MHz at fast and -40 C). A third of the resistor and three times the
+capacitor keep the zero in place and move that pole up threefold.
+
+With the drawn nf_gm (``signoff sim signoff/nectunefilter.toml cmstep --corner fast --at
+temp=-40`` and the same for cmloop), cm_ringing reads 14.0 percent and cmloop_margin 67.6 deg
+(57.1 and 35.2 before). The drawn nf_gm grows from 27.2 by 79.0 um to 29.8 by 95.7 um.

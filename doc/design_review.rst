@@ -169,8 +169,12 @@ The first cut was reviewed against its own sign-off run (schematic, every corner
      - nf_cap's off bits leave floating switch nodes whose junction capacitance adds to code
        0 and whose level is set by leakage.
      - Costs tuning ratio, level undefined
-     - Always-off PMOS leakers hold the off nodes at vdd.
-     - cap_ratio printed by the ac bench (6.310 before, 6.366 after at tt).
+     - First, always-off PMOS leakers held the off nodes at vdd (cap_ratio 6.310 before,
+       6.366 after at tt). A code change then swung those nodes through the whole supply
+       (finding G5), so the leakers are gone: the off nodes sit at vss, the level that the on
+       state holds them at, kept there by the off bit's pull-downs and the switch junctions.
+     - cap_ratio printed by the ac bench; cap_code0 in nf_core.toml (312.9 fF drawn); the
+       code-step rows (design notes, nf_cap off state).
    * - F5
      - The design notes cited a device-table plot that was not committed.
      - Minor
@@ -214,3 +218,77 @@ The first cut was reviewed against its own sign-off run (schematic, every corner
      - The results table is generated from the run's spec/values.csv by
        scripts/results_table.py.
      - ``make results`` and its tests.
+
+Review of the drawn core
+------------------------
+
+The drawn core (nf_gm and nf_cap extracted, the other cells on their schematics) was reviewed
+against its own sign-off run. The figures in the last column are from ``signoff run
+signoff/nectunefilter.toml`` at commit {RUN}, core extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Low mode, code 0, 150 mVppd at a quarter of the cutoff: THD -23.4 dBc at tt (-18.9
+       at slow, -27.6 at fast) against -40. The tails bounded each transconductor's
+       differential current at about 37 uA, so the inverters sat in weak inversion.
+     - Blocks a binding row
+     - Low mode by degeneration: each side of every integrator cell on its own inner rails,
+       shunts and tails, with an rppd resistor between the sides' rails (design notes, Low
+       mode by degeneration, with the one-cell table of three mechanisms).
+     - Rows thd_low and thd (thd bench, both modes): {THD}. Rows tail_cut and thd_cell_low
+       (gmcell bench): {CUT}.
+   * - G2
+     - Dynamic range was held at tt and in high mode only.
+     - Stretch row eased
+     - The model bench prints dr_db and dr_lo_db at every corner.
+     - Rows dynamic_range (every corner) and dynamic_range_low (stretch, reported): {DR}.
+   * - G3
+     - De-embedding was run at hi0 and lo15 only, and the model took the reference path from
+       the main path.
+     - Model figure optimistic; two settings unjudged
+     - testpath runs hi0, hi15, lo0 and lo15; the model runs its own reference path at the
+       reference's input common mode; the datasheet's test procedure drives refp and refn at
+       the level read through the common-mode channel.
+     - Row deembed, worst of the four settings: {DE}. ``make testpath-slow``
+       (doc/testpath_slow.rst) at the slow corner.
+   * - G4
+     - The load cells (nf_cml, nf_cmload, nf_gdq1, nf_gdq2) carry 5 fF a node and nothing on
+       their inner rails, and the biquads carry no routing.
+     - Costs most of the margin on cutoff_high
+     - Open: the load cells are to be drawn and extracted, with a routing estimate per node.
+     - None yet; listed in signoff/pending (review_g4_load_cells).
+   * - G5
+     - Low mode, a code change: the off bits' switch nodes were leaked to vdd, and turning a
+       bit on took the output common mode from 0.584 V to -0.21 V, still 0.471 V a
+       microsecond later.
+     - The filter is out of service for more than a microsecond after a code change
+     - The PMOS leakers are gone; the off nodes sit at vss, where the on state holds them
+       (design notes, nf_cap off state, and Code changes while running).
+     - codestep bench, both modes at every corner and both temperature ends: rows
+       code_recovery_low and code_recovery_high, code_kick_low and code_kick_high (reported)
+       and codestep_runs: {CS}.
+   * - G6
+     - nf_ctrl drives about 6.3 pF of shunt gates on hi_b and 2.2 pF on hi while its
+       synthesis and timing assume 2 pF on every output.
+     - Hidden electrical violation
+     - Open: each output is to be given its real load, its drivers sized, and the flow's
+       max-capacitance and max-slew violations printed as figures.
+     - None yet; listed in signoff/pending (review_g6_ctrl_loads).
+   * - G7
+     - The integrator rows' out_of_reach listed sentences, which signoff reports as errors.
+     - The out-of-reach record did not stand
+     - Three record files a row, one per attempt (doc/records).
+     - The four integrator-gain rows read as unmet and recorded out of reach: {IG}.
+   * - G8
+     - .ci/run needed PYTHON_EXE with klayout but neither defaulted nor checked it.
+     - Minor
+     - .ci/run defaults PYTHON_EXE and stops with a message unless it imports klayout.
+     - .ci/run on a fresh clone with an empty HOME.
