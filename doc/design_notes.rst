@@ -795,9 +795,16 @@ resistor between the sides' rails degenerates the differential signal in low mod
 switch between the sides' rails put its capacitance across the resistor and cost low-mode Q,
 so each side has its own full shunt instead. The gmcell bench prints the tails' own cut (the
 low-mode gm with the sides' rails joined by name) and one cell's THD. On the extracted core
-(``signoff sim ... --corner tt``) thd_low is -46.8 dBc and thd -65.7 dBc, cutoff_high at slow
-is 549.9 MHz, psrr is 40.1 dB worst of 16 at tt and 32.7 dB at slow. cmloop_margin falls to
-35.2 deg at fast and -40 C, which is open.
+(``signoff sim ... --corner tt``) thd_low was -46.8 dBc and thd -65.7 dBc, cutoff_high at slow
+549.9 MHz, psrr 40.1 dB worst of 16 at tt and 32.7 dB at slow, and cm_ringing and
+cmloop_margin missed at fast and -40 C (next section). With the gate capacitors of the next
+section (``signoff run signoff/nectunefilter.toml`` at commit 83251ca, core extracted)
+thd_low reads -48.4 dBc, thd -65.7 dBc, cutoff_high 549.9 MHz at slow and 85 C, and psrr
+38.4, 33.3 and 40.4 dB worst of 16 at tt, slow and fast, which meets the design aim of 33 dB
+at every corner by 0.3 dB at slow. The thd bench at the other corners (``signoff sim
+signoff/nectunefilter.toml thd --corner slow,fast`` at commit 9586bc2; the specification holds
+THD at tt only) gives thd_low -38.6 dBc at slow and -52.9 dBc at fast, and thd -57.8 and
+-61.8 dBc.
 
 Common mode after a supply step in the degenerated low mode
 -----------------------------------------------------------

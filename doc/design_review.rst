@@ -224,7 +224,7 @@ Review of the drawn core
 
 The drawn core (nf_gm and nf_cap extracted, the other cells on their schematics) was reviewed
 against its own sign-off run. The figures in the last column are from ``signoff run
-signoff/nectunefilter.toml`` at commit {RUN}, core extracted, unless another run is named.
+signoff/nectunefilter.toml`` at commit 83251ca, core extracted, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -243,13 +243,15 @@ signoff/nectunefilter.toml`` at commit {RUN}, core extracted, unless another run
      - Low mode by degeneration: each side of every integrator cell on its own inner rails,
        shunts and tails, with an rppd resistor between the sides' rails (design notes, Low
        mode by degeneration, with the one-cell table of three mechanisms).
-     - Rows thd_low and thd (thd bench, both modes): {THD}. Rows tail_cut and thd_cell_low
-       (gmcell bench): {CUT}.
+     - Rows thd_low and thd (thd bench, both modes): thd_low -48.4 dBc and thd -65.7 dBc at tt; at slow and fast, which the
+       specification does not hold, thd_low -38.6 and -52.9 dBc (``signoff sim ... thd
+       --corner slow,fast`` at commit 9586bc2). Rows tail_cut and thd_cell_low
+       (gmcell bench): tail_cut 3.57 at slow to 5.71 at fast; one cell's low-mode THD -52.3 dBc at tt, -42.4 at slow and -57.7 at fast.
    * - G2
      - Dynamic range was held at tt and in high mode only.
      - Stretch row eased
      - The model bench prints dr_db and dr_lo_db at every corner.
-     - Rows dynamic_range (every corner) and dynamic_range_low (stretch, reported): {DR}.
+     - Rows dynamic_range (every corner) and dynamic_range_low (stretch, reported): dynamic_range 53.8 dB worst (fast, 85 C); dynamic_range_low 40.6 dB at slow, 43.6 at tt and 45.6 at fast, below the stretch 45 at slow and tt and listed in signoff/pending.
    * - G3
      - De-embedding was run at hi0 and lo15 only, and the model took the reference path from
        the main path.
@@ -257,7 +259,7 @@ signoff/nectunefilter.toml`` at commit {RUN}, core extracted, unless another run
      - testpath runs hi0, hi15, lo0 and lo15; the model runs its own reference path at the
        reference's input common mode; the datasheet's test procedure drives refp and refn at
        the level read through the common-mode channel.
-     - Row deembed, worst of the four settings: {DE}. ``make testpath-slow``
+     - Row deembed, worst of the four settings: 0.47 percent at tt; 0.49 percent at slow. ``make testpath-slow``
        (doc/testpath_slow.rst) at the slow corner.
    * - G4
      - The load cells (nf_cml, nf_cmload, nf_gdq1, nf_gdq2) carry 5 fF a node and nothing on
@@ -274,7 +276,7 @@ signoff/nectunefilter.toml`` at commit {RUN}, core extracted, unless another run
        (design notes, nf_cap off state, and Code changes while running).
      - codestep bench, both modes at every corner and both temperature ends: rows
        code_recovery_low and code_recovery_high, code_kick_low and code_kick_high (reported)
-       and codestep_runs: {CS}.
+       and codestep_runs: low-mode recovery at most 14.9 ns (slow, -40 C) against 200, high-mode at most 1.5 ns against 20, kicks up to 130 mV in low mode and 37.7 mV in high mode.
    * - G6
      - nf_ctrl drives about 6.3 pF of shunt gates on hi_b and 2.2 pF on hi while its
        synthesis and timing assume 2 pF on every output.
@@ -286,7 +288,7 @@ signoff/nectunefilter.toml`` at commit {RUN}, core extracted, unless another run
      - The integrator rows' out_of_reach listed sentences, which signoff reports as errors.
      - The out-of-reach record did not stand
      - Three record files a row, one per attempt (doc/records).
-     - The four integrator-gain rows read as unmet and recorded out of reach: {IG}.
+     - The four integrator-gain rows read as unmet and recorded out of reach: 23.4 to 50.3 in high mode and 27.0 to 63.5 in low mode over the corners, and 36.5 and 29.8 worst of 16 samples at slow.
    * - G8
      - .ci/run needed PYTHON_EXE with klayout but neither defaulted nor checked it.
      - Minor
