@@ -552,7 +552,7 @@ def build_gm():
         via(cell, M3, px, py, horizontal=False)
         via(cell, M2, px, py, horizontal=False)
         rect(cell, M2, px - 0.145, py - 0.3, px + 0.145, py + 0.3)
-    (ax, ay), (bx, by) = pads_a[1], pads_b[0]
+    (ax, ay), (bx, _) = pads_a[1], pads_b[0]
     for px in (ax, bx):
         via(cell, M2, px, ay)
     rect(cell, M2, ax - 0.145, ay - TRACK / 2, bx + 0.145, ay + TRACK / 2)
