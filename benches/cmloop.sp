@@ -24,6 +24,8 @@ rrn cm refn 50
 .param modeon=0
 vmode mode_s 0 {vdd*modeon}
 rmode mode_s mode 100
+vmid mid_s 0 0
+rmid mid_s mid 100
 vcode code_s 0 0
 rc3 code_s code3 100
 rc2 code_s code2 100
@@ -31,8 +33,8 @@ rc1 code_s code1 100
 rc0 code_s code0 100
 vsel sel 0 0
 vten test_en 0 0
-xctrl mode code3 code2 code1 code0 sel sel test_en hi hi_b c3 c2 c1 c0 en0 en1 en2 bufen
-+ rhi rhi_b vdd 0 nf_ctrl
+xctrl mode mid code3 code2 code1 code0 sel sel test_en hi hi_b part part_b c3 c2 c1 c0 en0 en1 en2
++ bufen rhi rhi_b rpart rpart_b vdd 0 nf_ctrl
 
 * bias and the loop, broken between the amplifier output (amp) and vbn
 xbias vbp vbt vdd 0 nf_bias
@@ -42,12 +44,12 @@ vprobe vbn amp dc 0 ac 1
 iprobe 0 vbn dc 0 ac 0
 
 * vbn loads as in the top cell
-xfilt inp inn outp outn hi hi_b c0 c1 c2 c3 vbp vbn vdd 0 nf_filter
-xtap outp outn tapn tapp hi hi_b vbp vbn vdd 0 nf_gm
-xtapl tapp tapn tapp tapn hi hi_b vbp vbn vdd 0 nf_gm
+xfilt inp inn outp outn hi hi_b part part_b hi hi_b part part_b c0 c1 c2 c3 vbp vbn vdd 0 nf_filter
+xtap outp outn tapn tapp hi hi_b part part_b vbp vbn vdd 0 nf_gm
+xtapl tapp tapn tapp tapn hi hi_b part part_b vbp vbn vdd 0 nf_gm
 xrhold refp refn vcmref nf_cmsense
-xrtap refp refn rtapn rtapp rhi rhi_b vbp vbn vdd 0 nf_gm
-xrtapl rtapp rtapn rtapp rtapn rhi rhi_b vbp vbn vdd 0 nf_gm
+xrtap refp refn rtapn rtapp rhi rhi_b rpart rpart_b vbp vbn vdd 0 nf_gm
+xrtapl rtapp rtapn rtapp rtapn rhi rhi_b rpart rpart_b vbp vbn vdd 0 nf_gm
 xsense outp outn vcm nf_cmsense
 cloadp outp 0 100f
 cloadn outn 0 100f

@@ -7,6 +7,7 @@ nectunefilter cmstep: output common mode after a 50 mV supply step, both modes a
 
 * setting, changed between runs
 .param modeon=0
+.param midon=0
 .param codeon=0
 .param tstep=50n
 
@@ -26,6 +27,8 @@ rrn cm refn 50
 * pins, test path off
 vmode mode_s 0 {vdd*modeon}
 rmode mode_s mode 100
+vmid mid_s 0 {vdd*midon}
+rmid mid_s mid 100
 vcode code_s 0 {vdd*codeon}
 rc3 code_s code3 100
 rc2 code_s code2 100
@@ -37,7 +40,7 @@ rs0 sel sel0 100
 vten ten_s 0 0
 rten ten_s test_en 100
 
-xdut inp inn outp outn mode code3 code2 code1 code0 sel1 sel0 test_en refp refn
+xdut inp inn outp outn mode mid code3 code2 code1 code0 sel1 sel0 test_en refp refn
 + padp padn rpadp rpadn vdd vddt 0 nectunefilter
 
 * next stage and pad loads

@@ -7,6 +7,7 @@ nectunefilter codestep: output common mode after the code steps from 0 to 15 and
 
 * setting and step times, changed between runs
 .param modeon=0
+.param midon=0
 .param tup=0.2u
 .param tdown=0.7u
 
@@ -29,6 +30,8 @@ rrn rcm refn 50
 * pins, test path off, all four code pins from 0 to 15 at tup and back at tdown
 vmode mode_s 0 {vdd*modeon}
 rmode mode_s mode 100
+vmid mid_s 0 {vdd*midon}
+rmid mid_s mid 100
 vcode code_s 0 pwl(0 0 {tup} 0 {tup+100p} {vdd} {tdown} {vdd} {tdown+100p} 0)
 rc3 code_s code3 100
 rc2 code_s code2 100
@@ -40,7 +43,7 @@ rs0 sel sel0 100
 vten ten_s 0 0
 rten ten_s test_en 100
 
-xdut inp inn outp outn mode code3 code2 code1 code0 sel1 sel0 test_en refp refn
+xdut inp inn outp outn mode mid code3 code2 code1 code0 sel1 sel0 test_en refp refn
 + padp padn rpadp rpadn vdd vddt 0 nectunefilter
 
 * next stage and pad loads

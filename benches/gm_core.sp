@@ -9,6 +9,10 @@ vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
 vhib hi_b_s 0 0
 rhib hi_b_s hi_b 1k
+vpart part_s 0 {vdd}
+rpart part_s part 1k
+vpartb part_b_s 0 0
+rpartb part_b_s part_b 1k
 rvbp vdd vbp 1k
 rvbn vbn 0 1k
 
@@ -19,7 +23,7 @@ rgp gp_s gp 50
 rgn gn_s gn 50
 vop op cm 0
 von on cm 0
-xgm gp gn op on hi hi_b vbp vbn vdd 0 nf_gm
+xgm gp gn op on hi hi_b part part_b vbp vbn vdd 0 nf_gm
 
 .control
 op

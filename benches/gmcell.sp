@@ -14,6 +14,10 @@ vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
 vhib hi_b_s 0 0
 rhib hi_b_s hi_b 1k
+vpart part_s 0 {vdd}
+rpart part_s part 1k
+vpartb part_b_s 0 0
+rpartb part_b_s part_b 1k
 
 * transconductance: outputs held at mid-rail
 vcmb cmbuf 0 {vdd/2}
@@ -23,7 +27,7 @@ rgp gp_s gp 50
 rgn gn_s gn 50
 vop op cmbuf 0
 von on cmbuf 0
-xgm gp gn op on hi hi_b vbp vbn vdd 0 nf_gm
+xgm gp gn op on hi hi_b part part_b vbp vbn vdd 0 nf_gm
 
 * joins the two sides' inner rails for the tails' own cut, open otherwise
 rjoinp xgm.vddip xgm.vddin 1e12
@@ -34,10 +38,10 @@ vip ip_s cmbuf dc 0 ac 0.5
 vin in_s cmbuf dc 0 ac -0.5
 rip ip_s ip 50
 rin in_s in 50
-xint ip in ip2 in2 hi hi_b vbp vbn vdd 0 nf_gm
-xload ip2 in2 hi hi_b vbp vbn vdd 0 nf_cml
-xnext ip2 in2 nx1 nx2 hi hi_b vbp vbn vdd 0 nf_gm
-xnextl nx1 nx2 hi hi_b vbp vbn vdd 0 nf_cml
+xint ip in ip2 in2 hi hi_b part part_b vbp vbn vdd 0 nf_gm
+xload ip2 in2 hi hi_b part part_b vbp vbn vdd 0 nf_cml
+xnext ip2 in2 nx1 nx2 hi hi_b part part_b vbp vbn vdd 0 nf_gm
+xnextl nx1 nx2 hi hi_b part part_b vbp vbn vdd 0 nf_cml
 
 .control
 * nf_gm inverts, so a healthy node swings in antiphase with the input. A node whose net
@@ -72,6 +76,8 @@ set adchi = "$&adc_hi"
 * low mode
 alter vhi dc = 0
 alter vhib dc = $vhigh
+alter vpart dc = 0
+alter vpartb dc = $vhigh
 set before = "$curplot"
 op
 strcmp fresh "$curplot" "$before"

@@ -16,6 +16,10 @@ vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
 vhib hi_b_s 0 0
 rhib hi_b_s hi_b 1k
+vpart part_s 0 {vdd}
+rpart part_s part 1k
+vpartb part_b_s 0 0
+rpartb part_b_s part_b 1k
 
 * Every signal port is held at the integrator nodes' design level, vcmref. The follower is
 * part of the fixture only, so that the held level tracks the corner as the nodes do.
@@ -26,28 +30,28 @@ vgaip gaip hold dc 0 ac 0.5
 vgain gain hold dc 0 ac -0.5
 vgaop gaop hold dc 0 ac 0
 vgaon gaon hold dc 0 ac 0
-xgma gaip gain gaop gaon hi hi_b vbp vbn vdd 0 nf_gm
+xgma gaip gain gaop gaon hi hi_b part part_b vbp vbn vdd 0 nf_gm
 
 * nf_gm driven at its output, inputs held
 vgbip gbip hold dc 0 ac 0
 vgbin gbin hold dc 0 ac 0
 vgbop gbop hold dc 0 ac 0.5
 vgbon gbon hold dc 0 ac -0.5
-xgmb gbip gbin gbop gbon hi hi_b vbp vbn vdd 0 nf_gm
+xgmb gbip gbin gbop gbon hi hi_b part part_b vbp vbn vdd 0 nf_gm
 
 * node loads
 vclp clp hold dc 0 ac 0.5
 vcln cln hold dc 0 ac -0.5
-xcml clp cln hi hi_b vbp vbn vdd 0 nf_cml
+xcml clp cln hi hi_b part part_b vbp vbn vdd 0 nf_cml
 vcmp cmp hold dc 0 ac 0.5
 vcmn cmn hold dc 0 ac -0.5
-xcmload cmp cmn hi hi_b vbp vbn vdd 0 nf_cmload
+xcmload cmp cmn hi hi_b part part_b vbp vbn vdd 0 nf_cmload
 vd1p d1p hold dc 0 ac 0.5
 vd1n d1n hold dc 0 ac -0.5
-xgdq1 d1p d1n hi hi_b vbp vbn vdd 0 nf_gdq1
+xgdq1 d1p d1n hi hi_b part part_b vbp vbn vdd 0 nf_gdq1
 vd2p d2p hold dc 0 ac 0.5
 vd2n d2n hold dc 0 ac -0.5
-xgdq2 d2p d2n hi hi_b vbp vbn vdd 0 nf_gdq2
+xgdq2 d2p d2n hi hi_b part part_b vbp vbn vdd 0 nf_gdq2
 vsnp snp hold dc 0 ac 0.5
 vsnn snn hold dc 0 ac -0.5
 xsense snp snn sncm nf_cmsense
@@ -109,15 +113,15 @@ xcap15 kp15 kn15 b1 b1 b1 b1 vdd 0 nf_cap
 * them near AC ground, and left floating here they fail the DC sweep's operating point at slow.
 vtmp tmp hold dc 0 ac 0.5
 vtmn tmn hold dc 0 ac -0.5
-xtapm tmp tmn mtapn mtapp hi hi_b vbp vbn vdd 0 nf_gm
-xtapml mtapp mtapn mtapp mtapn hi hi_b vbp vbn vdd 0 nf_gm
+xtapm tmp tmn mtapn mtapp hi hi_b part part_b vbp vbn vdd 0 nf_gm
+xtapml mtapp mtapn mtapp mtapn hi hi_b part part_b vbp vbn vdd 0 nf_gm
 xmuxm mtapp mtapn hold hold hold hold hold hold b0 b0 b0 vdd 0 nf_mux
 
 * output tap into the test path, channel 0 on, buffer on, pads as in the benches
 vtpp tpp hold dc 0 ac 0.5
 vtpn tpn hold dc 0 ac -0.5
-xtap tpp tpn tapn tapp hi hi_b vbp vbn vdd 0 nf_gm
-xtapl tapp tapn tapp tapn hi hi_b vbp vbn vdd 0 nf_gm
+xtap tpp tpn tapn tapp hi hi_b part part_b vbp vbn vdd 0 nf_gm
+xtapl tapp tapn tapp tapn hi hi_b part part_b vbp vbn vdd 0 nf_gm
 xmux tapp tapn hold hold hold hold muxp muxn b1 b0 b0 vdd 0 nf_mux
 xbuf muxp muxn padp padn b1 vbt vddt 0 nf_buf
 xpadp padp vddt 0 nf_pad
@@ -130,8 +134,8 @@ rpn padn vddt 50
 * hold every filter node at vcmref, so the reference tap is held there too.
 vrtp rtp hold dc 0 ac 0.5
 vrtn rtn hold dc 0 ac -0.5
-xrtap rtp rtn rtapn rtapp hi hi_b vbp vbn vdd 0 nf_gm
-xrtapl rtapp rtapn rtapp rtapn hi hi_b vbp vbn vdd 0 nf_gm
+xrtap rtp rtn rtapn rtapp hi hi_b part part_b vbp vbn vdd 0 nf_gm
+xrtapl rtapp rtapn rtapp rtapn hi hi_b part part_b vbp vbn vdd 0 nf_gm
 xrmux rtapp rtapn hold hold hold hold rmuxp rmuxn b1 b0 b0 vdd 0 nf_mux
 xrbuf rmuxp rmuxn rpadp rpadn b1 vbt vddt 0 nf_buf
 xrpadp rpadp vddt 0 nf_pad
@@ -144,19 +148,19 @@ vdc dcp hold dc 0
 edc dcn hold dcp hold -1
 vxop xop hold dc 0
 vxon xon hold dc 0
-xgmx dcp dcn xop xon hi hi_b vbp vbn vdd 0 nf_gm
+xgmx dcp dcn xop xon hi hi_b part part_b vbp vbn vdd 0 nf_gm
 vxclp dcp xclp dc 0
 vxcln dcn xcln dc 0
-xcmlx xclp xcln hi hi_b vbp vbn vdd 0 nf_cml
+xcmlx xclp xcln hi hi_b part part_b vbp vbn vdd 0 nf_cml
 vxcmp dcp xcmp dc 0
 vxcmn dcn xcmn dc 0
-xcmloadx xcmp xcmn hi hi_b vbp vbn vdd 0 nf_cmload
+xcmloadx xcmp xcmn hi hi_b part part_b vbp vbn vdd 0 nf_cmload
 vxd1p dcp xd1p dc 0
 vxd1n dcn xd1n dc 0
-xgdq1x xd1p xd1n hi hi_b vbp vbn vdd 0 nf_gdq1
+xgdq1x xd1p xd1n hi hi_b part part_b vbp vbn vdd 0 nf_gdq1
 vxd2p dcp xd2p dc 0
 vxd2n dcn xd2n dc 0
-xgdq2x xd2p xd2n hi hi_b vbp vbn vdd 0 nf_gdq2
+xgdq2x xd2p xd2n hi hi_b part part_b vbp vbn vdd 0 nf_gdq2
 
 * port currents as noise outputs, one volt an ampere
 hnp_gm np_gm 0 vgaop 1
@@ -186,6 +190,8 @@ foreach mode hi lo
   if $high <> 0
     alter vhi dc = 0
     alter vhib dc = $vhigh
+    alter vpart dc = 0
+    alter vpartb dc = $vhigh
   end
 
   set before = "$curplot"

@@ -24,6 +24,8 @@ rrn rcm refn 50
 * pins, mission mode
 vmode mode_s 0 {vdd}
 rmode mode_s mode 100
+vmid mid_s 0 0
+rmid mid_s mid 100
 vc3 c3_s 0 0
 rc3 c3_s code3 100
 vc2 c2_s 0 0
@@ -36,7 +38,7 @@ vs1 sel1 0 0
 vs0 sel0 0 0
 vten test_en 0 0
 
-xdut inp inn outp outn mode code3 code2 code1 code0 sel1 sel0 test_en refp refn
+xdut inp inn outp outn mode mid code3 code2 code1 code0 sel1 sel0 test_en refp refn
 + padp padn rpadp rpadn vdd vddt 0 nectunefilter
 
 * next stage and pad loads

@@ -8,6 +8,7 @@ nectunefilter startup: bias, vbn and output common mode after a 100 ns and a 20 
 * ramp length and mode, changed between runs
 .param tramp=100n
 .param modeon=0
+.param midon=0
 
 * supplies ramp from 0 through their source resistance
 * The dc values are the steady supplies of the operating point that each run is judged against.
@@ -26,6 +27,8 @@ rrn cm refn 50
 * pins, code 0, test path off, mode pin follows the supply when high
 vmode mode_s 0 dc {vdd*modeon} pwl(0 0 {tramp} {vdd*modeon})
 rmode mode_s mode 100
+vmid mid_s 0 dc {vdd*midon} pwl(0 0 {tramp} {vdd*midon})
+rmid mid_s mid 100
 vcode code_s 0 0
 rc3 code_s code3 100
 rc2 code_s code2 100
@@ -37,7 +40,7 @@ rs0 sel sel0 100
 vten ten_s 0 0
 rten ten_s test_en 100
 
-xdut inp inn outp outn mode code3 code2 code1 code0 sel1 sel0 test_en refp refn
+xdut inp inn outp outn mode mid code3 code2 code1 code0 sel1 sel0 test_en refp refn
 + padp padn rpadp rpadn vdd vddt 0 nectunefilter
 
 * next stage and pad loads

@@ -26,6 +26,8 @@ rrn rn refn 50
 * pins, high mode, code 0, test path off
 vmode mode_s 0 {vdd}
 rmode mode_s mode 100
+vmid mid_s 0 0
+rmid mid_s mid 100
 vc3 c3_s 0 0
 rc3 c3_s code3 100
 vc2 c2_s 0 0
@@ -41,7 +43,7 @@ rs0 s0_s sel0 100
 vten ten_s 0 0
 rten ten_s test_en 100
 
-xdut inp inn outp outn mode code3 code2 code1 code0 sel1 sel0 test_en refp refn
+xdut inp inn outp outn mode mid code3 code2 code1 code0 sel1 sel0 test_en refp refn
 + padp padn rpadp rpadn vdd vddt 0 nectunefilter
 
 * next stage

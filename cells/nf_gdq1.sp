@@ -1,5 +1,5 @@
 * nf_gdq1: damping load of biquad 1, self-connected inverters at 1.77 times nf_gm
-.subckt nf_gdq1 p n hi hi_b vbp vbn vdd vss
+.subckt nf_gdq1 p n hi hi_b part part_b vbp vbn vdd vss
 
 * every width is 1.77 times nf_gm, and the degeneration resistors 1.77 times wider, so Q
 * follows gm through both modes; the factor sits below the ideal 1.848 because each node's
@@ -9,13 +9,17 @@ xmp_p p p vddip vdd sg13_lv_pmos w=114.7u l=0.24u ng=28
 xmn_n n n vssin vss sg13_lv_nmos w=42.48u l=0.4u ng=14
 xmp_n n n vddin vdd sg13_lv_pmos w=114.7u l=0.24u ng=28
 
-* shunts and degeneration as nf_gm, scaled; tails of exactly twice nf_gm's, because the
+* shunts, partial shunts and degeneration as nf_gm, scaled; tails of exactly twice nf_gm's, because the
 * low-mode common mode follows the ratio of the two tails and only whole copies of the
 * unit tail track over temperature
 xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=339.8u l=0.13u ng=21
 xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=339.8u l=0.13u ng=21
 xssn_p vssip hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=38
 xssn_n vssin hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=38
+xsp_p vddip part_b vdd vdd sg13_lv_pmos w=7.08u l=0.13u ng=2
+xsp_n vddin part_b vdd vdd sg13_lv_pmos w=7.08u l=0.13u ng=2
+xsn_p vssip part vss vss sg13_lv_nmos w=3.26u l=0.13u ng=1
+xsn_n vssin part vss vss sg13_lv_nmos w=3.26u l=0.13u ng=1
 xtp_p vddip vbp vdd vdd sg13_lv_pmos w=112u l=0.5u ng=8
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=112u l=0.5u ng=8
 xtn_p vssip vbn vss vss sg13_lv_nmos w=6u l=1u ng=2

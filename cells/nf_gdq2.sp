@@ -1,5 +1,5 @@
 * nf_gdq2: damping load of biquad 2, self-connected inverters at 0.68 times nf_gm
-.subckt nf_gdq2 p n hi hi_b vbp vbn vdd vss
+.subckt nf_gdq2 p n hi hi_b part part_b vbp vbn vdd vss
 
 * every width is 0.68 times nf_gm, and the degeneration resistors 0.68 times as wide, so Q
 * follows gm through both modes; the factor sits below the ideal 0.765 because each node's
@@ -9,13 +9,17 @@ xmp_p p p vddip vdd sg13_lv_pmos w=44.06u l=0.24u ng=11
 xmn_n n n vssin vss sg13_lv_nmos w=16.32u l=0.4u ng=5
 xmp_n n n vddin vdd sg13_lv_pmos w=44.06u l=0.24u ng=11
 
-* shunts and degeneration as nf_gm, scaled; tails of exactly half nf_gm's, the NMOS half as
+* shunts, partial shunts and degeneration as nf_gm, scaled; tails of exactly half nf_gm's, the NMOS half as
 * two unit devices in series, because the low-mode common mode follows the ratio of the two
 * tails and only whole copies of the unit tail track over temperature
 xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=130.6u l=0.13u ng=8
 xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=130.6u l=0.13u ng=8
 xssn_p vssip hi vss vss sg13_lv_nmos w=59.84u l=0.13u ng=16
 xssn_n vssin hi vss vss sg13_lv_nmos w=59.84u l=0.13u ng=16
+xsp_p vddip part_b vdd vdd sg13_lv_pmos w=2.72u l=0.13u ng=1
+xsp_n vddin part_b vdd vdd sg13_lv_pmos w=2.72u l=0.13u ng=1
+xsn_p vssip part vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1
+xsn_n vssin part vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1
 xtp_p vddip vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 xtn_p vssip vbn tp vss sg13_lv_nmos w=3u l=1u ng=1

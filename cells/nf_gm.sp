@@ -1,5 +1,5 @@
 * nf_gm: two-mode Nauta transconductor, each side on its own inner rails
-.subckt nf_gm inp inn outp outn hi hi_b vbp vbn vdd vss
+.subckt nf_gm inp inn outp outn hi hi_b part part_b vbp vbn vdd vss
 
 * signal inverters
 * NMOS at 0.4 um, because the kit's reverse short-channel effect lowers its Vt there and
@@ -24,6 +24,16 @@ xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=192u l=0.13u ng=12
 xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=192u l=0.13u ng=12
 xssn_p vssip hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
 xssn_n vssin hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
+
+* middle-mode partial shunts, on in high mode too
+* About 2 percent of the main shunts. Each rail then returns to its supply through a few
+* hundred Ohm, which degenerates the inverter to about a third of its high-mode gm and puts
+* the middle mode's cutoffs between the low mode's and the high mode's at every corner.
+* The NMOS is as much narrower than the PMOS as the main shunts are.
+xsp_p vddip part_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsp_n vddin part_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsn_p vssip part vss vss sg13_lv_nmos w=1.84u l=0.13u ng=1
+xsn_n vssin part vss vss sg13_lv_nmos w=1.84u l=0.13u ng=1
 
 * low-mode tails, one pair a side
 * PMOS tail mirrors nf_bias, about 45 uA a side at tt; 0.5 um rather than the reference's

@@ -1,24 +1,33 @@
 // Pin decode for the filter core and the production test path.
 module nf_ctrl (
     input  logic       mode,
+    input  logic       mid,
     input  logic [3:0] code,
     input  logic [1:0] sel,
     input  logic       test_en,
     output logic       hi,
     output logic       hi_b,
+    output logic       part,
+    output logic       part_b,
     output logic [3:0] c,
     output logic       en0,
     output logic       en1,
     output logic       en2,
     output logic       bufen,
     output logic       rhi,
-    output logic       rhi_b
+    output logic       rhi_b,
+    output logic       rpart,
+    output logic       rpart_b
 );
 
     // Bandwidth mode and capacitor code
-    assign hi   = mode;
-    assign hi_b = ~mode;
-    assign c    = code;
+    // The partial shunts are on in high and middle mode, the main shunts in high mode
+    // alone, so mode wins over mid.
+    assign hi     = mode;
+    assign hi_b   = ~mode;
+    assign part   = mode | mid;
+    assign part_b = ~part;
+    assign c      = code;
 
     // Test channel select, all off while test_en is low
     assign en0   = test_en & (sel == 2'b00);
@@ -27,7 +36,9 @@ module nf_ctrl (
     assign bufen = test_en;
 
     // Reference tap follows the mode only in test, and idles on its low-mode tails otherwise
-    assign rhi   = mode & test_en;
-    assign rhi_b = ~rhi;
+    assign rhi     = mode & test_en;
+    assign rhi_b   = ~rhi;
+    assign rpart   = part & test_en;
+    assign rpart_b = ~rpart;
 
 endmodule

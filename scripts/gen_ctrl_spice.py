@@ -15,8 +15,8 @@ from pathlib import Path
 MODULE = "nf_ctrl"
 
 # Subcircuit pins, in the order the top cell connects them
-PINS = ("mode code3 code2 code1 code0 sel1 sel0 test_en "
-        "hi hi_b c3 c2 c1 c0 en0 en1 en2 bufen rhi rhi_b vdd vss").split()
+PINS = ("mode mid code3 code2 code1 code0 sel1 sel0 test_en "
+        "hi hi_b part part_b c3 c2 c1 c0 en0 en1 en2 bufen rhi rhi_b rpart rpart_b vdd vss").split()
 
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
