@@ -1,4 +1,4 @@
-nectunefilter ac: both modes at both end codes
+nectunefilter ac: every mode at both end codes
 .include $ROOT/netlist/nf_biquad1.sp
 .include $ROOT/netlist/nf_biquad2.sp
 .include $ROOT/netlist/nf_filter.sp
@@ -92,5 +92,22 @@ op
 ac dec 50 1e5 2e9
 let vod = v(outp) - v(outn)
 write ac_lo0.raw vod
+
+* middle mode, code 0
+alter vmid dc = $&op1.code15
+op
+ac dec 50 1e6 1e10
+let vod = v(outp) - v(outn)
+write ac_mid0.raw vod
+
+* middle mode, code 15
+alter vc3 dc = $&op1.code15
+alter vc2 dc = $&op1.code15
+alter vc1 dc = $&op1.code15
+alter vc0 dc = $&op1.code15
+op
+ac dec 50 1e6 1e10
+let vod = v(outp) - v(outn)
+write ac_mid15.raw vod
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Cutoff, attenuation at twice cutoff and peaking from the ac bench's four sweeps."""
+"""Cutoff, attenuation at twice cutoff and peaking from the ac bench's six sweeps."""
 import os
 import pathlib
 import sys
@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from nectune import measure, rawfile  # noqa: E402
 
-SETTINGS = ("hi0", "hi15", "lo0", "lo15")
+SETTINGS = ("hi0", "hi15", "lo0", "lo15", "mid0", "mid15")
 
 
 def sweep(folder, setting):
@@ -31,6 +31,10 @@ def main():
     # effective capacitance ratio and mode gm ratio, both from cutoffs
     print(f"cap_ratio = {figures['hi0']['fc'] / figures['hi15']['fc']:.6g}")
     print(f"mode_ratio = {figures['hi0']['fc'] / figures['lo0']['fc']:.6g}")
+
+    # overlap of neighbouring modes, the lower mode's code-0 cutoff over the next one's code-15
+    print(f"overlap_low_pct = {(figures['lo0']['fc'] / figures['mid15']['fc'] - 1) * 100:.6g}")
+    print(f"overlap_mid_pct = {(figures['mid0']['fc'] / figures['hi15']['fc'] - 1) * 100:.6g}")
 
 
 if __name__ == "__main__":
