@@ -22,9 +22,10 @@ rrn cm refn 50
 
 * pins, code 0, mode changed between runs
 .param modeon=0
+.param midon=0
 vmode mode_s 0 {vdd*modeon}
 rmode mode_s mode 100
-vmid mid_s 0 0
+vmid mid_s 0 {vdd*midon}
 rmid mid_s mid 100
 vcode code_s 0 0
 rc3 code_s code3 100
@@ -182,10 +183,75 @@ echo "pm_hi_deg = $&pm_hi_deg"
 echo "ugf_hi_mhz = $&ugf_hi_mhz"
 set pmhi = "$&pm_hi_deg"
 
-* worst of both modes
+* middle mode
+alterparam modeon = 0
+alterparam midon = 1
+reset
+set good = 1
+set before = "$curplot"
+op
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
+let vbn_mid = v(vbn)
+let err_mid_mv = (v(vrep) - v(vcmref)) * 1000
+echo "vbn_mid = $&vbn_mid"
+echo "err_mid_mv = $&err_mid_mv"
+set before = "$curplot"
+ac dec 20 1e3 1e10
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
+let vv = v(vbn)
+let iv = i(vprobe)
+set vinj = $curplot
+alter vprobe ac = 0
+alter iprobe ac = 1
+set before = "$curplot"
+ac dec 20 1e3 1e10
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
+let t = -1/(1 - 1/(2*({$vinj}.iv*v(vbn) - {$vinj}.vv*i(vprobe)) + {$vinj}.vv + i(vprobe)))
+let tdb = db(t)
+let tph = cph(t) * 180 / pi
+let t0_mid_db = -1e3
+let ugf_mid = -1
+let ph_mid = -1e3
+meas ac t0_mid_db find tdb at=1e3
+meas ac ugf_mid when tdb=0 fall=1
+meas ac ph_mid find tph when tdb=0 fall=1
+if t0_mid_db = -1e3
+  set good = 0
+end
+if ugf_mid = -1
+  set good = 0
+end
+if ph_mid = -1e3
+  set good = 0
+end
+let pm_mid_deg = 0
+let ugf_mid_mhz = 0
+if $good = 1
+  let pm_mid_deg = 180 + ph_mid
+  let ugf_mid_mhz = ugf_mid / 1e6
+  let loops_now = $loops + 1
+  set loops = "$&loops_now"
+end
+echo "pm_mid_deg = $&pm_mid_deg"
+echo "ugf_mid_mhz = $&ugf_mid_mhz"
+set pmmid = "$&pm_mid_deg"
+
+* worst of the three modes
 let pm_deg = $pmlo
 if $pmhi < pm_deg
   let pm_deg = $pmhi
+end
+if $pmmid < pm_deg
+  let pm_deg = $pmmid
 end
 echo "pm_deg = $&pm_deg"
 echo "loops_done = $loops"

@@ -1,4 +1,4 @@
-nectunefilter cmstep: output common mode after a 50 mV supply step, both modes at both end codes
+nectunefilter cmstep: output common mode after a 50 mV supply step, every mode at both end codes
 .include $ROOT/netlist/nf_biquad1.sp
 .include $ROOT/netlist/nf_biquad2.sp
 .include $ROOT/netlist/nf_filter.sp
@@ -61,20 +61,33 @@ set frac = 0.5
 set fracdev = 0
 set runs = 0
 
-foreach mode 0 1
+* modes 0 low, 1 high, 2 middle
+* The middle mode's common mode is self-biased as in high mode and settles in well under
+* a microsecond, so its runs stop at 1.05 us rather than the low mode's 4.05 us.
+foreach mode 0 1 2
   foreach code 0 1
-    alterparam modeon = $mode
+    if $mode = 2
+      alterparam modeon = 0
+      alterparam midon = 1
+      set tstop = 1.05u
+      set tlast = 1.049u
+    else
+      alterparam modeon = $mode
+      alterparam midon = 0
+      set tstop = 4.05u
+      set tlast = 4.049u
+    end
     alterparam codeon = $code
     reset
     set good = 1
     set before = "$curplot"
-    tran 0.1n 4.05u 0 2n
+    tran 0.1n $tstop 0 2n
     strcmp fresh "$curplot" "$before"
     if $fresh = 0
       set good = 0
     end
     let tdone = vecmax(time)
-    if tdone < 4.049u
+    if tdone < $tlast
       set good = 0
     end
 
@@ -88,9 +101,9 @@ foreach mode 0 1
     let peak_above = -1
     let peak_below = -1
     meas tran ocm_pre find ocm at=49n
-    meas tran ocm_end find ocm at=4.049u
+    meas tran ocm_end find ocm at=$tlast
     meas tran frac_pre find share at=49n
-    meas tran frac_end find share at=4.049u
+    meas tran frac_end find share at=$tlast
     let top = ocm_pre
     let bottom = ocm_end
     if ocm_end > ocm_pre
@@ -99,8 +112,8 @@ foreach mode 0 1
     end
     let above = ocm - top
     let below = bottom - ocm
-    meas tran peak_above max above from=50n to=4.05u
-    meas tran peak_below max below from=50n to=4.05u
+    meas tran peak_above max above from=50n to=$tstop
+    meas tran peak_below max below from=50n to=$tstop
     if ocm_pre = -1
       set good = 0
     end

@@ -1,4 +1,4 @@
-nectunefilter codestep: output common mode after the code steps from 0 to 15 and back, both modes
+nectunefilter codestep: output common mode after the code steps from 0 to 15 and back, every mode
 .include $ROOT/netlist/nf_biquad1.sp
 .include $ROOT/netlist/nf_biquad2.sp
 .include $ROOT/netlist/nf_filter.sp
@@ -64,13 +64,16 @@ set kick_lo = 1e4
 set recover_lo = 1e4
 set kick_hi = 1e4
 set recover_hi = 1e4
+set kick_mid = 1e4
+set recover_mid = 1e4
 
 * Both steps are held to the common mode before the first one, because the operating point
 * does not depend on the code. A run that stops early, a measure that fails or a common mode
 * that still moves before the first step reads as 10000 mV and 10000 ns and is not counted in
 * runs_done. A step whose common mode is still out of the band at the end of its segment
 * reads as 10000 ns.
-foreach mode 0 1
+* modes 0 low, 1 high, 2 middle
+foreach mode 0 1 2
 
   * step times, each segment well past the mode's recovery limit
   if $mode = 0
@@ -78,15 +81,28 @@ foreach mode 0 1
     set down = 0.7e-6
     set stop = 1.2e-6
     set maxstep = 1e-9
-  else
+  end
+  if $mode = 1
     set up = 0.1e-6
     set down = 0.2e-6
     set stop = 0.3e-6
     set maxstep = 0.5e-9
   end
+  if $mode = 2
+    set up = 0.1e-6
+    set down = 0.3e-6
+    set stop = 0.5e-6
+    set maxstep = 0.5e-9
+  end
 
   * run, fresh and complete
-  alterparam modeon = $mode
+  if $mode = 2
+    alterparam modeon = 0
+    alterparam midon = 1
+  else
+    alterparam modeon = $mode
+    alterparam midon = 0
+  end
   alterparam tup = $up
   alterparam tdown = $down
   reset
@@ -186,9 +202,14 @@ foreach mode 0 1
   if $mode = 0
     set kick_lo = "$&kick_mv"
     set recover_lo = "$&recover_ns"
-  else
+  end
+  if $mode = 1
     set kick_hi = "$&kick_mv"
     set recover_hi = "$&recover_ns"
+  end
+  if $mode = 2
+    set kick_mid = "$&kick_mv"
+    set recover_mid = "$&recover_ns"
   end
 end
 
@@ -196,6 +217,8 @@ echo "cm_kick_lo_mv = $kick_lo"
 echo "recover_lo_ns = $recover_lo"
 echo "cm_kick_hi_mv = $kick_hi"
 echo "recover_hi_ns = $recover_hi"
+echo "cm_kick_mid_mv = $kick_mid"
+echo "recover_mid_ns = $recover_mid"
 echo "runs_done = $runs"
 .endc
 .end

@@ -1,4 +1,4 @@
-"""THD of the thd bench's output in both modes over the last eight periods of each tone."""
+"""THD of the thd bench's output in every mode over the last eight periods of each tone."""
 import os
 import pathlib
 import sys
@@ -9,11 +9,11 @@ from nectune import measure, rawfile  # noqa: E402
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    for mode, name in (("hi", "thd_dbc"), ("lo", "thd_lo_dbc")):
+    for mode, name in (("hi", "thd_dbc"), ("lo", "thd_lo_dbc"), ("mid", "thd_mid_dbc")):
         f0 = float((folder / f"thd_f0_{mode}.txt").read_text().split()[0])
         plot = rawfile.find_plot(rawfile.read_raw(folder / f"thd_{mode}.raw"), "Transient")
         thd = measure.thd_dbc(plot.data["time"], plot.data["vod"], f0, harmonics=5, periods=8)
-        tag = "" if mode == "hi" else "_lo"
+        tag = "" if mode == "hi" else f"_{mode}"
         print(f"tone{tag}_mhz = {f0 / 1e6:.6g}")
         print(f"{name} = {thd:.6g}")
 

@@ -1,4 +1,4 @@
-nectunefilter thd: 150 mVppd at a quarter of cutoff, code 0, high mode and then low mode
+nectunefilter thd: 150 mVppd at a quarter of cutoff, code 0, high, low and middle mode
 .include $ROOT/netlist/nf_biquad1.sp
 .include $ROOT/netlist/nf_biquad2.sp
 .include $ROOT/netlist/nf_filter.sp
@@ -61,10 +61,15 @@ set high = "$&vhigh"
 
 * each mode: its cutoff first, then the tone at a quarter of it, 24 periods of which the post
 * script takes the last 8
-foreach mode hi lo
+foreach mode hi lo mid
   strcmp low "$mode" "lo"
   if $low = 0
     alter vmode dc = 0
+    op
+  end
+  strcmp middle "$mode" "mid"
+  if $middle = 0
+    alter vmid dc = $high
     op
   end
   alter @vsigp[sin] = [ 0 0.0375 100e6 ]
