@@ -66,9 +66,16 @@ set tslow = 0
 set runs = 0
 
 foreach ramp 100n 20u
-  foreach mode 0 1
+  * modes 0 low, 1 high, 2 middle
+  foreach mode 0 1 2
     alterparam tramp = $ramp
-    alterparam modeon = $mode
+    if $mode = 2
+      alterparam modeon = 0
+      alterparam midon = 1
+    else
+      alterparam modeon = $mode
+      alterparam midon = 0
+    end
     reset
     set good = 1
 
