@@ -1,4 +1,4 @@
-"""Layout of nf_gm and nf_cap, hand placed and wired on the kit's PCells."""
+"""Layout of nf_gm, its load cells and nf_cap, hand placed and wired on the kit's PCells."""
 
 import os
 import pathlib
@@ -21,9 +21,7 @@ def micrometres(value):
     return float(value) * 1e6
 
 
-def read_sizes(cell):
-    """Each device of the cell's schematic as (kind, W, L, fingers), a MIM as (kind, W, L) and a
-    poly resistor as (kind, W, L, bends), in um."""
+def schematic_lines(cell):
     lines = []
     for line in pathlib.Path(f"cells/{cell}.sp").read_text().splitlines():
         line = line.split(";")[0].strip()
@@ -31,9 +29,24 @@ def read_sizes(cell):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
+    return lines
 
+
+def read_nets(cell):
+    """Each instance's nodes in the schematic's order (a MOS as drain, gate, source, bulk)."""
+    nets = {}
+    for line in schematic_lines(cell):
+        words = line.lower().split()
+        if words[0].startswith("x"):
+            nets[words[0]] = [word for word in words[1:] if "=" not in word][:-1]
+    return nets
+
+
+def read_sizes(cell):
+    """Each device of the cell's schematic as (kind, W, L, fingers), a MIM as (kind, W, L) and a
+    poly resistor as (kind, W, L, bends), in um."""
     sizes = {}
-    for line in lines:
+    for line in schematic_lines(cell):
         words = line.lower().split()
         if not words[0].startswith("x"):
             continue
@@ -198,6 +211,10 @@ class Router:
         high = max(ys + ([top] if top is not None else [])) + 0.145
         rect(self.cell, M3, x - STRAP / 2, low, x + STRAP / 2, high)
 
+    def extent(self, key):
+        y, xs = self.tracks[key]
+        return self.spans.get(key, (min(xs) - 0.3, max(xs) + 0.3))
+
     def draw(self):
         for key, (y, xs) in self.tracks.items():
             if key in self.spans:
@@ -223,13 +240,15 @@ def stack(router, y, steps):
     return y
 
 
-def row(cell, router, x, y, units, side, tracks, gap=GAP):
+def row(cell, router, x, y, units, side, tracks, gap=GAP, gates=None):
     """Place units left to right from x with their Activ bottom at y.
 
     Each unit is (device, column nets, gate net). Gates are joined on the side given (+1 above,
     -1 below) and the columns run to their tracks on the other side; tracks maps a net to its
-    track. A unit abuts the previous one where the shared column has the same net, width and
-    length, and stands gap from it otherwise."""
+    track, and gates, where given, does so for the gates. A column on net None is left unrouted.
+    A unit abuts the previous one where the shared column has the same net, width and length,
+    and stands gap from it otherwise (gap may be a function of the two facing columns' nets)."""
+    gates = gates or tracks
     previous = None
     for index, (device, nets, gate) in enumerate(units):
         shared = (previous is not None and previous[1][-1] == nets[0]
@@ -237,7 +256,8 @@ def row(cell, router, x, y, units, side, tracks, gap=GAP):
         if shared:
             origin = previous_origin + previous[0].columns[-1] - device.columns[0]
         elif previous:
-            origin = previous_origin + previous[0].x1 + gap - device.x0
+            space = gap(previous[1][-1], nets[0]) if callable(gap) else gap
+            origin = previous_origin + previous[0].x1 + space - device.x0
         else:
             origin = x - device.x0
         origin = snap(origin)
@@ -263,13 +283,13 @@ def row(cell, router, x, y, units, side, tracks, gap=GAP):
             rect(cell, CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
 
         # a dummy's gate goes to its outer column, any other gate to its track
-        if gate in nets:
+        if set(nets) == {gate}:
             column = origin + (device.columns[0] if index == 0 else device.columns[-1])
             rect(cell, M1, column - 0.08, edge, column + 0.08, far)
             rect(cell, M1, min(column - 0.08, left), near, max(column + 0.08, right), far)
         else:
             gx = snap((left + right) / 2)
-            key = track_of(tracks, gate, gx)
+            key = track_of(gates, gate, gx)
             gy = router.y(key)
             rect(cell, M1, gx - 0.105, far, gx + 0.105, gy + side * 0.145)
             via(cell, M2, gx, gy, horizontal=False)
@@ -277,6 +297,8 @@ def row(cell, router, x, y, units, side, tracks, gap=GAP):
 
         # source and drain columns to their tracks
         for column, net in list(zip(device.columns, nets))[1 if shared else 0:]:
+            if net is None:
+                continue
             cx = snap(origin + column)
             key = track_of(tracks, net, cx)
             ty = router.y(key)
@@ -328,36 +350,50 @@ def centroid(first, second, pattern="ABBA", group=1):
     return order
 
 
+def mirrored(first, second, group=1):
+    """Interleave two sides' units so that the row's right half is its left half mirrored with the
+    sides exchanged, which the tracks cut at x = 0 need. The left half follows ABBA in groups of
+    units outwards from the middle, where the first side must stand for the crossing, which is exact common centroid for an even count of groups a side and one group
+    position off for an odd count. A one-finger unit, and any units short of a whole group,
+    go to the row's ends."""
+    def split(units):
+        whole = [unit for unit in units if unit[0].fingers == 2]
+        rest = [unit for unit in units if unit[0].fingers != 2]
+        count = len(whole) - len(whole) % group
+        return [whole[k:k + group] for k in range(0, count, group)], whole[count:] + rest
+
+    a, odd_a = split(first)
+    b, odd_b = split(second)
+    if len(a) != len(b) or len(odd_a) != len(odd_b):
+        raise SystemExit("the two sides of a row differ")
+    letters = ["ABBA"[k % 4] for k in reversed(range(len(a)))]
+    left = [(a if letter == "A" else b).pop(0) for letter in letters]
+    right = [reversed_units((b if letter == "A" else a).pop(0)) for letter in reversed(letters)]
+    return odd_a + [unit for chunk in left + right for unit in chunk] + reversed_units(odd_b)
+
+
 def dummy(kind, finger_w, length, net):
     return (Device(kind, finger_w, length, 1), (net, net), net)
 
 
-def row_width(units, y, side, tracks, gap=GAP):
+def row_width(units, y, side, tracks, gap=GAP, gates=None):
     """Width of a row, found by placing it in a scratch cell."""
     scratch = gdstk.Cell("scratch")
     scratch_router = Router(scratch)
-    for value in tracks.values():
+    for value in list(tracks.values()) + list((gates or {}).values()):
         for key in value if isinstance(value, tuple) else (value,):
             scratch_router.declare(key, 0)
-    return row(scratch, scratch_router, 0, y, units, side, tracks, gap)
+    return row(scratch, scratch_router, 0, y, units, side, tracks, gap, gates)
 
 
-def centred_row(cell, router, units, y, side, tracks, gap=GAP):
-    width = row_width(units, y, side, tracks, gap)
-    return row(cell, router, snap(-width / 2), y, units, side, tracks, gap)
+def centred_row(cell, router, units, y, side, tracks, gap=GAP, gates=None):
+    width = row_width(units, y, side, tracks, gap, gates)
+    return row(cell, router, snap(-width / 2), y, units, side, tracks, gap, gates)
 
 
 def reversed_units(units):
     """The same units in mirror order, each with its columns reversed."""
     return [(device, tuple(reversed(nets)), gate) for device, nets, gate in reversed(units)]
-
-
-def half(size):
-    """One of two equal halves of a MOS device."""
-    kind, width, length, fingers = size
-    if fingers % 2:
-        raise SystemExit(f"cannot halve {fingers} fingers")
-    return kind, width / 2, length, fingers // 2
 
 
 def resistor(cell, size, x, y):
@@ -422,12 +458,62 @@ def crossing(cell, router, near, far, straps, drains):
     router.span(far + "R", jog[0], outer_far, 0.1)
 
 
-def build_gm():
-    sizes = read_sizes("nf_gm")
-    cell = gdstk.Cell("nf_gm")
+# Each core names its schematic devices by role, the p side first: the inverters (a list, one
+# or more devices a side), the NMOS and PMOS shunts and partial shunts, the tails (the NMOS one
+# as a list, two devices in series where the schematic has them), the PMOS rails' split
+# resistor with its gate capacitor, and the NMOS rails' resistor.
+def core(mn, mp, tn=(["xtn_p"], ["xtn_n"]), **names):
+    roles = dict(ssn=("xssn_p", "xssn_n"), ssp=("xssp_p", "xssp_n"), sn=("xsn_p", "xsn_n"),
+                 sp=("xsp_p", "xsp_n"), tp=("xtp_p", "xtp_n"), rdp=("xrdp_a", "xrdp_b"), cdp="xcdp", rdn="xrdn")
+    return dict(roles, mn=mn, mp=mp, tn=tn, **names)
+
+
+def cml_core(letter):
+    return core(mn=([f"xm{letter}n_p"], [f"xm{letter}n_n"]), mp=([f"xm{letter}p_p"], [f"xm{letter}p_n"]),
+                tn=([f"xtn{letter}_p", f"xtn{letter}2_p"], [f"xtn{letter}_n", f"xtn{letter}2_n"]),
+                ssn=(f"xss{letter}n_p", f"xss{letter}n_n"), ssp=(f"xss{letter}p_p", f"xss{letter}p_n"),
+                sn=(f"xsn{letter}_p", f"xsn{letter}_n"), sp=(f"xsp{letter}_p", f"xsp{letter}_n"),
+                tp=(f"xtp{letter}_p", f"xtp{letter}_n"), rdp=(f"xrd{letter}p_a", f"xrd{letter}p_b"),
+                cdp=f"xcd{letter}p", rdn=f"xrd{letter}n")
+
+
+CORES = {
+    "nf_gm": core(mn=(["xmn1"], ["xmn2"]), mp=(["xmp1"], ["xmp2"])),
+    "nf_gdq1": core(mn=(["xmn_p"], ["xmn_n"]), mp=(["xmp_p"], ["xmp_n"])),
+    "nf_gdq2": core(mn=(["xmn_p"], ["xmn_n"]), mp=(["xmp_p"], ["xmp_n"]),
+                    tn=(["xtn_p", "xtn2_p"], ["xtn_n", "xtn2_n"])),
+    "nf_cmload": core(mn=(["xmcn_p", "xmbn_p"], ["xmcn_n", "xmbn_n"]),
+                      mp=(["xmcp_p", "xmbp_p"], ["xmcp_n", "xmbp_n"])),
+}
+
+
+def heights(sizes, spec):
+    """Finger heights of the core's rows, and the PMOS resistor's width."""
+    return dict(ns=max(finger_w(sizes[name]) for name in (spec["ssn"][0], spec["sn"][0], spec["tn"][0][0])),
+                ni=max(finger_w(sizes[name]) for name in spec["mn"][0]),
+                pi=max(finger_w(sizes[name]) for name in spec["mp"][0]),
+                ps=max(finger_w(sizes[name]) for name in (spec["ssp"][0], spec["sp"][0])),
+                pt=finger_w(sizes[spec["tp"][0]]),
+                res=sizes[spec["rdp"][0]][1],
+                cap=finger_w(sizes[spec["cdp"]]))
+
+
+def build_core(name, sizes, nets, spec, plan=None):
+    """One transconductor core as drawn for nf_gm: each side's inverters on their own inner rails,
+    the shunts, partial shunts and tails of both sides, and the degeneration between the rails.
+    plan gives the rows' finger heights, so that two cores can share their track heights."""
+    plan = plan or heights(sizes, spec)
+    cell = gdstk.Cell(name)
     router = Router(cell)
     pitch, wide = 0.6, SIGNAL_PITCH
     tie_space = 2.15  # far signal track to a tie strip's track
+
+    # nets of the two sides, from the first inverter device of each
+    (mn_p, mn_n), (mp_p, mp_n) = [(devices[0][0], devices[1][0]) for devices in (spec["mn"], spec["mp"])]
+    out_a, gate_a, vssip = nets[mn_p][:3]
+    out_b, gate_b, vssin = nets[mn_n][:3]
+    vddip, vddin = nets[mp_p][2], nets[mp_n][2]
+    own = {"_p": (vssip, vddip), "_n": (vssin, vddin)}
 
     # Rows from the bottom: NMOS switches, substrate tie, NMOS inverters, PMOS inverters, well
     # tie, PMOS shunts, PMOS tails, well tie, and the PMOS side's resistor outside the well.
@@ -435,97 +521,118 @@ def build_gm():
     # carry the two sides, so each side reaches the near track from one half of its units and
     # the far track from the other half.
     def pairs(y, steps):
-        for name, step in steps:
+        for track, step in steps:
             y += step
-            router.declare(name + "L", y)
-            router.declare(name + "R", y)
+            router.declare(track + "L", y)
+            router.declare(track + "R", y)
         return y
 
-    stack(router, 0.5, [("hi", 0), ("vbn", pitch)])
-    y_ns = router.y("vbn") + 1.4
-    top_ns = y_ns + max(finger_w(sizes[name]) for name in ("xssn_p", "xbrn", "xtn_p") if name in sizes)
+    stack(router, 0.5, [("hi", 0), ("vbn", pitch), ("part", pitch)])
+    y_ns = router.y("part") + 1.4
+    top_ns = y_ns + plan["ns"]
     y = stack(router, top_ns + 0.5, [("vssip_s", 0)])
     router.declare("vssin_s", y)
     y_ptap = y + 0.5
     y = stack(router, y_ptap, [("vss_rail", 0.5)])
     y = pairs(y, [("on2", tie_space), ("on1", wide), ("rn2", wide), ("rn1", pitch)])
     y_ni = y + 0.5
-    top_ni = y_ni + finger_w(sizes["xmn1"])
+    top_ni = y_ni + plan["ni"]
     y = pairs(top_ni + 1.1, [("gn1", 0), ("gn2", wide), ("gp2", wide), ("gp1", wide)])
     y_pi = y + 1.0
-    top_pi = y_pi + finger_w(sizes["xmp1"])
+    top_pi = y_pi + plan["pi"]
     y = pairs(top_pi + 0.5, [("rp1", 0), ("rp2", pitch), ("op1", wide), ("op2", wide)])
     y = stack(router, y, [("vdd_rail", tie_space)])
     y_ntap = y - 0.5
     y = stack(router, y_ntap + 1.0, [("vddip_a", 0.5)])
     router.declare("vddin_a", y)
     y_ps = y + 0.5
-    top_ps = y_ps + max(finger_w(sizes[name]) for name in ("xssp_p", "xbrp") if name in sizes)
-    stack(router, top_ps + 1.1, [("hi_b", 0), ("vbp", pitch)])
+    top_ps = y_ps + plan["ps"]
+    stack(router, top_ps + 1.1, [("hi_b", 0), ("part_b", pitch), ("vbp", pitch)])
     y_pt = router.y("vbp") + 1.1
-    top_pt = y_pt + finger_w(sizes["xtp_p"])
+    top_pt = y_pt + plan["pt"]
     y = stack(router, top_pt + 0.5, [("vddin_b", 0), ("vddip_b", wide)])
     y_ntap_top = y + 0.5
     router.declare("vdd_top", y_ntap_top + 0.5)
 
-    # NMOS switches, each half with its side's tail, shunt and half bridge (where the schematic
-    # has one), and the resistor between the halves
-    def bridge(name, own, other, gate):
-        return units_of(half(sizes[name]), own, other, gate) if name in sizes else []
+    # NMOS switches, each half with its side's tail, shunt and partial shunt, and the resistor
+    # between the halves. A series pair of tails is drawn as one two-finger device.
+    def nmos_tail(devices, rail):
+        if len(devices) == 1:
+            return units_of(sizes[devices[0]], "vss", rail, "vbn")
+        (kind, width, length, fingers), second = sizes[devices[0]], sizes[devices[1]]
+        if fingers != 1 or second != sizes[devices[0]]:
+            raise SystemExit(f"{name}: cannot draw {devices} as one series device")
+        return [(Device(kind, width, length, 2), ("vss", None, rail), "vbn")]
 
-    def nmos_half(own, other, suffix):
-        return (units_of(sizes["xtn" + suffix], "vss", own, "vbn")
-                + units_of(sizes["xssn" + suffix], own, "vss", "hi") + bridge("xbrn", own, other, "hi"))
+    def nmos_half(index, suffix):
+        rail = own[suffix][0]
+        return (nmos_tail(spec["tn"][index], rail) + units_of(sizes[spec["ssn"][index]], rail, "vss", "hi")
+                + units_of(sizes[spec["sn"][index]], rail, "vss", "part"))
 
-    tracks = {"hi": "hi", "vbn": "vbn", "vss": "vss_rail", "vssip": "vssip_s", "vssin": "vssin_s"}
-    left = nmos_half("vssip", "vssin", "_p")
-    right = reversed_units(nmos_half("vssin", "vssip", "_n"))
+    tracks = {"hi": "hi", "vbn": "vbn", "part": "part", "vss": "vss_rail", vssip: "vssip_s", vssin: "vssin_s"}
+    left = nmos_half(0, "_p")
+    right = reversed_units(nmos_half(1, "_n"))
     width = row_width(left, y_ns, -1, tracks, TIGHT_GAP)
-    hole = snap(sizes["xrdn"][2] + 3.5)  # body, heads and a micrometre to either half
+    hole = snap(sizes[spec["rdn"]][2] + 3.5)  # body, heads and a micrometre to either half
+
+    # The partial shunts go into the resistor's hole, under its ends, where they clear it.
+    partial = sizes[spec["sn"][0]]
+    inside = y_ns + finger_w(partial) + 1.5 < top_ns - 1.0 - sizes[spec["rdn"]][1] / 2
+    if inside:
+        hole -= 2 * (row_width(units_of(partial, vssip, "vss", "part"), y_ns, -1, tracks) + TIGHT_GAP)
     row(cell, router, -hole / 2 - width, y_ns, left, -1, tracks, TIGHT_GAP)
     right_ns = row(cell, router, hole / 2, y_ns, right, -1, tracks, TIGHT_GAP)
-    pads = resistor(cell, sizes["xrdn"], 0.0, top_ns - 1.0)
+    pads = resistor(cell, sizes[spec["rdn"]], 0.0, top_ns - 1.0)
     for (px, py), key in zip(pads, ("vssip_s", "vssin_s")):
         rect(cell, M1, px - 0.105, py, px + 0.105, router.y(key) + 0.145)
         via(cell, M2, px, router.y(key), horizontal=False)
         router.touch(key, px)
 
-    # NMOS inverters, ABBABAAB between dummies on the neighbouring rail
-    a = units_of(sizes["xmn1"], "vssip", "outp", "inp")
-    b = units_of(sizes["xmn2"], "vssin", "outn", "inn")
-    kind, length = "nmos", sizes["xmn1"][2]
-    units = ([dummy(kind, finger_w(sizes["xmn1"]), length, "vssip")] + centroid(a, b, "ABBABAAB")
-             + [dummy(kind, finger_w(sizes["xmn2"]), length, "vssin")])
-    right_ni = centred_row(cell, router, units, y_ni, +1,
-                           {"inp": ("gn1L", "gn2R"), "inn": ("gn2L", "gn1R"),
-                            "vssip": ("rn1L", "rn2R"), "vssin": ("rn2L", "rn1R"),
-                            "outp": ("on1L", "on2R"), "outn": ("on2L", "on1R")}, TIGHT_GAP)
+    # Inverters, ABBABAAB between dummies on the neighbouring rail, the PMOS in pairs of units,
+    # which halves the gaps between the sides' diffusions and so the row's length and the
+    # signal tracks' capacitance. Where a side has two devices, they alternate within it.
+    def side_units(devices, rail, group):
+        units = units_of(sizes[devices[0]], rail, *nets[devices[0]][:2])
+        for other in devices[1:]:
+            units = centroid(units, units_of(sizes[other], rail, *nets[other][:2]), "ABBA", group)
+        return units
 
-    # PMOS inverters, ABBABAAB in pairs of units, which halves the gaps between the sides'
-    # diffusions and so the row's length and the signal tracks' capacitance
-    a = units_of(sizes["xmp1"], "vddip", "outp", "inp")
-    b = units_of(sizes["xmp2"], "vddin", "outn", "inn")
-    kind, length = "pmos", sizes["xmp1"][2]
-    units = ([dummy(kind, finger_w(sizes["xmp1"]), length, "vddip")] + centroid(a, b, "ABBABAAB", group=2)
-             + [dummy(kind, finger_w(sizes["xmp2"]), length, "vddin")])
-    right_pi = centred_row(cell, router, units, y_pi, -1,
-                           {"inp": ("gp1L", "gp2R"), "inn": ("gp2L", "gp1R"),
-                            "vddip": ("rp1L", "rp2R"), "vddin": ("rp2L", "rp1R"),
-                            "outp": ("op1L", "op2R"), "outn": ("op2L", "op1R")}, TIGHT_GAP)
+    def edge_dummy(unit, end):
+        device, columns, _ = unit
+        return dummy(device.kind, device.finger_w, device.length, columns[end])
 
-    # PMOS shunts, the bridge halves between them
-    def pmos_half(own, other, suffix):
-        return units_of(sizes["xssp" + suffix], own, "vdd", "hi_b") + bridge("xbrp", own, other, "hi_b")
+    def inverters(devices, rails, group):
+        order = mirrored(side_units(devices[0], rails[0], group), side_units(devices[1], rails[1], group), group)
+        return [edge_dummy(order[0], 0)] + order + [edge_dummy(order[-1], -1)]
 
-    tracks = {"hi_b": "hi_b", "vdd": "vdd_rail", "vddip": "vddip_a", "vddin": "vddin_a"}
-    units = pmos_half("vddip", "vddin", "_p") + reversed_units(pmos_half("vddin", "vddip", "_n"))
-    right_ps = centred_row(cell, router, units, y_ps, +1, tracks, HALF_GAP)
+    right_ni = centred_row(cell, router, inverters(spec["mn"], (vssip, vssin), 1), y_ni, +1,
+                           {vssip: ("rn1L", "rn2R"), vssin: ("rn2L", "rn1R"),
+                            out_a: ("on1L", "on2R"), out_b: ("on2L", "on1R")}, TIGHT_GAP,
+                           {gate_a: ("gn1L", "gn2R"), gate_b: ("gn2L", "gn1R")})
+    right_pi = centred_row(cell, router, inverters(spec["mp"], (vddip, vddin), 2), y_pi, -1,
+                           {vddip: ("rp1L", "rp2R"), vddin: ("rp2L", "rp1R"),
+                            out_a: ("op1L", "op2R"), out_b: ("op2L", "op1R")}, TIGHT_GAP,
+                           {gate_a: ("gp1L", "gp2R"), gate_b: ("gp2L", "gp1R")})
+
+    # PMOS shunts, the partial shunts between them; the two sides' partial shunts abut on their
+    # vdd column where they can, and the sides' inner rails stand HALF_GAP apart elsewhere
+    def pmos_half(index, suffix):
+        rail = own[suffix][1]
+        return (units_of(sizes[spec["ssp"][index]], rail, "vdd", "hi_b")
+                + units_of(sizes[spec["sp"][index]], rail, "vdd", "part_b"))
+
+    def switch_gap(before, after):
+        return HALF_GAP if {before, after} == {vddip, vddin} else TIGHT_GAP
+
+    tracks = {"hi_b": "hi_b", "part_b": "part_b", "vdd": "vdd_rail", vddip: "vddip_a", vddin: "vddin_a"}
+    units = pmos_half(0, "_p") + reversed_units(pmos_half(1, "_n"))
+    right_ps = centred_row(cell, router, units, y_ps, +1, tracks, switch_gap)
 
     # PMOS tails, ABBA
-    a = units_of(sizes["xtp_p"], "vdd", "vddip", "vbp")
-    b = units_of(sizes["xtp_n"], "vdd", "vddin", "vbp")
+    a = units_of(sizes[spec["tp"][0]], "vdd", vddip, "vbp")
+    b = units_of(sizes[spec["tp"][1]], "vdd", vddin, "vbp")
     right_pt = centred_row(cell, router, centroid(a, b), y_pt, -1,
-                           {"vbp": "vbp", "vdd": "vdd_top", "vddip": "vddip_b", "vddin": "vddin_b"}, TIGHT_GAP)
+                           {"vbp": "vbp", "vdd": "vdd_top", vddip: "vddip_b", vddin: "vddin_b"}, TIGHT_GAP)
 
     # ties and the well
     p_right = max(right_pi, right_ps, right_pt)
@@ -540,15 +647,15 @@ def build_gm():
     # halves side by side. Each half's outer pad lies on the column of the strap that joins its
     # rail's inverter track to the switch row's track, and the inner pads, the middle node, are
     # joined over the cut in Metal2.
-    size_a, size_b = sizes["xrdp_a"], sizes["xrdp_b"]
-    y_res = well_top + 1.2 + size_a[1] / 2
+    size_a, size_b = sizes[spec["rdp"][0]], sizes[spec["rdp"][1]]
+    y_res = well_top + 1.2 + plan["res"] / 2
     outer = snap(right_pi / 2)
     probe = gdstk.Cell("probe")
     reach = max(abs(px) for px, _ in resistor(probe, size_a, 0.0, 0.0))
     pads_a = resistor(cell, size_a, -outer + reach, y_res)
     pads_b = resistor(cell, size_b, outer - reach, y_res)
-    for (px, py), net in ((pads_a[0], "vddip"), (pads_b[1], "vddin")):
-        router.strap(px, [net + "_a", net + "_b"], top=py)
+    for (px, py), key in ((pads_a[0], "vddip"), (pads_b[1], "vddin")):
+        router.strap(px, [key + "_a", key + "_b"], top=py)
         via(cell, M3, px, py, horizontal=False)
         via(cell, M2, px, py, horizontal=False)
         rect(cell, M2, px - 0.145, py - 0.3, px + 0.145, py + 0.3)
@@ -560,13 +667,14 @@ def build_gm():
 
     # The middle node's gate capacitor above the resistor, its channel and the tie strip below
     # it on vss, which reaches the substrate tie's track through a strap at each edge of the cell
-    cap = sizes["xcdp"]
-    y_tap = y_res + size_a[1] / 2 + 1.0
+    cap = sizes[spec["cdp"]]
+    middle = nets[spec["cdp"]][1]
+    y_tap = y_res + plan["res"] / 2 + 1.0
     y_cap = y_tap + 1.0 + GAP
     router.declare("vss_top", y_tap + 0.5)
-    router.declare("vddim", y_cap + finger_w(cap) + 1.0)
-    centred_row(cell, router, units_of(cap, "vss", "vss", "vddim"), y_cap, +1,
-                {"vss": "vss_top", "vddim": "vddim"})
+    router.declare("vddim", y_cap + plan["cap"] + 1.0)
+    centred_row(cell, router, units_of(cap, "vss", "vss", middle), y_cap, +1,
+                {"vss": "vss_top", middle: "vddim"})
     edge = right + 2.0
     tap(cell, router, "ptap1", "vss_top", -edge + 0.5, edge - 0.5, y_tap)
     router.strap(0.0, ["vddim"], bottom=ay)
@@ -586,30 +694,37 @@ def build_gm():
     for x in (-p_right + 0.75, 0.0, p_right - 0.75):
         router.strap(snap(x), ["vdd_rail", "vdd_top"])
 
-    # Each side has a strap on the near tracks' half and one on the far tracks' half, joined
-    # over the cut by Metal4; the two sides' straps and joins are placed as mirror images.
-    def side(near, far, near_x, far_x, join_key):
-        join_y = router.y(join_key)
-        router.strap(near_x, near, bottom=join_y, top=join_y)
-        router.strap(far_x, far, bottom=join_y, top=join_y)
-        for x in (near_x, far_x):
-            via(cell, M4, x, join_y, horizontal=False)
-        rect(cell, M4, min(near_x, far_x) - 0.15, join_y - 0.15, max(near_x, far_x) + 0.15, join_y + 0.15)
-
+    # Each net has a strap on the near tracks' half and one on the far tracks' half, joined
+    # over the cut by Metal4; the two sides' straps and joins are placed as mirror images. A
+    # gate net that is also an output (a self-connected or cross-coupled load) joins its
+    # output's straps.
     out_near, out_far = 3.0, 0.9
     in_near, in_far = 1.8, 4.2
-    side(["on1L", "op1L"], ["on2R", "op2R"], -out_near, out_far, "on1L")
-    side(["on1R", "op1R"], ["on2L", "op2L"], out_near, -out_far, "op1L")
-    side(["gn1L", "gp1L"], ["gn2R", "gp2R"], -in_near, in_far, "gn1L")
-    side(["gn1R", "gp1R"], ["gn2L", "gp2L"], in_near, -in_far, "gp1L")
+    joins = {out_a: [["on1L", "op1L"], ["on2R", "op2R"], -out_near, out_far, "on1L"],
+             out_b: [["on2L", "op2L"], ["on1R", "op1R"], -out_far, out_near, "op1L"]}
+    for net, left_keys, right_keys, left_x, right_x, join_key in (
+            (gate_a, ["gn1L", "gp1L"], ["gn2R", "gp2R"], -in_near, in_far, "gn1L"),
+            (gate_b, ["gn2L", "gp2L"], ["gn1R", "gp1R"], -in_far, in_near, "gp1L")):
+        if net in joins:
+            joins[net][0] += left_keys
+            joins[net][1] += right_keys
+        else:
+            joins[net] = [left_keys, right_keys, left_x, right_x, join_key]
+    for left_keys, right_keys, left_x, right_x, join_key in joins.values():
+        join_y = router.y(join_key)
+        router.strap(left_x, left_keys, bottom=join_y, top=join_y)
+        router.strap(right_x, right_keys, bottom=join_y, top=join_y)
+        for x in (left_x, right_x):
+            via(cell, M4, x, join_y, horizontal=False)
+        rect(cell, M4, left_x - 0.15, join_y - 0.15, right_x + 0.15, join_y + 0.15)
 
     # Every signal half-track runs from the cut to the same outer end as its partners.
     for names in (("on1", "on2"), ("gn1", "gn2"), ("gp1", "gp2"), ("op1", "op2")):
-        keys = [name + half_name for name in names for half_name in "LR"]
+        keys = [track + half_name for track in names for half_name in "LR"]
         outer = max(abs(x) for key in keys for x in router.tracks[key][1]) + 0.3
-        for name in names:
-            router.span(name + "L", -outer, -CUT)
-            router.span(name + "R", CUT, outer)
+        for track in names:
+            router.span(track + "L", -outer, -CUT)
+            router.span(track + "R", CUT, outer)
 
     # The rails are cut only 0.3 um wide, since the two sides' middle source columns stand only
     # a device gap apart.
@@ -625,14 +740,60 @@ def build_gm():
     router.draw()
 
     # ports, and the inner rails by name
-    label(cell, M3, "outp", -out_near, router.y("on1L"))
-    label(cell, M3, "outn", out_near, router.y("on1R"))
-    label(cell, M3, "inp", -in_near, router.y("gn1L"))
-    label(cell, M3, "inn", in_near, router.y("gn1R"))
-    for name, key in (("hi", "hi"), ("hi_b", "hi_b"), ("vbp", "vbp"), ("vbn", "vbn"),
-                      ("vdd", "vdd_rail"), ("vss", "vss_rail"), ("vssip", "vssip_s"), ("vssin", "vssin_s"),
-                      ("vddip", "vddip_a"), ("vddin", "vddin_a")):
-        label(cell, M2, name, min(router.tracks[key][1]), router.y(key))
+    for net, (left_keys, _, left_x, _, _) in joins.items():
+        label(cell, M3, net, left_x, router.y(left_keys[0]))
+    for net, key in (("hi", "hi"), ("hi_b", "hi_b"), ("part", "part"), ("part_b", "part_b"),
+                     ("vbp", "vbp"), ("vbn", "vbn"), ("vdd", "vdd_rail"), ("vss", "vss_rail"),
+                     (vssip, "vssip_s"), (vssin, "vssin_s"), (vddip, "vddip_a"), (vddin, "vddin_a")):
+        label(cell, M2, net, min(router.tracks[key][1]), router.y(key))
+    return cell, router, joins
+
+
+def build(name):
+    sizes, nets = read_sizes(name), read_nets(name)
+    return build_core(name, sizes, nets, CORES[name])[0]
+
+
+def build_cml():
+    """nf_cml's Gmc and Gmb cores side by side on shared track heights. Their supply, bias and
+    switch tracks meet in Metal2 across the gap, and p and n in Metal4 over the gate tracks."""
+    sizes, nets = read_sizes("nf_cml"), read_nets("nf_cml")
+    specs = [cml_core("c"), cml_core("b")]
+    plans = [heights(sizes, spec) for spec in specs]
+    plan = {key: max(entry[key] for entry in plans) for key in plans[0]}
+    cores = [build_core(f"nf_cml_{letter}", sizes, nets, spec, plan) for letter, spec in zip("cb", specs)]
+    cell = gdstk.Cell("nf_cml")
+    gap = 1.0
+    boxes = [core.bounding_box() for core, _, _ in cores]
+    shifts = [snap(-gap / 2 - boxes[0][1][0]), snap(gap / 2 - boxes[1][0][0])]
+
+    # both cores flattened into the cell, each port labelled once
+    named = set()
+    for (core, _, _), dx in zip(cores, shifts):
+        for polygon in core.polygons:
+            cell.add(polygon.copy().translate(dx, 0))
+        for reference in core.references:
+            cell.add(gdstk.Reference(reference.cell, (reference.origin[0] + dx, reference.origin[1]),
+                                     rotation=reference.rotation, x_reflection=reference.x_reflection))
+        for text in core.labels:
+            if text.text not in named:
+                cell.add(gdstk.Label(text.text, (text.origin[0] + dx, text.origin[1]),
+                                     layer=text.layer, texttype=text.texttype))
+        named |= {text.text for text in core.labels}
+
+    (_, left, left_joins), (_, right, right_joins) = cores
+    for key in ("hi", "vbn", "part", "vss_rail", "vdd_rail", "hi_b", "part_b", "vbp"):
+        y = left.y(key)
+        if abs(right.y(key) - y) > 0.001:
+            raise SystemExit(f"nf_cml: track {key} differs in height between the cores")
+        rect(cell, M2, left.extent(key)[1] + shifts[0] - 0.3, y - TRACK / 2,
+             right.extent(key)[0] + shifts[1] + 0.3, y + TRACK / 2)
+    for net, key in (("p", "gn2L"), ("n", "gp2L")):
+        y = left.y(key)
+        x0, x1 = snap(left_joins[net][3] + shifts[0]), snap(right_joins[net][2] + shifts[1])
+        for x in (x0, x1):
+            via(cell, M4, x, y, horizontal=False)
+        rect(cell, M4, x0 - 0.15, y - 0.15, x1 + 0.15, y + 0.15)
     return cell
 
 
@@ -759,5 +920,7 @@ def write(cell):
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
-    write(build_gm())
+    for name in CORES:
+        write(build(name))
+    write(build_cml())
     write(build_cap())
