@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from nectune import measure, model, rawfile  # noqa: E402
 
-SETTINGS = {"hi0": ("hi", 0), "hi15": ("hi", 15), "lo0": ("lo", 0), "lo15": ("lo", 15)}
+SETTINGS = {f"{mode}{code}": (mode, code) for mode in model.MODES for code in (0, 15)}
 NOISE_BLOCKS = ("gm", "cml", "cmload", "gdq1", "gdq2", "sense", "cap0", "cap15")
 CURVES = ("gm", "cml", "cmload", "gdq1", "gdq2")
 LOADS = ("cml", "cmload", "gdq1", "gdq2", "tap", "sense")
@@ -212,14 +212,14 @@ def main():
     params = model.load_parameters(parameter_file)
     spreads = {mode: mismatch_spread(folder, mode) for mode in model.MODES}
     transistors = transistor_cutoffs(folder)
-    predicted = {setting: model.cutoff(params[mode], code)
-                 for setting, (mode, code) in SETTINGS.items()}
+    cutoffs = model.settings_cutoffs(params)
+    predicted = {setting: cutoffs[key] for setting, key in SETTINGS.items()}
 
     # tuning map and its agreement with the transistors at the end codes
     rows = ["mode,code,model_mhz,transistor_mhz"]
     for mode in model.MODES:
         for code in model.CODES:
-            fc = model.cutoff(params[mode], code) / 1e6
+            fc = cutoffs[mode, code] / 1e6
             figure(f"fc_{mode}{code}_mhz", fc)
             measured = transistors.get(f"{mode}{code}")
             rows.append(f"{mode},{code},{fc:.6g},{'' if measured is None else f'{measured / 1e6:.6g}'}")
@@ -229,7 +229,11 @@ def main():
     _, error = model.worst_error_pct(predicted, transistors)
     figure("fc_err_pct", abs(error))
 
-    # noise, linearity and dynamic range at code 0, both modes
+    # overlap of neighbouring modes, as the ac bench takes it from the transistors
+    figure("overlap_low_pct", 100 * (cutoffs["lo", 0] / cutoffs["mid", 15] - 1))
+    figure("overlap_mid_pct", 100 * (cutoffs["mid", 0] / cutoffs["hi", 15] - 1))
+
+    # noise, linearity and dynamic range at code 0, every mode
     high = params["hi"]
     sense = high.noise["sense"].density[0] / (4 * model.BOLTZMANN * kelvin() * high.loads["sense"].g)
     figure("sense_noise_ratio", sense)
@@ -240,12 +244,14 @@ def main():
     figure("noise_uvrms", dynamic["noise_rms_v"] * 1e6)
     figure("thd40_vppd", dynamic["input_vppd"])
     figure("dr_db", dynamic["dr_db"])
-    figure("thd_lo_dbc", model.third_harmonic_dbc(params["lo"], 0, THD_VPPD / 2, predicted["lo0"] / 4))
-    low = model.dynamic_range_db(params["lo"], 0)
-    figure("noise_lo0_uvrms", low["noise_rms_v"] * 1e6)
-    figure("dr_lo_db", low["dr_db"])
+    for mode in ("mid", "lo"):
+        figure(f"thd_{mode}_dbc",
+               model.third_harmonic_dbc(params[mode], 0, THD_VPPD / 2, predicted[f"{mode}0"] / 4))
+        dynamic = model.dynamic_range_db(params[mode], 0)
+        figure(f"noise_{mode}0_uvrms", dynamic["noise_rms_v"] * 1e6)
+        figure(f"dr_{mode}_db", dynamic["dr_db"])
 
-    # tester's view, raw and with the reference path subtracted, over all 32 settings
+    # tester's view, raw and with the reference path subtracted, over all 48 settings
     errors = {}
     for mode in model.MODES:
         for code in model.CODES:

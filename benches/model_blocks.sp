@@ -184,14 +184,18 @@ hnn_cap15 nn_cap15 0 vkn15 1
 set filetype=binary
 set good = 1
 
-* high mode, then low mode
-foreach mode hi lo
+* high, middle and low mode
+foreach mode hi mid lo
   strcmp high "$mode" "hi"
+  strcmp middle "$mode" "mid"
   if $high <> 0
     alter vhi dc = 0
     alter vhib dc = $vhigh
-    alter vpart dc = 0
-    alter vpartb dc = $vhigh
+    * the partial shunts stay on in middle mode
+    if $middle <> 0
+      alter vpart dc = 0
+      alter vpartb dc = $vhigh
+    end
   end
 
   set before = "$curplot"

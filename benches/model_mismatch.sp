@@ -54,13 +54,17 @@ x16 gp gn hold hi hi_b part part_b vbp vbn vdd copy
 .control
 set filetype=binary
 set good = 1
-foreach mode hi lo
+foreach mode hi mid lo
   strcmp high "$mode" "hi"
+  strcmp middle "$mode" "mid"
   if $high <> 0
     alter vhi dc = 0
     alter vhib dc = $vhigh
-    alter vpart dc = 0
-    alter vpartb dc = $vhigh
+    * the partial shunts stay on in middle mode
+    if $middle <> 0
+      alter vpart dc = 0
+      alter vpartb dc = $vhigh
+    end
   end
   set before = "$curplot"
   op

@@ -21,7 +21,8 @@ import numpy as np
 
 from nectune import measure
 
-MODES = ("hi", "lo")
+# bandwidth modes, widest first
+MODES = ("hi", "mid", "lo")
 CODES = range(16)
 NODES = ("in", "v1a", "v2a", "v1b", "v2b")
 INDEX = {node: number for number, node in enumerate(NODES)}
@@ -361,9 +362,9 @@ def cutoff(params, code, **options):
     return measure.cutoff(freq, response(freq, params, code, **options))
 
 
-def settings_cutoffs(params_by_mode):
-    """Cutoff of all 32 settings, keyed by (mode, code)."""
-    return {(mode, code): cutoff(params_by_mode[mode], code)
+def settings_cutoffs(params_by_mode, **options):
+    """Cutoff of all 48 settings, keyed by (mode, code)."""
+    return {(mode, code): cutoff(params_by_mode[mode], code, **options)
             for mode in MODES for code in CODES}
 
 

@@ -3,6 +3,7 @@
 import argparse
 import fnmatch
 import json
+import math
 import pathlib
 import statistics
 import sys
@@ -22,8 +23,11 @@ from results_table import ResultsError  # noqa: E402
 # each corner at the temperature of its own definition
 CORNERS = {"tt": 27, "slow": -40, "fast": 85}
 COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
-SETTINGS = {"hi0": "high mode, code 0", "hi15": "high mode, code 15",
-            "lo0": "low mode, code 0", "lo15": "low mode, code 15"}
+MODES = {"hi": "high", "mid": "middle", "lo": "low"}
+STYLES = {"hi": "-", "mid": "-.", "lo": "--"}
+CODES = range(16)
+END_SETTINGS = [f"{mode}{code}" for mode in MODES for code in (0, 15)]
+WANTED_MHZ = (25, 50, 100, 200, 300, 500)
 # bookkeeping rows of the benches, which say nothing to a user
 LEFT_OUT = ("startup_runs", "cmstep_runs", "cmloop_runs")
 
@@ -49,18 +53,20 @@ def model_figures(run, corner):
         figures = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise ResultsError(f"cannot read {path}: {error}") from None
-    for mode in ("hi", "lo"):
-        for code in range(16):
-            if f"fc_{mode}{code}_mhz" not in figures:
-                raise ResultsError(f"{path} has no fc_{mode}{code}_mhz")
+    names = [f"fc_{mode}{code}_mhz" for mode in MODES for code in CODES]
+    names += [f"tr_fc_{setting}_mhz" for setting in END_SETTINGS]
+    for name in names:
+        if name not in figures:
+            raise ResultsError(f"{path} has no {name}")
     return figures
 
 
 # plots
 
 def plot_response(run, output):
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
-    for axis, mode, title in ((axes[0], "hi", "high mode"), (axes[1], "lo", "low mode")):
+    figure, axes = plt.subplots(1, len(MODES), figsize=(12, 3.6), sharey=True)
+    for axis, (mode, name) in zip(axes, MODES.items()):
+        title = f"{name} mode"
         for corner, temp in CORNERS.items():
             for code, style in ((0, "-"), (15, "--")):
                 freq, response = ac_sweep(run, corner, f"{mode}{code}")
@@ -71,30 +77,49 @@ def plot_response(run, output):
         axis.set_ylim(-50, 5)
         axis.grid(True, which="both", alpha=0.3)
     axes[0].set_ylabel("differential gain (dB)")
-    axes[1].legend(fontsize=7, loc="lower left")
+    axes[-1].legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     plt.close(figure)
 
 
-def plot_tuning(models, output):
-    figure, axis = plt.subplots(figsize=(7, 4))
+def plot_tuning(models, output, run_text):
+    figure, (by_code, ranges) = plt.subplots(1, 2, figsize=(11, 4.4), sharey=True,
+                                             gridspec_kw={"width_ratios": [3, 2]})
     codes = np.arange(16)
     for corner, figures in models.items():
-        for mode, style in (("hi", "-"), ("lo", "--")):
+        for mode, name in MODES.items():
             curve = [figures[f"fc_{mode}{code}_mhz"] for code in codes]
-            axis.semilogy(codes, curve, style, color=COLOURS[corner],
-                          label=f"{corner}, {'high' if mode == 'hi' else 'low'} mode (model)")
+            by_code.semilogy(codes, curve, STYLES[mode], color=COLOURS[corner],
+                             label=f"{corner}, {name} mode")
             ends = [figures[f"tr_fc_{mode}{code}_mhz"] for code in (0, 15)]
-            axis.semilogy([0, 15], ends, "o", color=COLOURS[corner], markerfacecolor="none")
-    axis.axhline(500, color="grey", linewidth=0.8)
-    axis.axhline(25, color="grey", linewidth=0.8)
-    axis.set_xlabel("code")
-    axis.set_ylabel("cutoff (MHz)")
-    axis.set_xticks(codes)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7, ncol=2, loc="upper right")
-    axis.set_title("lines: model; circles: transistors, extracted core")
+            by_code.semilogy([0, 15], ends, "o", color=COLOURS[corner], markerfacecolor="none")
+    by_code.set_xlabel("code")
+    by_code.set_ylabel("cutoff (MHz)")
+    by_code.set_xticks(codes)
+    by_code.legend(fontsize=6, ncol=3, loc="lower left")
+    by_code.set_title("lines: model; circles: transistors", fontsize=9)
+
+    # each mode's 16 settings as a column of dots, so the overlap of neighbours shows
+    for place, (corner, figures) in enumerate(models.items()):
+        for offset, mode in zip((-0.2, 0.0, 0.2), MODES):
+            cutoffs = [figures[f"fc_{mode}{code}_mhz"] for code in codes]
+            x = place + offset
+            ranges.semilogy([x, x], [min(cutoffs), max(cutoffs)], STYLES[mode], color=COLOURS[corner])
+            ranges.semilogy(np.full(16, x), cutoffs, ".", color=COLOURS[corner], markersize=4)
+            ranges.text(x, max(cutoffs) * 1.08, MODES[mode], rotation=90, fontsize=6,
+                        ha="center", va="bottom")
+    ranges.set_xticks(range(len(models)))
+    ranges.set_xticklabels([f"{corner}, {CORNERS[corner]} C" for corner in models])
+    ranges.set_xlim(-0.5, len(models) - 0.5)
+    ranges.set_ylim(top=3000)
+    ranges.set_title("every setting, low, middle and high mode (model)", fontsize=9)
+
+    for axis in (by_code, ranges):
+        axis.axhline(500, color="grey", linewidth=0.8)
+        axis.axhline(25, color="grey", linewidth=0.8)
+        axis.grid(True, which="both", alpha=0.3)
+    figure.suptitle(run_text, fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     plt.close(figure)
@@ -168,29 +193,55 @@ def characteristics(config, figures, pending):
     return grid_table(header, rows)
 
 
+def overlap_text(lower, upper):
+    """The lower mode's top cutoff over the next mode's bottom one, a gap if below."""
+    percent = 100 * (lower / upper - 1)
+    return f"{percent:.1f}" if percent >= 0 else f"{percent:.1f} (gap)"
+
+
 def tuning(models):
-    header = ["Corner", "High mode (MHz)", "Low mode (MHz)", "Gap between the modes (MHz)"]
+    header = (["Corner"] + [f"{MODES[mode].capitalize()} mode (MHz)" for mode in ("lo", "mid", "hi")]
+              + ["Overlap low-middle (%)", "Overlap middle-high (%)"])
     rows = []
     for corner, figures in models.items():
-        high = (figures["tr_fc_hi15_mhz"], figures["tr_fc_hi0_mhz"])
-        low = (figures["tr_fc_lo15_mhz"], figures["tr_fc_lo0_mhz"])
-        gap = f"{number(low[1])} to {number(high[0])}" if low[1] < high[0] else "none, the modes overlap"
-        rows.append([f"{corner}, {CORNERS[corner]} C", f"{number(high[0])} to {number(high[1])}",
-                     f"{number(low[0])} to {number(low[1])}", gap])
+        span = {mode: (figures[f"tr_fc_{mode}15_mhz"], figures[f"tr_fc_{mode}0_mhz"]) for mode in MODES}
+        rows.append([f"{corner}, {CORNERS[corner]} C"]
+                    + [f"{number(span[mode][0])} to {number(span[mode][1])}" for mode in ("lo", "mid", "hi")]
+                    + [overlap_text(span["lo"][1], span["mid"][0]), overlap_text(span["mid"][1], span["hi"][0])])
+    return grid_table(header, rows)
+
+
+def closest_setting(figures, wanted_mhz):
+    """(mode, code, cutoff in MHz) of the model's setting nearest to the wanted cutoff, in ratio."""
+    settings = [(mode, code, figures[f"fc_{mode}{code}_mhz"]) for mode in MODES for code in CODES]
+    return min(settings, key=lambda setting: abs(math.log(setting[2] / wanted_mhz)))
+
+
+def settings_table(models, wanted=WANTED_MHZ):
+    header = ["Wanted (MHz)"] + [f"{corner}, {CORNERS[corner]} C" for corner in models]
+    rows = []
+    for wanted_mhz in wanted:
+        row = [str(wanted_mhz)]
+        for figures in models.values():
+            mode, code, cutoff = closest_setting(figures, wanted_mhz)
+            row.append(f"{MODES[mode]}, code {code}, {number(cutoff)} MHz")
+        rows.append(row)
     return grid_table(header, rows)
 
 
 MODEL_ROWS = (
-    ("fc_err_pct", "Worst cutoff error against the transistors, both modes at both end codes", "%"),
+    ("fc_err_pct", "Worst cutoff error against the transistors, every mode at both end codes", "%"),
     ("fc_sigma_hi0_pct", "Cutoff spread from gm and C mismatch, one sigma, high mode, code 0", "%"),
     ("fc_sigma_lo15_pct", "Cutoff spread from gm and C mismatch, one sigma, low mode, code 15", "%"),
     ("noise_uvrms", "Output noise, high mode, code 0, 0.1 MHz to 20 times cutoff", "uVrms"),
     ("thd_dbc", "THD at 150 mVppd, a quarter of cutoff, high mode, code 0", "dBc"),
     ("thd40_vppd", "Input at -40 dBc THD, high mode, code 0", "Vppd"),
     ("dr_db", "Dynamic range, output at -40 dBc THD against the output noise", "dB"),
+    ("noise_mid0_uvrms", "Output noise, middle mode, code 0", "uVrms"),
+    ("dr_mid_db", "Dynamic range, middle mode, code 0", "dB"),
     ("noise_lo0_uvrms", "Output noise, low mode, code 0", "uVrms"),
     ("dr_lo_db", "Dynamic range, low mode, code 0", "dB"),
-    ("pad_err_pct", "Pad cutoff against the core's, worst of 32 settings, no subtraction", "%"),
+    ("pad_err_pct", "Pad cutoff against the core's, worst of 48 settings, no subtraction", "%"),
     ("deembed_err_pct", "The same after the reference path is subtracted", "%"),
 )
 
@@ -224,14 +275,17 @@ def main(argv=None):
 
         doc = ROOT / "doc"
         plot_response(args.run, doc / "datasheet_response.png")
-        plot_tuning(models, doc / "datasheet_tuning.png")
+        plot_tuning(models, doc / "datasheet_tuning.png",
+                    f"signoff run {args.config} at {results_table.commit_of(ROOT)}")
         plot_psrr(figures, doc / "datasheet_psrr.png")
 
         source = [f"Generated by `make datasheet` (scripts/datasheet.py) from `signoff run {args.config}` "
                   f"at {results_table.commit_of(ROOT)}, verdict SIGNOFF {verdict}."]
         document = ROOT / args.document
         write_block(document, "characteristics", source + [""] + characteristics(config, figures, pending))
-        write_block(document, "tuning", source + [""] + tuning(models))
+        wanted = ["The model's setting nearest to each wanted cutoff, with its cutoff:"]
+        write_block(document, "tuning", source + [""] + tuning(models) + [""] + wanted + [""]
+                    + settings_table(models))
         write_block(document, "model", source + [""] + model_table(models))
     except (ResultsError, rawfile.RawFileError, measure.MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

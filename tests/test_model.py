@@ -20,20 +20,30 @@ def tabulated(freq, values):
 
 
 def ideal_table(noise_density=1e-30, sense_density=1e-30, cubic=0.0):
-    """Parameter table of a lossless Butterworth: every parasitic zero, damping gm/Q."""
+    """Parameter table of a lossless Butterworth: every parasitic zero, damping gm/Q.
+
+    High mode has GM; middle and low mode a third and a ninth of it, with their damping in
+    proportion, so each mode's cutoffs are the high mode's over 3 and 9.
+    """
+    return {"modes": {"hi": ideal_mode(GM, noise_density, sense_density, cubic),
+                      "mid": ideal_mode(GM / 3, noise_density, sense_density, cubic / 3),
+                      "lo": ideal_mode(GM / 9, noise_density, sense_density, cubic / 9)}}
+
+
+def ideal_mode(gm, noise_density, sense_density, cubic):
     freq = np.logspace(5, 11, 121).tolist()
     volts = np.linspace(-1, 1, 401)
     zero = {"g": 0.0, "c": 0.0, "r": 0.0}
     quiet = [noise_density] * len(freq)
-    mode = {
-        "gm": {"gm": GM, "fp_hz": 1e15, "go": 0.0, "c_out": 0.0, "g_in": 0.0, "c_in": 0.0, "c_gd": 0.0},
+    return {
+        "gm": {"gm": gm, "fp_hz": 1e15, "go": 0.0, "c_out": 0.0, "g_in": 0.0, "c_in": 0.0, "c_gd": 0.0},
         "loads": {"cml": zero, "cmload": zero, "tap": zero, "sense": zero,
-                  "gdq1": {"g": GM / Q1, "c": 0.0, "r": 0.0},
-                  "gdq2": {"g": GM / Q2, "c": 0.0, "r": 0.0}},
+                  "gdq1": {"g": gm / Q1, "c": 0.0, "r": 0.0},
+                  "gdq2": {"g": gm / Q2, "c": 0.0, "r": 0.0}},
         "caps": [{"g": 0.0, "c": CAP * (1 + code), "r": 0.0} for code in range(16)],
-        "dc": {"volts": volts.tolist(), "gm": (GM * volts + cubic * volts ** 3).tolist(),
+        "dc": {"volts": volts.tolist(), "gm": (gm * volts + cubic * volts ** 3).tolist(),
                "cml": [0.0] * volts.size, "cmload": [0.0] * volts.size,
-               "gdq1": (GM / Q1 * volts).tolist(), "gdq2": (GM / Q2 * volts).tolist()},
+               "gdq1": (gm / Q1 * volts).tolist(), "gdq2": (gm / Q2 * volts).tolist()},
         "noise": {"freq": freq, **{name: quiet for name in
                                    ("gm", "cml", "cmload", "gdq1", "gdq2", "cap0", "cap15")},
                   "sense": [sense_density] * len(freq)},
@@ -42,7 +52,6 @@ def ideal_table(noise_density=1e-30, sense_density=1e-30, cubic=0.0):
         "main_path": tabulated(freq, np.ones(len(freq))),
         "reference_path": tabulated(freq, np.ones(len(freq))),
     }
-    return {"modes": {"hi": mode, "lo": json.loads(json.dumps(mode))}}
 
 
 def ideal(tmp_path, **options):
@@ -70,6 +79,17 @@ def test_ideal_butterworth_shape(tmp_path):
     assert gain[0] == pytest.approx(0, abs=1e-3)
     assert gain[1] == pytest.approx(-3.0103, abs=1e-3)
     assert gain[2] == pytest.approx(-10 * math.log10(1 + 2 ** 8), abs=1e-3)
+
+
+def test_every_setting_of_the_three_modes(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(ideal_table()))
+    cutoffs = model.settings_cutoffs(model.load_parameters(path), **IDEAL)
+    assert len(cutoffs) == 48
+    assert cutoffs["mid", 0] == pytest.approx(1e9 / 3, rel=0.002)
+    assert cutoffs["mid", 15] == pytest.approx(1e9 / 48, rel=0.002)
+    assert cutoffs["lo", 0] == pytest.approx(1e9 / 9, rel=0.002)
+    assert cutoffs["hi", 15] == pytest.approx(1e9 / 16, rel=0.002)
 
 
 def test_output_loss_lowers_cutoff(tmp_path):
@@ -203,6 +223,8 @@ def test_garbled_parameter_file(tmp_path):
 
 @pytest.mark.parametrize("damage", [
     lambda table: table["modes"].pop("lo"),
+    lambda table: table["modes"].pop("mid"),
+    lambda table: table["modes"]["mid"]["gm"].pop("gm"),
     lambda table: table["modes"]["hi"]["gm"].pop("fp_hz"),
     lambda table: table["modes"]["hi"]["gm"].update(gm="fast"),
     lambda table: table["modes"]["hi"]["caps"].pop(),
