@@ -62,8 +62,4 @@ xrdbp_a vddbp vddbm vss rppd w=1u l=7.5u b=0
 xrdbp_b vddbm vddbn vss rppd w=1u l=7.5u b=0
 xcdbp vss vddbm vss vss sg13_lv_nmos w=13u l=12u ng=1
 xrdbn vssbp vssbn vss rppd w=1u l=15.0u b=0
-
-* wire load estimate
-cwp p vss 5f
-cwn n vss 5f
 .ends nf_cml

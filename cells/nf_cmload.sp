@@ -32,8 +32,4 @@ xrdp_a vddip vddim vss rppd w=1u l=4.5u b=0
 xrdp_b vddim vddin vss rppd w=1u l=4.5u b=0
 xcdp vss vddim vss vss sg13_lv_nmos w=26u l=12u ng=2
 xrdn vssip vssin vss rppd w=1u l=9u b=0
-
-* wire load estimate
-cwp p vss 5f
-cwn n vss 5f
 .ends nf_cmload

@@ -159,7 +159,8 @@ class Device:
 
     def __init__(self, kind, finger_w, length, fingers):
         self.kind, self.finger_w, self.length, self.fingers = kind, finger_w, length, fingers
-        self.cell = pcell(kind, w=f"{snap(finger_w * fingers):.3f}u", l=f"{length:.3f}u", ng=str(fingers))
+        # every unit of a device gets the same finger, whatever its finger count
+        self.cell = pcell(kind, w=f"{snap(finger_w) * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
         activ = max(shapes(self.cell, ACTIV), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
         (self.x0, self.y0), (self.x1, self.y1) = activ
         self.columns = sorted({snap((a[0] + b[0]) / 2) for a, b in shapes(self.cell, M1)})
@@ -649,9 +650,9 @@ def build_core(name, sizes, nets, spec, plan=None):
     # joined over the cut in Metal2.
     size_a, size_b = sizes[spec["rdp"][0]], sizes[spec["rdp"][1]]
     y_res = well_top + 1.2 + plan["res"] / 2
-    outer = snap(right_pi / 2)
     probe = gdstk.Cell("probe")
     reach = max(abs(px) for px, _ in resistor(probe, size_a, 0.0, 0.0))
+    outer = max(snap(right_pi / 2), snap(2 * reach + 0.5))  # halves clear of each other
     pads_a = resistor(cell, size_a, -outer + reach, y_res)
     pads_b = resistor(cell, size_b, outer - reach, y_res)
     for (px, py), key in ((pads_a[0], "vddip"), (pads_b[1], "vddin")):
@@ -685,8 +686,12 @@ def build_core(name, sizes, nets, spec, plan=None):
     # to that side's half of the switch row's track, and the far half-track is reached through
     # the crossing at the middle, so the two rails of a pair never run side by side over a switch
     # row or along a strap.
+    out_near, out_far = 3.0, 0.9
     for near, extent, target in (("rn1", right_ni, "vss{}_s"), ("rp1", right_pi, "vdd{}_a")):
-        for x in (extent + 0.5, extent + 1.1, extent / 2):
+        # the middle strap keeps out of the crossing between the output straps
+        middle = max(extent / 2, out_near + 0.51)
+        middle = [middle] if middle <= extent - 0.3 else []
+        for x in [extent + 0.5, extent + 1.1] + middle:
             router.strap(snap(-x), [near + "L", target.format("ip")])
             router.strap(snap(x), [near + "R", target.format("in")])
 
@@ -698,7 +703,6 @@ def build_core(name, sizes, nets, spec, plan=None):
     # over the cut by Metal4; the two sides' straps and joins are placed as mirror images. A
     # gate net that is also an output (a self-connected or cross-coupled load) joins its
     # output's straps.
-    out_near, out_far = 3.0, 0.9
     in_near, in_far = 1.8, 4.2
     joins = {out_a: [["on1L", "op1L"], ["on2R", "op2R"], -out_near, out_far, "on1L"],
              out_b: [["on2L", "op2L"], ["on1R", "op1R"], -out_far, out_near, "op1L"]}
