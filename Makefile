@@ -43,7 +43,7 @@ response: $(VENV)/installed layout
 	signoff sim $(CONFIG) ac --corner tt --at temp=27 -j $(JOBS)
 	$(PYTHON) scripts/plot_response.py build/signoff/nectunefilter.sim.ac/spec/ac/tt_temp_27.0 doc/response_tt.png
 
-# nf_gm and nf_cap, drawn on the kit's PCells into build/gds
+# nf_gm, its load cells and nf_cap, drawn on the kit's PCells into build/gds
 # PYTHON_EXE is the interpreter that has KLayout's module, for the PCells and the pictures
 PYTHON_EXE ?= python3
 
@@ -52,8 +52,9 @@ layout: $(VENV)/installed
 
 # pictures of the drawn cells for the documents
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/gds/nf_gm.gds doc/layout_nf_gm.png
-	$(PYTHON_EXE) scripts/layout_png.py build/gds/nf_cap.gds doc/layout_nf_cap.png
+	for cell in nf_gm nf_cml nf_cmload nf_gdq1 nf_gdq2 nf_cap; do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 # the test command of CI
 test: ctrl generated pytest signoff pending
