@@ -125,10 +125,13 @@ def mode_parameters(folder, mode):
     lagging = model.log_interpolate(freq, plot["y21"], fit) + 2j * math.pi * fit * c_gd
     excess = -math.atan2(lagging.imag, lagging.real)
     fp_hz = fit / math.tan(excess) if excess > 0 else 1e15
+    # In middle and low mode the inner rails' capacitance bypasses the degeneration, so y21 leads.
+    # The lead is kept as a zero, because it lowers Q and the code-0 cutoff by up to 7 percent.
+    fz_hz = fit / math.tan(-excess) if excess < 0 else 1e15
 
     parameters = {
         "fit_hz": fit,
-        "gm": {"gm": gm, "fp_hz": fp_hz, "go": conductance("y22"), "c_out": capacitance("y22", fit),
+        "gm": {"gm": gm, "fp_hz": fp_hz, "fz_hz": fz_hz, "go": conductance("y22"), "c_out": capacitance("y22", fit),
                "g_in": conductance("y11"), "c_in": capacitance("y11", fit), "c_gd": c_gd},
         "loads": {name: load(f"y_{name}", fit) for name in LOADS},
         "caps": [],

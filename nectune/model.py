@@ -7,7 +7,8 @@ and a bridging capacitor as C. Each biquad is then
     Y1 V1 = Gm1 Vin - Gm4 V2        Y2 V2 = Gm3 V1
 
 with Y = sC + G summed over everything on the node, and each transconductor as a
-two-port: y21 = gm / (1 + s/wp) - s Cgd (its parasitic pole as excess phase), y22 = go + s Cout,
+two-port: y21 = gm (1 + s/wz) / (1 + s/wp) - s Cgd (excess phase as a parasitic pole, or a
+leading phase as a zero), y22 = go + s Cout,
 y11 = gin + s Cin, y12 = -s Cgd. The two biquads, the source and the output's loads are
 solved together as one nodal matrix at every frequency.
 """
@@ -65,6 +66,7 @@ class ModelError(ValueError):
 class Transconductor:
     gm: float
     fp_hz: float
+    fz_hz: float
     go: float
     c_out: float
     g_in: float
@@ -78,7 +80,8 @@ class Transconductor:
         return -s * self.c_gd
 
     def y21(self, s, scale=1.0):
-        return scale * self.gm / (1 + s / (2 * math.pi * self.fp_hz)) - s * self.c_gd
+        shape = (1 + s / (2 * math.pi * self.fz_hz)) / (1 + s / (2 * math.pi * self.fp_hz))
+        return scale * self.gm * shape - s * self.c_gd
 
     def y22(self, s):
         return self.go + s * self.c_out
@@ -204,8 +207,8 @@ def mode_parameters(table, where):
     gm_table = _section(table, "gm", where)
     gm = Transconductor(**{name: _number(gm_table, name, f"{where}.gm")
                            for name in Transconductor.__dataclass_fields__})
-    if gm.gm <= 0 or gm.fp_hz <= 0:
-        raise ModelError(f"{where}.gm: gm and fp_hz must be positive")
+    if gm.gm <= 0 or gm.fp_hz <= 0 or gm.fz_hz <= 0:
+        raise ModelError(f"{where}.gm: gm, fp_hz and fz_hz must be positive")
 
     loads_table = _section(table, "loads", where)
     loads = {}

@@ -36,7 +36,7 @@ def ideal_mode(gm, noise_density, sense_density, cubic):
     zero = {"g": 0.0, "c": 0.0, "r": 0.0}
     quiet = [noise_density] * len(freq)
     return {
-        "gm": {"gm": gm, "fp_hz": 1e15, "go": 0.0, "c_out": 0.0, "g_in": 0.0, "c_in": 0.0, "c_gd": 0.0},
+        "gm": {"gm": gm, "fp_hz": 1e15, "fz_hz": 1e15, "go": 0.0, "c_out": 0.0, "g_in": 0.0, "c_in": 0.0, "c_gd": 0.0},
         "loads": {"cml": zero, "cmload": zero, "tap": zero, "sense": zero,
                   "gdq1": {"g": gm / Q1, "c": 0.0, "r": 0.0},
                   "gdq2": {"g": gm / Q2, "c": 0.0, "r": 0.0}},
@@ -90,6 +90,26 @@ def test_every_setting_of_the_three_modes(tmp_path):
     assert cutoffs["mid", 15] == pytest.approx(1e9 / 48, rel=0.002)
     assert cutoffs["lo", 0] == pytest.approx(1e9 / 9, rel=0.002)
     assert cutoffs["hi", 15] == pytest.approx(1e9 / 16, rel=0.002)
+
+
+def test_excess_phase_as_pole_or_zero():
+    values = dict(gm=1e-3, go=0.0, c_out=0.0, g_in=0.0, c_in=0.0, c_gd=0.0)
+    s = 2j * math.pi * 1e9
+    lagging = model.Transconductor(fp_hz=2e9, fz_hz=1e15, **values).y21(s)
+    leading = model.Transconductor(fp_hz=1e15, fz_hz=2e9, **values).y21(s)
+    assert np.angle(lagging) == pytest.approx(-math.atan(0.5), abs=1e-5)
+    assert np.angle(leading) == pytest.approx(math.atan(0.5), abs=1e-5)
+    assert abs(leading) == pytest.approx(1e-3 * math.sqrt(1.25), rel=1e-5)
+
+
+def test_leading_gm_lowers_cutoff(tmp_path):
+    # a lead takes Q down, and the cutoff of a Butterworth falls with it
+    path = tmp_path / "parameters.json"
+    table = ideal_table()
+    table["modes"]["lo"]["gm"]["fz_hz"] = 1e9
+    path.write_text(json.dumps(table))
+    params = model.load_parameters(path)["lo"]
+    assert model.cutoff(params, 0, **IDEAL) < 0.9 * 1e9 / 9
 
 
 def test_output_loss_lowers_cutoff(tmp_path):
@@ -226,6 +246,8 @@ def test_garbled_parameter_file(tmp_path):
     lambda table: table["modes"].pop("mid"),
     lambda table: table["modes"]["mid"]["gm"].pop("gm"),
     lambda table: table["modes"]["hi"]["gm"].pop("fp_hz"),
+    lambda table: table["modes"]["lo"]["gm"].pop("fz_hz"),
+    lambda table: table["modes"]["lo"]["gm"].update(fz_hz=-1e9),
     lambda table: table["modes"]["hi"]["gm"].update(gm="fast"),
     lambda table: table["modes"]["hi"]["caps"].pop(),
     lambda table: table["modes"]["hi"]["loads"]["gdq1"].update(g=float("nan")),
