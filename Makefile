@@ -21,7 +21,8 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# nf_ctrl: Yosys onto sg13g2 cells, then the SPICE subcircuit the benches simulate
+# nf_ctrl: Yosys onto sg13g2 cells with a buffer sized to each output's load, then the SPICE
+# subcircuit the benches simulate
 ctrl: $(VENV)/installed
 	TMPDIR=/tmp yosys -q -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/gen_ctrl_spice.py

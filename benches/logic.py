@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-VECTORS = 256
+VECTORS = 512
 
 # the reset test checks once at the reset levels and once for every vector
 RESET_CHECKS = VECTORS + 1

@@ -5,6 +5,14 @@ module nf_ctrl (
     input  logic [3:0] code,
     input  logic [1:0] sel,
     input  logic       test_en,
+    output logic       hi1,
+    output logic       hi1_b,
+    output logic       part1,
+    output logic       part1_b,
+    output logic       hi2,
+    output logic       hi2_b,
+    output logic       part2,
+    output logic       part2_b,
     output logic       hi,
     output logic       hi_b,
     output logic       part,
@@ -28,6 +36,18 @@ module nf_ctrl (
     assign part   = mode | mid;
     assign part_b = ~part;
     assign c      = code;
+
+    // Copies of the mode lines for biquad 1 and biquad 2
+    // The output taps keep hi, hi_b, part and part_b. No single kit buffer can drive the
+    // shunt gates of the whole filter within its maximum load, so each biquad has its own.
+    assign hi1     = hi;
+    assign hi1_b   = hi_b;
+    assign part1   = part;
+    assign part1_b = part_b;
+    assign hi2     = hi;
+    assign hi2_b   = hi_b;
+    assign part2   = part;
+    assign part2_b = part_b;
 
     // Test channel select, all off while test_en is low
     assign en0   = test_en & (sel == 2'b00);

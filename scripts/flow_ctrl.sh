@@ -13,8 +13,14 @@ for tool in make yosys openroad sta klayout python3; do
 done
 [ -f "${FLOW_HOME:-}/Makefile" ] || { echo "flow: FLOW_HOME does not hold the stock flow" >&2; exit 1; }
 
+# Output loads for the SDC, and the gate netlist with a buffer sized to each line
+python3 scripts/ctrl_loads.py --sdc "$work/loads.sdc"
+export NF_LOADS=$work/loads.sdc
+mkdir -p "$work/ctrl"
+NF_CTRL_OUT=$work/ctrl TMPDIR=/tmp yosys -q -l "$work/ctrl/yosys.log" -c scripts/synth_ctrl.tcl >/dev/null
+
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/nf_ctrl/config.mk" WORK_HOME="$work/orfs"
-      NF_ROOT="$root" NUM_CORES=1)
+      NF_ROOT="$root" NF_CTRL_NETLIST="$work/ctrl/nf_ctrl.v" NUM_CORES=1)
 
 # Fresh run, since the flow's make would reuse an older database
 rm -rf "$work/orfs"

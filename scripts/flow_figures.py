@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Violations and slack of nf_ctrl's run through the stock flow, from its reports."""
+"""Violations, limit checks and slack of nf_ctrl's run through the stock flow, from its reports."""
 
 import argparse
 import math
@@ -11,6 +11,10 @@ CORNERS = ("slow", "fast")
 
 # OpenSTA gives about 1e30 when no path is constrained
 NO_PATH = 1e20
+
+# report_check_types' sections and the counts that sta.tcl prints after them
+LIMITS = {"max_capacitance": "max capacitance", "max_slew": "max slew", "max_fanout": "max fanout"}
+LIMIT_ROW = re.compile(r"^\S+\s+[-0-9.]+\s+[-0-9.]+\s+[-0-9.]+ \((MET|VIOLATED)\)$")
 
 DRC_LINE = re.compile(r"^(violation type: .+|\s+srcs: .*|\s+bbox = .+)$")
 
@@ -79,6 +83,44 @@ def sta_slacks(text, corner):
     return setup, hold
 
 
+def limit_violations(text, corner):
+    """Max-capacitance, max-slew and max-fanout violations at one corner, checked against the
+    worst pin that report_check_types gives for each."""
+    lines = text.splitlines()
+    result = {}
+    for check, title in LIMITS.items():
+        found = re.findall(rf"^{check}_violations (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise FlowError(f"{check} violations at {corner}: expected one count, found {len(found)}")
+        if not found[0].isdigit():
+            raise FlowError(f"{check} violations at {corner}: '{found[0]}' is not a count")
+        count = int(found[0])
+
+        starts = [index for index, line in enumerate(lines) if line.strip() == title]
+        if len(starts) != 1:
+            raise FlowError(f"OpenSTA at {corner}: expected one '{title}' section, found {len(starts)}")
+        body = lines[starts[0] + 1:]
+        while body and not body[0].strip():
+            body.pop(0)
+        if len(body) < 3 or not body[0].startswith("Pin") or not re.fullmatch(r"-+", body[1]):
+            raise FlowError(f"OpenSTA at {corner}: the '{title}' section has no table")
+        states = []
+        for line in body[2:]:
+            if not line.strip():
+                break
+            row = LIMIT_ROW.match(line)
+            if not row:
+                raise FlowError(f"OpenSTA at {corner}: unread line in '{title}': {line.strip()}")
+            states.append(row.group(1))
+        if not states:
+            raise FlowError(f"OpenSTA at {corner}: the '{title}' section lists no pin")
+        if ("VIOLATED" in states) != (count > 0):
+            raise FlowError(f"OpenSTA at {corner}: {count} {check} violations, but the worst pin is "
+                            f"{'violated' if 'VIOLATED' in states else 'met'}")
+        result[check] = count
+    return result
+
+
 def worst_slack(text, corner):
     """The worse of setup and hold slack at one corner."""
     return min(sta_slacks(text, corner))
@@ -103,6 +145,8 @@ def figures(work):
         text = read(work / f"sta_{corner}.rpt")
         result[corner] = sta_slacks(text, corner)
         result[f"slack_{corner}_ns"] = worst_slack(text, corner)
+        result[f"limits_{corner}"] = limit_violations(text, corner)
+    result["limit_violations"] = sum(sum(result[f"limits_{corner}"].values()) for corner in CORNERS)
     return result
 
 
@@ -120,7 +164,11 @@ def main():
     for corner in CORNERS:
         setup, hold = result[corner]
         print(f"{corner}: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
+        limits = result[f"limits_{corner}"]
+        print(f"{corner}: max capacitance {limits['max_capacitance']}, max slew {limits['max_slew']}, "
+              f"max fanout {limits['max_fanout']} violations")
     print(f"violations = {result['drc'] + result['antenna']}")
+    print(f"limit_violations = {result['limit_violations']}")
     for corner in CORNERS:
         print(f"slack_{corner}_ns = {result[f'slack_{corner}_ns']:.4f}")
 

@@ -4,18 +4,23 @@ yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set out build/ctrl
+if {[info exists ::env(NF_CTRL_OUT)]} {
+  set out $::env(NF_CTRL_OUT)
+}
 file mkdir $out
+
+# Output loads from the schematics
+exec python3 scripts/ctrl_loads.py --loads $out/loads.txt
 
 read_liberty -lib $liberty
 read_slang rtl/nf_ctrl.sv
 synth -flatten -top nf_ctrl
 
-# Output load for abc
-# abc takes one load for every output and reads it in fF. We give all of them the 2 pF
-# of gate load that the bit-3 array switches put on c3.
+# abc takes one load, in fF, for every output. Each output then gets a buffer of its own sized to
+# its line, so abc's outputs only drive the input of a buf_16 (about 16 fF).
 set constr [open $out/nf_ctrl.constr w]
 puts $constr "set_driving_cell sg13g2_buf_1"
-puts $constr "set_load 2000"
+puts $constr "set_load 16"
 close $constr
 
 # Pass-through outputs get a buffer for abc to size
@@ -23,6 +28,14 @@ insbuf
 
 abc -liberty $liberty -constr $out/nf_ctrl.constr -D 200
 opt_clean
+write_json $out/nf_ctrl.mapped.json
+
+# A buffer for each output's line
+exec python3 scripts/ctrl_loads.py --loads $out/loads.txt --size $out/nf_ctrl.mapped.json $out/nf_ctrl.sized.json > $out/drivers.txt
+design -reset
+read_json $out/nf_ctrl.sized.json
+hierarchy -top nf_ctrl
+
 check -assert
 stat -liberty $liberty
 

@@ -103,6 +103,38 @@ def test_garbled_sta_report_fails(edit, message):
         flow_figures.sta_slacks(text, "slow")
 
 
+# max capacitance, max slew and max fanout
+
+def test_limit_violations_known_answer():
+    assert flow_figures.limit_violations(case("sta_slow.rpt"), "slow") == {
+        "max_capacitance": 0, "max_slew": 0, "max_fanout": 0}
+    assert flow_figures.limit_violations(case("sta_fast.rpt"), "fast") == {
+        "max_capacitance": 1, "max_slew": 2, "max_fanout": 0}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("max_slew_violations 0\n", ""), "max_slew violations at slow: expected one count, found 0"),
+    (("max_fanout_violations 0\n", "max_fanout_violations 0\nmax_fanout_violations 0\n"), "found 2"),
+    (("max_capacitance_violations 0", "max_capacitance_violations -1"), "is not a count"),
+    (("max_capacitance_violations 0", "max_capacitance_violations 3"), "worst pin is met"),
+    (("max fanout\n", "fanout\n"), "expected one 'max fanout' section, found 0"),
+    (("    0.6062 (MET)", "    0.6062 (MET"), "unread line in 'max slew'"),
+    (("line_hi1_b/X                            4.8000    4.7902    0.0098 (MET)\n", ""), "lists no pin"),
+    (("Pin                                   Limit Fanout  Slack\n", ""), "has no table"),
+])
+def test_garbled_limit_report_fails(edit, message):
+    text = case("sta_slow.rpt").replace(*edit)
+    assert text != case("sta_slow.rpt")
+    with pytest.raises(FlowError, match=message):
+        flow_figures.limit_violations(text, "slow")
+
+
+def test_violated_pin_without_a_count_fails():
+    text = case("sta_fast.rpt").replace("max_slew_violations 2", "max_slew_violations 0")
+    with pytest.raises(FlowError, match="0 max_slew violations, but the worst pin is violated"):
+        flow_figures.limit_violations(text, "fast")
+
+
 # whole run folder
 
 def test_figures_of_a_run_folder(work):
@@ -110,6 +142,7 @@ def test_figures_of_a_run_folder(work):
     assert result["drc"] + result["antenna"] == 5
     assert result["slack_slow_ns"] == 0.4321
     assert result["slack_fast_ns"] == -0.0625
+    assert result["limit_violations"] == 3
 
 
 @pytest.mark.parametrize("missing", [
@@ -131,6 +164,7 @@ def test_main_prints_figures(work, capsys, monkeypatch):
     assert "violations = 5" in lines
     assert "slack_slow_ns = 0.4321" in lines
     assert "slack_fast_ns = -0.0625" in lines
+    assert "limit_violations = 3" in lines
 
 
 def test_main_exits_on_a_missing_report(work, monkeypatch):

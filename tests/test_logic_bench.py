@@ -23,15 +23,15 @@ def test_decode_known_answer():
 
 
 def test_decode_clean_run():
-    assert logic.read_decode("decode_done vectors=256 mismatches=0\n") == 0
+    assert logic.read_decode("decode_done vectors=512 mismatches=0\n") == 0
 
 
 @pytest.mark.parametrize("edit, message", [
-    (("decode_done vectors=256 mismatches=2\n", ""), "did not reach its end"),
-    (("vectors=256", "vectors=128"), "128 vectors"),
+    (("decode_done vectors=512 mismatches=2\n", ""), "did not reach its end"),
+    (("vectors=512", "vectors=256"), "256 vectors"),
     (("mismatches=2", "mismatches=3"), "counted 3 mismatches but listed 2"),
     (("mismatches=2", "mismatches=0"), "counted 0 mismatches but listed 2"),
-    (("decode_done vectors=256 mismatches=2\n", "decode_done vectors=256 mismatches=2\n" * 2),
+    (("decode_done vectors=512 mismatches=2\n", "decode_done vectors=512 mismatches=2\n" * 2),
      "did not reach its end"),
 ])
 def test_decode_garbled_log_fails(edit, message):
@@ -52,12 +52,12 @@ def test_reset_known_answer():
 
 
 def test_reset_clean_run():
-    assert logic.read_reset("reset_done checks=257 unknown=0\n") == 0
+    assert logic.read_reset("reset_done checks=513 unknown=0\n") == 0
 
 
 @pytest.mark.parametrize("edit, message", [
-    (("reset_done checks=257 unknown=3\n", ""), "did not reach its end"),
-    (("checks=257", "checks=256"), "256 checks"),
+    (("reset_done checks=513 unknown=3\n", ""), "did not reach its end"),
+    (("checks=513", "checks=512"), "512 checks"),
     (("unknown=3", "unknown=0"), "counted 0 unknown bits but listed 2"),
 ])
 def test_reset_garbled_log_fails(edit, message):
@@ -67,7 +67,7 @@ def test_reset_garbled_log_fails(edit, message):
 
 def test_reset_count_without_listed_checks_fails():
     with pytest.raises(LogicError, match="counted 4 unknown bits but listed 0"):
-        logic.read_reset("reset_done checks=257 unknown=4\n")
+        logic.read_reset("reset_done checks=513 unknown=4\n")
 
 
 # compiler messages

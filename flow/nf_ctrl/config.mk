@@ -7,6 +7,12 @@ export VERILOG_FILES = $(NF_ROOT)/rtl/nf_ctrl.sv
 export SDC_FILE = $(NF_ROOT)/flow/nf_ctrl/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The gate netlist of scripts/synth_ctrl.tcl, which the SPICE benches simulate too. It gives every
+# output a buffer sized to its line, which the flow keeps and does not buffer again.
+export SYNTH_NETLIST_FILES = $(NF_CTRL_NETLIST)
+export PRE_FLOORPLAN_TCL = $(NF_ROOT)/flow/nf_ctrl/keep_lines.tcl
+export DONT_BUFFER_PORTS = 1
+
 # Repair at both timing corners, with the platform's slow and fast Liberty
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1

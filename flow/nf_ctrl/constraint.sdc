@@ -11,9 +11,9 @@ set_input_delay 4 -clock config_clock [all_inputs]
 set_output_delay 1 -clock config_clock [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 
-# Loads in pF. Each c bit and hi/hi_b carries about 2 pF of array switch gates. The enables,
-# bufen and the reference tap's rhi/rhi_b get the same, as in the synthesis script.
-set_load 2.0 [all_outputs]
+# Loads in pF, one for each output, written by scripts/ctrl_loads.py from the gates each line
+# reaches in the schematics and an estimate of its wiring
+source $::env(NF_LOADS)
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
