@@ -353,24 +353,50 @@ def centroid(first, second, pattern="ABBA", group=1):
 
 def mirrored(first, second, group=1):
     """Interleave two sides' units so that the row's right half is its left half mirrored with the
-    sides exchanged, which the tracks cut at x = 0 need. The left half follows ABBA in groups of
-    units outwards from the middle, where the first side must stand for the crossing, which is exact common centroid for an even count of groups a side and one group
-    position off for an odd count. A one-finger unit, and any units short of a whole group,
-    go to the row's ends."""
-    def split(units):
+    sides exchanged, which the tracks cut at x = 0 need. The left half is the pattern of groups
+    of units whose two sides' centroids lie closest, with the first side innermost for the
+    crossing and then the fewest changes of side; an even count of groups a side gives exact
+    common centroid. Units of one unit each are tried too where that lies closer. A one-finger
+    unit, and any units short of a whole group, go to the row's ends."""
+    def split(units, size):
         whole = [unit for unit in units if unit[0].fingers == 2]
         rest = [unit for unit in units if unit[0].fingers != 2]
-        count = len(whole) - len(whole) % group
-        return [whole[k:k + group] for k in range(0, count, group)], whole[count:] + rest
+        count = len(whole) - len(whole) % size
+        return [whole[k:k + size] for k in range(0, count, size)], whole[count:] + rest
 
-    a, odd_a = split(first)
-    b, odd_b = split(second)
-    if len(a) != len(b) or len(odd_a) != len(odd_b):
+    def arrange(letters, size):
+        a, odd_a = split(first, size)
+        b, odd_b = split(second, size)
+        left = [(a if letter == "A" else b).pop(0) for letter in letters]
+        right = [reversed_units((b if letter == "A" else a).pop(0)) for letter in reversed(letters)]
+        return odd_a + [unit for chunk in left + right for unit in chunk] + reversed_units(odd_b)
+
+    own = {net for unit in first for net in unit[1]} - {net for unit in second for net in unit[1]}
+
+    def offset(order):
+        positions, x = ([], []), 0
+        for device, columns, _ in order:
+            positions[0 if own & set(columns) else 1].extend(range(x, x + device.fingers))
+            x += device.fingers
+        return abs(sum(positions[0]) / len(positions[0]) - sum(positions[1]) / len(positions[1]))
+
+    if len(first) != len(second):
         raise SystemExit("the two sides of a row differ")
-    letters = ["ABBA"[k % 4] for k in reversed(range(len(a)))]
-    left = [(a if letter == "A" else b).pop(0) for letter in letters]
-    right = [reversed_units((b if letter == "A" else a).pop(0)) for letter in reversed(letters)]
-    return odd_a + [unit for chunk in left + right for unit in chunk] + reversed_units(odd_b)
+    best = None
+    for size in dict.fromkeys((group, 1)):
+        count = len(split(first, size)[0])
+        if count == 0 or count > 14:
+            continue
+        for code in range(2 ** (count - 1)):
+            letters = ["B" if code >> k & 1 else "A" for k in range(count - 1)] + ["A"]
+            order = arrange(letters, size)
+            changes = sum(x != y for x, y in zip(letters, letters[1:]))
+            score = (round(offset(order), 6), changes, size != group)
+            if best is None or score < best[0]:
+                best = (score, order)
+    if best is None:
+        raise SystemExit("no arrangement of the row")
+    return best[1]
 
 
 def dummy(kind, finger_w, length, net):
@@ -516,6 +542,14 @@ def build_core(name, sizes, nets, spec, plan=None):
     vddip, vddin = nets[mp_p][2], nets[mp_n][2]
     own = {"_p": (vssip, vddip), "_n": (vssin, vddin)}
 
+    # Inner-rail straps past an inverter row's end and near its middle; the middle one keeps
+    # out of the crossing between the output straps
+    out_near, out_far = 3.0, 0.9
+
+    def rail_straps(extent):
+        middle = snap(max(extent / 2, out_near + 0.51))
+        return ([middle] if middle <= extent - 0.3 else []) + [snap(extent + 0.5), snap(extent + 1.1)]
+
     # Rows from the bottom: NMOS switches, substrate tie, NMOS inverters, PMOS inverters, well
     # tie, PMOS shunts, PMOS tails, well tie, and the PMOS side's resistor outside the well.
     # Every signal and inner-rail track beside the inverters is cut at x = 0 and its two halves
@@ -652,7 +686,9 @@ def build_core(name, sizes, nets, spec, plan=None):
     y_res = well_top + 1.2 + plan["res"] / 2
     probe = gdstk.Cell("probe")
     reach = max(abs(px) for px, _ in resistor(probe, size_a, 0.0, 0.0))
-    outer = max(snap(right_pi / 2), snap(2 * reach + 0.5))  # halves clear of each other
+    # each outer pad on a rail strap's column, where the halves then clear each other
+    fits = [x for x in rail_straps(right_pi) if x >= 2 * reach + 0.5]
+    outer = min(fits) if fits else max(snap(2 * reach + 0.5), max(rail_straps(right_pi)) + 0.6)
     pads_a = resistor(cell, size_a, -outer + reach, y_res)
     pads_b = resistor(cell, size_b, outer - reach, y_res)
     for (px, py), key in ((pads_a[0], "vddip"), (pads_b[1], "vddin")):
@@ -686,12 +722,8 @@ def build_core(name, sizes, nets, spec, plan=None):
     # to that side's half of the switch row's track, and the far half-track is reached through
     # the crossing at the middle, so the two rails of a pair never run side by side over a switch
     # row or along a strap.
-    out_near, out_far = 3.0, 0.9
     for near, extent, target in (("rn1", right_ni, "vss{}_s"), ("rp1", right_pi, "vdd{}_a")):
-        # the middle strap keeps out of the crossing between the output straps
-        middle = max(extent / 2, out_near + 0.51)
-        middle = [middle] if middle <= extent - 0.3 else []
-        for x in [extent + 0.5, extent + 1.1] + middle:
+        for x in rail_straps(extent):
             router.strap(snap(-x), [near + "L", target.format("ip")])
             router.strap(snap(x), [near + "R", target.format("in")])
 
