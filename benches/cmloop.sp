@@ -34,7 +34,8 @@ rc1 code_s code1 100
 rc0 code_s code0 100
 vsel sel 0 0
 vten test_en 0 0
-xctrl mode mid code3 code2 code1 code0 sel sel test_en hi1 hi1_b part1 part1_b hi2 hi2_b part2 part2_b
+xctrl mode mid code3 code2 code1 code0 sel sel test_en
++ hi1 hi1_b part1 part1_b load1 load1_b hi2 hi2_b part2 part2_b load2 load2_b
 + hi hi_b part part_b c3 c2 c1 c0 en0 en1 en2
 + bufen rhi rhi_b rpart rpart_b vdd 0 nf_ctrl
 
@@ -46,7 +47,7 @@ vprobe vbn amp dc 0 ac 1
 iprobe 0 vbn dc 0 ac 0
 
 * vbn loads as in the top cell
-xfilt inp inn outp outn hi1 hi1_b part1 part1_b hi2 hi2_b part2 part2_b c0 c1 c2 c3 vbp vbn vdd 0 nf_filter
+xfilt inp inn outp outn hi1 hi1_b part1 part1_b load1 load1_b hi2 hi2_b part2 part2_b load2 load2_b c0 c1 c2 c3 vbp vbn vdd 0 nf_filter
 xtap outp outn tapn tapp hi hi_b part part_b vbp vbn vdd 0 nf_gm
 xtapl tapp tapn tapp tapn hi hi_b part part_b vbp vbn vdd 0 nf_gm
 xrhold refp refn vcmref nf_cmsense

@@ -8,14 +8,15 @@ module nf_ctrl_tb;
     logic [1:0] sel;
     logic       test_en;
 
-    logic       hi1, hi1_b, part1, part1_b, hi2, hi2_b, part2, part2_b;
+    logic       hi1, hi1_b, part1, part1_b, load1, load1_b;
+    logic       hi2, hi2_b, part2, part2_b, load2, load2_b;
     logic       hi, hi_b, part, part_b, en0, en1, en2, bufen, rhi, rhi_b, rpart, rpart_b;
     logic [3:0] c;
 
     nf_ctrl dut (
         .mode(mode), .mid(mid), .code(code), .sel(sel), .test_en(test_en),
-        .hi1(hi1), .hi1_b(hi1_b), .part1(part1), .part1_b(part1_b),
-        .hi2(hi2), .hi2_b(hi2_b), .part2(part2), .part2_b(part2_b),
+        .hi1(hi1), .hi1_b(hi1_b), .part1(part1), .part1_b(part1_b), .load1(load1), .load1_b(load1_b),
+        .hi2(hi2), .hi2_b(hi2_b), .part2(part2), .part2_b(part2_b), .load2(load2), .load2_b(load2_b),
         .hi(hi), .hi_b(hi_b), .part(part), .part_b(part_b), .c(c),
         .en0(en0), .en1(en1), .en2(en2), .bufen(bufen),
         .rhi(rhi), .rhi_b(rhi_b), .rpart(rpart), .rpart_b(rpart_b)
@@ -63,28 +64,29 @@ module nf_ctrl_tb;
         endcase
     endfunction
 
-    // The two biquads' copies and the taps' lines each check against the table's mode lines
-    function automatic logic [23:0] expected(input logic [11:0] entry, input logic [3:0] code);
-        return {entry[11:8], entry[11:8], entry[11:8], entry[7:0], code};
+    // The two biquads' copies and the taps' lines each check against the table's mode lines,
+    // and each biquad's load lines against its hi and hi_b
+    function automatic logic [27:0] expected(input logic [11:0] entry, input logic [3:0] code);
+        return {entry[11:8], entry[11:10], entry[11:8], entry[11:10], entry[11:8], entry[7:0], code};
     endfunction
 
     // Output groups: biquad 1, biquad 2, taps, enables, bufen, reference tap, c
-    function automatic string fields(input logic [23:0] pins);
-        return $sformatf("%b_%b_%b_%b_%b_%b_%b", pins[23:20], pins[19:16], pins[15:12], pins[11:9],
+    function automatic string fields(input logic [27:0] pins);
+        return $sformatf("%b_%b_%b_%b_%b_%b_%b", pins[27:22], pins[21:16], pins[15:12], pins[11:9],
                          pins[8], pins[7:4], pins[3:0]);
     endfunction
 
-    logic [23:0] got, want;
+    logic [27:0] got, want;
     int vectors = 0;
     int mismatches = 0;
     int checks = 0;
     int unknown = 0;
 
     task automatic check_known(input string when);
-        got = {hi1, hi1_b, part1, part1_b, hi2, hi2_b, part2, part2_b, hi, hi_b, part, part_b,
-               en0, en1, en2, bufen, rhi, rhi_b, rpart, rpart_b, c};
+        got = {hi1, hi1_b, part1, part1_b, load1, load1_b, hi2, hi2_b, part2, part2_b, load2, load2_b,
+               hi, hi_b, part, part_b, en0, en1, en2, bufen, rhi, rhi_b, rpart, rpart_b, c};
         checks++;
-        for (int bit_index = 0; bit_index < 24; bit_index++)
+        for (int bit_index = 0; bit_index < 28; bit_index++)
             if ($isunknown(got[bit_index])) unknown++;
         if ($isunknown(got))
             $display("unknown %s: %s", when, fields(got));

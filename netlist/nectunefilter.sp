@@ -3,7 +3,8 @@
 + refp refn padp padn rpadp rpadn vdd vddt vss
 
 * control
-xctrl mode mid code3 code2 code1 code0 sel1 sel0 test_en hi1 hi1_b part1 part1_b hi2 hi2_b part2 part2_b
+xctrl mode mid code3 code2 code1 code0 sel1 sel0 test_en
++ hi1 hi1_b part1 part1_b load1 load1_b hi2 hi2_b part2 part2_b load2 load2_b
 + hi hi_b part part_b c3 c2 c1 c0 en0 en1 en2
 + bufen rhi rhi_b rpart rpart_b vdd vss nf_ctrl
 
@@ -13,7 +14,7 @@ xrep vcmref vrep vbp vbn vdd vss nf_cmrep
 xamp vrep vcmref vbn vbp vdd vss nf_cmamp
 
 * filter core
-xfilt inp inn outp outn hi1 hi1_b part1 part1_b hi2 hi2_b part2 part2_b c0 c1 c2 c3 vbp vbn vdd vss nf_filter
+xfilt inp inn outp outn hi1 hi1_b part1 part1_b load1 load1_b hi2 hi2_b part2 part2_b load2 load2_b c0 c1 c2 c3 vbp vbn vdd vss nf_filter
 
 * output tap, unity gain into a self-connected load, keeps the buffer off the output node
 xtap outp outn tapn tapp hi hi_b part part_b vbp vbn vdd vss nf_gm

@@ -9,10 +9,14 @@ module nf_ctrl (
     output logic       hi1_b,
     output logic       part1,
     output logic       part1_b,
+    output logic       load1,
+    output logic       load1_b,
     output logic       hi2,
     output logic       hi2_b,
     output logic       part2,
     output logic       part2_b,
+    output logic       load2,
+    output logic       load2_b,
     output logic       hi,
     output logic       hi_b,
     output logic       part,
@@ -39,15 +43,20 @@ module nf_ctrl (
 
     // Copies of the mode lines for biquad 1 and biquad 2
     // The output taps keep hi, hi_b, part and part_b. No single kit buffer can drive the
-    // shunt gates of the whole filter within its maximum load, so each biquad has its own.
+    // shunt gates of the whole filter within its maximum load, so each biquad has its own,
+    // and its main shunts are split between the transconductors (hi) and the load cells (load).
     assign hi1     = hi;
     assign hi1_b   = hi_b;
     assign part1   = part;
     assign part1_b = part_b;
+    assign load1   = hi;
+    assign load1_b = hi_b;
     assign hi2     = hi;
     assign hi2_b   = hi_b;
     assign part2   = part;
     assign part2_b = part_b;
+    assign load2   = hi;
+    assign load2_b = hi_b;
 
     // Test channel select, all off while test_en is low
     assign en0   = test_en & (sel == 2'b00);

@@ -16,7 +16,7 @@ MODULE = "nf_ctrl"
 
 # Subcircuit pins, in the order the top cell connects them
 PINS = ("mode mid code3 code2 code1 code0 sel1 sel0 test_en "
-        "hi1 hi1_b part1 part1_b hi2 hi2_b part2 part2_b "
+        "hi1 hi1_b part1 part1_b load1 load1_b hi2 hi2_b part2 part2_b load2 load2_b "
         "hi hi_b part part_b c3 c2 c1 c0 en0 en1 en2 bufen rhi rhi_b rpart rpart_b vdd vss").split()
 
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
