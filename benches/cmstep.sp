@@ -81,7 +81,10 @@ foreach mode 0 1 2
     reset
     set good = 1
     set before = "$curplot"
-    tran 0.1n $tstop 0 2n
+    * Steps of at most 10 ns. Against 2 ns every figure moved by less than 0.1 percentage
+    * point (fast, -40 C, all six runs), and the bench took 233 s instead of 596 s, since
+    * the quiet microseconds after the step were simulated at the step limit.
+    tran 0.1n $tstop 0 10n
     strcmp fresh "$curplot" "$before"
     if $fresh = 0
       set good = 0

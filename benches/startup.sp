@@ -105,7 +105,9 @@ foreach ramp 100n 20u
     * ramp
     let tstop = $ramp + 8u
     set before = "$curplot"
-    tran 2n $&tstop 0 10n
+    * Steps of at most 40 ns. Against 10 ns the settling times moved by less than 2 ns (slow,
+    * -40 C, all six runs), and the bench took 390 s instead of 878 s.
+    tran 2n $&tstop 0 40n
     strcmp fresh "$curplot" "$before"
     if $fresh = 0
       set good = 0

@@ -726,46 +726,93 @@ nf_ctrl
 
 nf_ctrl is checked in Icarus on its RTL and on the Yosys gate netlist with the kit's cell
 models (benches/logic.py and benches/nf_ctrl_tb.sv). The bench starts with the inputs
-unknown, sets every pin low, and then compares all 256 input combinations with a truth table.
-It counts every x or z output after reset and after each vector (the reset test) as well as
-every output that differs from the table (the decode). We take every pin low as the
-reset state (low mode, code 0, test off), since nothing upstream defines another. The planted
-fault ctrl_sel_swap exchanges the sel codes of the bypass and common-mode channels and gives
-128 mismatches. It stands in signoff/nf_ctrl.toml for the same reason as the model fault.
+unknown, sets every pin low, and then compares all 512 input combinations with a truth table,
+every copy of a mode line included. It counts every x or z output after reset and after each
+vector (the reset test) as well as every output that differs from the table (the decode). We
+take every pin low as the reset state (low mode, code 0, test off), since nothing upstream
+defines another. Two planted faults stand in signoff/nf_ctrl.toml for the same reason as the
+model fault: ctrl_sel_swap exchanges the sel codes of the bypass and common-mode channels,
+and ctrl_mid_alone drives the partial shunts from mid alone, so high mode loses them. Each
+gives 256 mismatches over the two views.
 
-The same RTL goes through the kit's stock OpenROAD flow (scripts/flow_ctrl.sh, about 50 s on
-one core) against a 10 ns virtual clock with 4 ns of input delay, 1 ns of output delay and
-2 pF on every output. OpenSTA then times the routed block with its parasitics at the
-platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with
-a 5 percent derate. The flow's netlist drives the outputs with buf_8 cells, so the edges into
-2 pF take about 1.6 ns at slow, while the SPICE benches simulate the separate Yosys netlist in
-cells/nf_ctrl.sp, whose outputs are buf_16.
+The mode lines carry large gate loads, so each biquad has its own lines and, within it, the
+transconductors and the load cells have separate main-shunt lines (hi1, load1, hi2, load2,
+each with its complement). scripts/ctrl_loads.py walks the netlists from nf_ctrl's instance
+down to every gate that each output reaches and adds a wiring estimate, and synthesis gives
+each output a line buffer sized for that load. The gate capacitance per area and per width
+comes from a short ngspice measurement on the kit's lv models at ff, where the 0.13 um gate
+is largest (NMOS 11.4 fF/um2 and 0.35 fF/um, PMOS 10.3 fF/um2 and 0.21 fF/um). Each line is
+costed with a 300 um feed from nf_ctrl to the core plus one cell pitch for every cell it
+reaches, at 0.173 fF/um (the stock flow's signal wire for the platform). The heaviest
+lines are these.
 
-In the same CI run the flow took 88 s, with no routing or antenna violation, and the worst
-slack of setup and hold was 3.02 ns at slow and 4.16 ns at fast. Note that the flow's
-Liberty corners put slow at 125 C and fast at -40 C, the reverse of the filter's corners in
-temperature.
+==========  ========  ========  ========  ======
+Output      Load pF   Gate fF   Wire fF   Driver
+==========  ========  ========  ========  ======
+load1_b     2.95      2832      118       buf_16
+hi1_b       1.88      1781      102       buf_8
+hi2_b       1.88      1781      102       buf_8
+load2_b     1.69      1591      102       buf_8
+load1       1.65      1534      118       buf_8
+==========  ========  ========  ========  ======
 
-Tuning coverage
----------------
+Before the split, one hi_b line of biquad 1 carried 4.78 pF against the 4.8 pF that the
+largest kit buffer (buf_16) may drive at the slow Liberty corner. The SDC sets the same
+loads, and the flow runs on the same gate netlist that the SPICE benches simulate, with the
+output nets marked don't-touch. Without that, the placer's buffer removal joined the copies
+of a mode line into one net that no cell can drive.
 
-The ac bench of ``signoff run signoff/nectunefilter.toml`` at commit 59ad8c2 (extracted
-nf_gm and nf_cap) gives these cutoffs in MHz over -40 to 85 C.
+The stock OpenROAD flow (scripts/flow_ctrl.sh, about a minute on one core) places and routes
+the block against a 10 ns virtual clock with 4 ns of input delay and 1 ns of output delay.
+OpenSTA then times it with its parasitics at the platform's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners, one at a time, with a 5 percent derate, and counts the
+max-capacitance, max-slew and max-fanout violations (row flow_limit_violations). Run alone
+at commit 2ab880e, the flow gave no routing or antenna violation and no limit violation at
+either corner. The worst setup or hold slack was 3.09 ns at slow and 4.21 ns at fast. Note
+that the flow's Liberty corners put slow at 125 C and fast at -40 C, the reverse of the
+filter's corners in temperature.
 
-=======  ===============  ===============  ===============  ===============  ===========
-Corner   Low, code 15     Low, code 0      High, code 15    High, code 0     cap_ratio
-=======  ===============  ===============  ===============  ===============  ===========
-slow     14.6 to 15.2     88.2 to 90.8     100.2 to 102.9   566 to 574       5.57 to 5.66
-tt       17.8 to 18.4     101.0 to 103.3   173 to 213       914 to 1104      5.18 to 5.27
-fast     21.8 to 22.7     115 to 119       261 to 348       1278 to 1678     4.82 to 4.90
-=======  ===============  ===============  ===============  ===============  ===========
+Middle mode and tuning coverage
+-------------------------------
 
-The two modes leave a gap between the low-mode code 0 and the high-mode code 15 at every
-corner, narrowest at slow (91 to 100 MHz) and widest at fast (119 to 261 MHz). The datasheet
-shows all 32 settings at the three corners (Tuning). cap_ratio fell
-from 6.37 (first cut, schematic, tt) to 5.24, because the longer devices and the drawn
-wiring add parasitic capacitance to every node. It is not a row of the specification and
-stands in signoff/pending.
+With two modes the settings left a gap at every corner. The low mode's cutoffs are set by
+the degeneration resistors and the bias current and hardly move over the corners (code 0
+from 95 to 115 MHz), while the high mode's follow the transistors' gm, which grows 2.3 times
+from slow to fast (code 0 from 550 to 1250 MHz). With an array ratio near 5 in each mode,
+the low-mode code 0 sat 2 percent below the high-mode code 15 at slow and a factor of 2.2
+below it at fast (run at commit 83251ca). Moving the low mode up cannot close that gap,
+because at fast its code 15 would then leave the specification's 25 MHz. A third mode sits
+between the two instead.
+
+In middle mode (mode low, mid high) the main shunts open and a partial shunt of about 2
+percent of their width ties each inner rail to its supply. Its few hundred Ohm degenerate
+each inverter to about a third of its high-mode gm, and the tails and resistors of the low
+mode stay in place beside it. Every load cell has its own partial shunts in proportion to its
+main shunts, so Q and the common mode follow the transconductors as in the other two modes.
+nf_ctrl drives the partial shunts on part and part_b in high and middle mode, so mode wins
+over mid. Because the partial shunt sets the rail resistance, the middle mode's cutoffs track
+the transistors less than the high mode's and more than the low mode's, and so they land
+between the two at every corner.
+
+The partial shunts were sized on the schematic cells with every shunt scaled by one factor
+(``signoff sim signoff/nectunefilter.toml ac`` in a scratch copy, nf_cap extracted, the other
+cells on their schematics). The worst corner for the overlap is fast at -40 C.
+
+=====================  ===========  ============  ========================  =======================
+Share of main shunts   Code 0, tt   Code 15, tt   Low code 0 over middle    Middle code 0 over high
+                       (MHz)        (MHz)         code 15, fast, -40 C      code 15, fast, -40 C
+=====================  ===========  ============  ========================  =======================
+12 percent             710          n/r           n/r                       n/r
+6 percent              552          n/r           n/r                       n/r
+3 percent              406          70.3          1.19                      1.78
+2 percent              327          56.0          n/r                       n/r
+2.1 percent (kept)     319          56.7          1.45                      1.34
+=====================  ===========  ============  ========================  =======================
+
+(n/r: not run.) At 3 percent the middle mode's code 15 came within 19 percent of the low
+mode's code 0 at fast and -40 C, while it cleared the high mode by 78 percent. At 2.1 percent
+the two margins are about equal. The kept row comes from the ac bench at commit 840d086, the
+schematic cells in the same way.
 
 Open
 ----
