@@ -21,6 +21,11 @@ vrefcm rcm 0 {vdd/2}
 rrp rcm refp 50
 rrn rcm refn 50
 
+* mode set of the run: high and low mode, or the middle mode alone with midrun = 1, so that
+* the middle mode's run goes on beside the other two
+.param midrun=0
+vmidrun midrun 0 {midrun}
+
 * pins, mission mode
 vmode mode_s 0 {vdd}
 rmode mode_s mode 100
@@ -58,10 +63,17 @@ set filetype=binary
 op
 let vhigh = v(vsup)
 set high = "$&vhigh"
+let middle_only = v(midrun)
+set modes = ( hi lo )
+if middle_only > 0.5
+  set modes = ( mid )
+  alter vmode dc = 0
+end
+echo "$modes" > thd_modes.txt
 
 * each mode: its cutoff first, then the tone at a quarter of it, 24 periods of which the post
 * script takes the last 8
-foreach mode hi lo mid
+foreach mode $modes
   strcmp low "$mode" "lo"
   if $low = 0
     alter vmode dc = 0
