@@ -76,23 +76,26 @@ set recover_mid = 1e4
 foreach mode 0 1 2
 
   * step times, each segment well past the mode's recovery limit
+  * The step limits are 4, 1 and 2 ns. Against 1, 0.5 and 0.5 ns the recovery times moved by
+  * less than 0.02 ns and the kicks by less than 0.2 mV (slow, -40 C), and the bench took
+  * 163 s instead of 262 s.
   if $mode = 0
     set up = 0.2e-6
     set down = 0.7e-6
     set stop = 1.2e-6
-    set maxstep = 1e-9
+    set maxstep = 4e-9
   end
   if $mode = 1
     set up = 0.1e-6
     set down = 0.2e-6
     set stop = 0.3e-6
-    set maxstep = 0.5e-9
+    set maxstep = 1e-9
   end
   if $mode = 2
     set up = 0.1e-6
     set down = 0.3e-6
     set stop = 0.5e-6
-    set maxstep = 0.5e-9
+    set maxstep = 2e-9
   end
 
   * run, fresh and complete

@@ -399,6 +399,44 @@ In nf_cap each bit's two MIMs are mirrored about the base capacitor, so every pa
 centroid with it, and the base capacitor is two halves of opposite orientation, so p and n
 each carry one bottom plate.
 
+The partial shunts of the middle mode take almost no area in nf_gm. The two PMOS ones (4/0.13
+um) abut on their shared vdd column in the middle of the PMOS shunt row, and the NMOS ones
+(1.84/0.13 um) sit inside the hole of the NMOS resistor, under its ends. Their gates run on
+part and part_b tracks beside hi and hi_b, which adds 1.2 um of height.
+
+The load cells are drawn by the same core builder, which takes a table naming each schematic
+device by its role (signal inverter, shunt, partial shunt, tail, resistor half, gate
+capacitor) and reads the terminals from the schematic.
+
+- nf_gdq1 is nf_gm's core at 1.77 times the widths, with 14 NMOS and 28 PMOS inverter fingers
+  a side. The NMOS row has an odd count of units a side, so its two sides' centroids lie 0.29
+  finger apart, while the PMOS row is exact. The 38-finger NMOS switch row sets the width.
+- nf_gdq2 is the core at 0.68 times the widths, with 5 NMOS and 11 PMOS inverter fingers a
+  side. The one-finger remainders sit at the row ends, within 0.2 finger of common centroid.
+  Each series pair of NMOS tails is one two-finger device.
+- nf_cmload is the core with two devices a side on one pair of rails. Each side alternates its
+  self-connected and cross-coupled units, and both inverter rows are exact.
+- nf_cml puts its Gmc and Gmb cores side by side, each with its own rails, on the same track
+  heights. The supply, bias and switch tracks meet in Metal2 across a 1 um gap, and p and n
+  are joined in Metal4 over the gate tracks. Its NMOS rows have only two units a side, which
+  puts their centroids two fingers apart, because the row's halves must mirror each other for
+  the cut tracks. The NMOS switch row with its 18 and 15 um resistors sets the width, so the
+  upper rows leave empty area.
+
+nf_core.toml holds each load cell to a short bench of its own (benches/load_core.sp, high mode,
+nodes held at mid-rail, 1 kHz), whose limits are the extracted figures at slow and fast
+widened by 3 percent. These rows guard the sizes and the connections, not the wiring
+capacitance, which the filter's rows see. Two planted faults go with them: gdq1_nmos_width_slip
+(a width slip in nf_gdq1's NMOS inverters, caught by gdq1_high) and cml_join_copied (a copied
+join in nf_cml's drawing, caught by LVS).
+
+Until the biquads are drawn, each biquad node carries a routing estimate from a floorplan of the
+drawn cells: one row with 2 um gaps and an array above and below it. The wire of each node is
+405 um (v1 of biquad 1), 306 um (v1 of biquad 2) or 207 um (each v2). A 0.3 um Metal3 wire has
+66 aF/um to the substrate and 119 aF/um over Metal2 (the kit's Magic extraction rules, nominal
+capacitances), and with half of each run over the cells' Metal2 that gives about 93 aF/um, so
+the nodes carry 38, 28 and 19 fF.
+
 =======  ===================  ==========  ====  =========  ================  =======
 Cell     Size (um)            Area (um2)  DRC   LVS        Wiring C (fF)     Devices
 =======  ===================  ==========  ====  =========  ================  =======
