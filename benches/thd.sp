@@ -69,7 +69,7 @@ if middle_only > 0.5
   set modes = ( mid )
   alter vmode dc = 0
 end
-echo "$modes" > thd_modes.txt
+echo $modes > thd_modes.txt
 
 * each mode: its cutoff first, then the tone at a quarter of it, 24 periods of which the post
 * script takes the last 8
