@@ -1,4 +1,4 @@
-nectunefilter gmcell: nf_gm transconductance in both modes, the tails' own cut, low-mode THD and the integrator DC gain
+nectunefilter gmcell: nf_gm transconductance in every mode, the tails' own cut, low-mode THD and the integrator DC gain
 .option method=gear reltol=1e-4
 
 vsup vsup 0 {vdd}
@@ -73,9 +73,31 @@ end
 set gmhi = "$&gm_hi"
 set adchi = "$&adc_hi"
 
-* low mode
+* middle mode, the partial shunts alone
 alter vhi dc = 0
 alter vhib dc = $vhigh
+set before = "$curplot"
+op
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
+set before = "$curplot"
+ac lin 1 1e3 1e3
+strcmp fresh "$curplot" "$before"
+if $fresh = 0
+  set good = 0
+end
+let gm_mid = real(i(von) - i(vop))
+let ratio = (v(ip2) - v(in2)) / (v(ip) - v(in))
+let adc_mid = abs(ratio)
+if real(ratio) >= 0
+  let adc_mid = -abs(ratio)
+end
+set gmmid = "$&gm_mid"
+set adcmid = "$&adc_mid"
+
+* low mode
 alter vpart dc = 0
 alter vpartb dc = $vhigh
 set before = "$curplot"
@@ -132,6 +154,8 @@ let gm_ratio = 0
 let tail_cut = 0
 let adc_hi_vv = 0
 let adc_lo_vv = 0
+let gm_mid_ms = 0
+let adc_mid_vv = 0
 if $good = 1
   let gm_hi_ms = $gmhi * 1000
   let gm_lo_ms = $gmlo * 1000
@@ -139,6 +163,8 @@ if $good = 1
   let tail_cut = $gmhi / $gmjoined
   let adc_hi_vv = $adchi
   let adc_lo_vv = $adclo
+  let gm_mid_ms = $gmmid * 1000
+  let adc_mid_vv = $adcmid
 end
 echo "gm_hi_ms = $&gm_hi_ms"
 echo "gm_lo_ms = $&gm_lo_ms"
@@ -146,5 +172,7 @@ echo "gm_ratio = $&gm_ratio"
 echo "tail_cut = $&tail_cut"
 echo "adc_hi = $&adc_hi_vv"
 echo "adc_lo = $&adc_lo_vv"
+echo "gm_mid_ms = $&gm_mid_ms"
+echo "adc_mid = $&adc_mid_vv"
 .endc
 .end
