@@ -849,8 +849,17 @@ Share of main shunts   Code 0, tt   Code 15, tt   Low code 0 over middle    Midd
 
 (n/r: not run.) At 3 percent the middle mode's code 15 came within 19 percent of the low
 mode's code 0 at fast and -40 C, while it cleared the high mode by 78 percent. At 2.1 percent
-the two margins are about equal. The kept row comes from the ac bench at commit 840d086, the
-schematic cells in the same way.
+the two margins were about equal on the schematic cells. The kept row comes from the ac bench
+at commit 840d086, the cells on their schematics in the same way. With every load cell drawn
+and extracted and the routing estimate on the biquad nodes, the same corner gives 32.7 and
+21.8 percent (``signoff sim signoff/nectunefilter.toml ac --corner fast --at temp=-40`` at
+commit 2ab880e), because the extracted parasitics move the three modes' cutoffs by
+different amounts.
+
+Each nf_gm feeds its node load and the next stage with a DC gain that sits below the design
+aim of 50 in middle mode too (gmcell bench, row integrator_gain_mid), for the same cause as in
+the other two modes (Integrator DC gain). It stands in signoff/pending with the other
+integrator rows.
 
 Open
 ----
