@@ -57,7 +57,8 @@ rrpp rpadp vddt 50
 rrpn rpadn vddt 50
 
 .control
-tran 100p 700n 0 100p
+* Steps of at most 1 ns, since no signal runs and the averages are taken over quiet windows
+tran 100p 700n 0 1n
 let p_core = v(vdd) * -i(vsup)
 let p_test = v(vddt) * -i(vsupt)
 meas tran core_vdd avg p_core from=100n to=200n

@@ -294,3 +294,60 @@ signoff/nectunefilter.toml`` at commit 83251ca, core extracted, unless another r
      - Minor
      - .ci/run defaults PYTHON_EXE and stops with a message unless it imports klayout.
      - .ci/run on a fresh clone with an empty HOME.
+
+Review of the middle mode
+-------------------------
+
+The middle mode changed the architecture, so it was reviewed in the same way, by a reviewer
+who had no part in it and got the requirements, the plan and the change. The reviewer worked
+in a copy of the project with decks of its own (middle-mode integrator gain, supply rejection
+over four mismatch samples at slow, and a high to middle to low switching run at tt). Cases
+that held are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Middle mode, nf_gm into nf_cml and the next stage: DC gain 39.5 at tt, 30.3 at fast and
+       85 C, 47.7 at fast and -40 C, against the design aim of 50, with no row behind it.
+     - Misleading, no row of the specification
+     - The gmcell bench prints gm_mid_ms and adc_mid, held by integrator_gain_mid and
+       integrator_gain_mid_mismatch (16 samples at slow) as in the other modes.
+     - Both rows miss for the cause of the other integrator rows and stand in
+       signoff/pending.
+   * - M2
+     - The datasheet and README described two modes and 32 settings, had no mid pin, and
+       told users of a gap. A user who ties mid high and lowers mode for low bandwidth gets
+       the middle mode, 2 to 2.8 times higher in cutoff.
+     - Misleading
+     - Both documents describe three modes, and the datasheet's pin section has a truth table
+       of mode and mid. The tuning tables are generated for the 48 settings.
+     - test_datasheet.py on the generated tables; the documents were read against the pins of
+       rtl/nf_ctrl.sv.
+   * - M3
+     - The design notes gave the kept partial-shunt width with margins from the schematic
+       cells (1.45 and 1.34 at fast and -40 C), while the extracted cells give 32.7 and
+       21.8 percent.
+     - Minor
+     - The design notes name the netlist of each figure and give the extracted overlap.
+     - Rows tuning_overlap_low and tuning_overlap_mid at every corner and temperature.
+
+Cases worked through that held, all with the drawn cells extracted: the overlap and shape of
+the middle mode at slow and fast over temperature (worst at fast and -40 C, where the high
+mode follows the supply most); the headroom of the partial-shunt rails (the NMOS rail 55 mV
+above vss and the PMOS rail 27 mV below vdd at slow); the output common mode and its ringing
+after a supply step (5.7 percent at fast and -40 C); the matching of the partial shunts (by
+hand 3 to 12 mV of threshold sigma, and a middle-mode gm sigma of 0.32 percent over four
+samples at slow); supply rejection in middle mode (40.4 to 53.9 dB over four samples at slow,
+against 39.2 to 55.0 dB in high mode on the same samples); a switch from high to middle to low
+mode (common-mode kicks of 21 and 58 mV, back within 10 mV 64 ns after the switch to low);
+start-up in middle mode (0.77 us at fast and -40 C); the decode of part and rpart, and the
+drive of the part lines (0.10 to 0.26 pF, each on its own buffer). The reviewer did not run
+the middle-mode THD, codestep, cmloop or model benches, nor de-embedding in middle mode. The
+CPU time that the middle mode adds to CI is covered by the fresh-clone run in the README.
