@@ -265,8 +265,12 @@ signoff/nectunefilter.toml`` at commit 83251ca, core extracted, unless another r
      - The load cells (nf_cml, nf_cmload, nf_gdq1, nf_gdq2) carry 5 fF a node and nothing on
        their inner rails, and the biquads carry no routing.
      - Costs most of the margin on cutoff_high
-     - Open: the load cells are to be drawn and extracted, with a routing estimate per node.
-     - None yet; listed in signoff/pending (review_g4_load_cells).
+     - The load cells are drawn (design notes, Layout) and every instance simulates their
+       extracted netlists; each biquad node carries a routing estimate from a floorplan of
+       the drawn cells (19 to 38 fF). Each load cell has a row of its own in nf_core.toml.
+     - cutoff_high 532.2 MHz at slow and 85 C (549.9 before) against the design aim of 530,
+       and cm_ringing 14.7 percent at fast and -40 C against the aim of 18 (``bash .ci/run``
+       on a fresh clone of commit 85c9dd8).
    * - G5
      - Low mode, a code change: the off bits' switch nodes were leaked to vdd, and turning a
        bit on took the output common mode from 0.584 V to -0.21 V, still 0.471 V a
@@ -281,9 +285,12 @@ signoff/nectunefilter.toml`` at commit 83251ca, core extracted, unless another r
      - nf_ctrl drives about 6.3 pF of shunt gates on hi_b and 2.2 pF on hi while its
        synthesis and timing assume 2 pF on every output.
      - Hidden electrical violation
-     - Open: each output is to be given its real load, its drivers sized, and the flow's
-       max-capacitance and max-slew violations printed as figures.
-     - None yet; listed in signoff/pending (review_g6_ctrl_loads).
+     - scripts/ctrl_loads.py gives each output its load from the gates it reaches and an
+       estimated wire. Each biquad has its own mode lines, split between transconductors
+       and load cells, and each output its own sized buffer (design notes, nf_ctrl).
+     - Row flow_limit_violations (max-capacitance, max-slew and max-fanout at slow and fast):
+       0, with setup or hold slack 3.09 ns at slow and 4.21 ns at fast (the same run). The
+       heaviest line carries 2.95 pF against the 4.8 pF of its buf_16.
    * - G7
      - The integrator rows' out_of_reach listed sentences, which signoff reports as errors.
      - The out-of-reach record did not stand
