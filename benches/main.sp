@@ -59,9 +59,10 @@ rrpn rpadn vddt 50
 
 .control
 set filetype=binary
-* steps of at most 200 ps, 50 to a period of the 100 MHz tone; against 100 ps, at tt, the
-* figures moved by 0.001 dB (gains) and 0.14 dB (rej_db, 58.4 dB); run times in the design notes
-tran 100p 2u 0 200p
+* steps of at most 400 ps, 25 to a period of the 100 MHz tone; against 200 ps, at tt, the
+* figures moved by 0.008 dB (gain_db) and 0.53 dB (rej_db, 59.4 dB), and the run took 398 s
+* instead of 778 s
+tran 100p 2u 0 400p
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 write main.raw vid vod
