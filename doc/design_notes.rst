@@ -631,7 +631,14 @@ where the integrator nodes are designed to sit. From the runs the bench takes:
 
 The model stamps these into one nodal matrix of the two biquads with the 50 Ohm source and the
 100 fF next stage, and solves it at every frequency. The same bench runs the ac bench's deck on
-the whole filter and compares the cutoffs at both end codes in both modes.
+the whole filter and compares the cutoffs at both end codes in every mode.
+
+In the degenerated middle and low modes the extracted nf_gm's y21 leads in phase at the
+code-0 pole frequency, because its source rails carry capacitance across the degeneration.
+The bench first took only a lagging phase as the parasitic pole and dropped a lead, which put
+the model's code-0 cutoffs of those two modes 5 to 7 percent high (7.08 percent at fast,
+against the 8 percent of model_agreement). The model now keeps a lead as a zero (fz_hz in the
+parameters), and the worst error is about 1.1 percent at every corner.
 
 Cutoffs in MHz, model against transistors, from the fresh-clone CI run at commit b28dd4d
 (model bench, each corner at its own temperature):
@@ -855,6 +862,23 @@ and extracted and the routing estimate on the biquad nodes, the same corner give
 21.8 percent (``signoff sim signoff/nectunefilter.toml ac --corner fast --at temp=-40`` at
 commit 2ab880e), because the extracted parasitics move the three modes' cutoffs by
 different amounts.
+
+The ac bench of the fresh-clone CI run at commit 85c9dd8 (every drawn cell extracted, the
+routing estimate on the biquad nodes) gives these cutoffs in MHz over -40 to 85 C, and the
+overlap rows' worst figures.
+
+=======  ============  ============  ============  ============  ============  ============  ==========  ==========
+Corner   Low 15        Low 0         Middle 15     Middle 0      High 15       High 0        Low over    Middle
+                                                                                             middle (%)  over high
+                                                                                                         (%)
+=======  ============  ============  ============  ============  ============  ============  ==========  ==========
+slow     16.1 to 16.4  90.4 to 91.7  36.0 to 39.8  200 to 222    96.9 to 98.5  532 to 537    127.4       106.7
+tt       18.7 to 19.0  98.5 to 99.5  51.1 to 60.9  265 to 317    168 to 205    863 to 1041   61.8        54.7
+fast     22.6 to 22.7  110 to 112    68.9 to 84.4  333 to 409    253 to 336    1211 to 1588  32.7        21.8
+=======  ============  ============  ============  ============  ============  ============  ==========  ==========
+
+The narrowest overlap is at fast and -40 C, where the high mode's code 15 rises most with the
+transistors. cap_ratio is 5.45 to 5.49 at slow, 5.08 to 5.13 at tt and 4.73 to 4.78 at fast.
 
 Each nf_gm feeds its node load and the next stage with a DC gain that sits below the design
 aim of 50 in middle mode too (gmcell bench, row integrator_gain_mid), for the same cause as in
