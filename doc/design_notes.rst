@@ -640,19 +640,19 @@ the model's code-0 cutoffs of those two modes 5 to 7 percent high (7.08 percent 
 against the 8 percent of model_agreement). The model now keeps a lead as a zero (fz_hz in the
 parameters), and the worst error is about 1.1 percent at every corner.
 
-Cutoffs in MHz, model against transistors, from the fresh-clone CI run at commit b28dd4d
-(model bench, each corner at its own temperature):
+Cutoffs in MHz, model against transistors, from the fresh-clone CI run at commit 85c9dd8
+(model bench, every drawn cell extracted, each corner at its own temperature):
 
-======  ===============  ===============  ===============  ===============  ==========
-Corner  High, code 0     High, code 15    Low, code 0      Low, code 15     Worst (%)
-======  ===============  ===============  ===============  ===============  ==========
-tt      1005 / 997.2     191.6 / 190.4    102.9 / 102.7    18.12 / 18.16    0.74
-slow    577.5 / 573.9    103.4 / 102.9    90.71 / 90.82    15.13 / 15.23    0.68
-fast    1287 / 1278      262.3 / 260.9    116.2 / 115.4    21.85 / 21.81    0.70
-======  ===============  ===============  ===============  ===============  ==========
+======  =============  =============  =============  =============  =============  =============  =========
+Corner  High 0         High 15        Middle 0       Middle 15      Low 0          Low 15         Worst (%)
+======  =============  =============  =============  =============  =============  =============  =========
+tt      951.4 / 940.8  184.5 / 184.1  290.7 / 289.4  55.89 / 55.60  99.65 / 99.52  19.00 / 18.95  1.12
+slow    541.8 / 536.6  98.47 / 98.53  223.9 / 222.2  39.87 / 39.77  90.60 / 90.43  16.11 / 16.10  0.96
+fast    1224 / 1211    254.0 / 253.4  333.8 / 333.5  69.28 / 68.90  110.2 / 110.1  22.68 / 22.62  1.11
+======  =============  =============  =============  =============  =============  =============  =========
 
-The model bench takes about 1.5 minutes a corner, with the block runs beside the mismatch
-copies and the filter's sweep.
+At each corner the model bench runs the blocks, the mismatch copies and the filter's sweep
+side by side.
 
 Noise is integrated from 0.1 MHz to twenty times the cutoff. The bench checks at every run
 that the rppd resistors of nf_cmsense make 4kT/R in .noise (ratio 1.000) and stops if they do
