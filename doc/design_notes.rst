@@ -885,6 +885,25 @@ aim of 50 in middle mode too (gmcell bench, row integrator_gain_mid), for the sa
 the other two modes (Integrator DC gain). It stands in signoff/pending with the other
 integrator rows.
 
+Run time
+--------
+
+With every drawn cell extracted the filter holds about 2400 devices, each finger its own, and
+a transient spends about 85 percent of its time loading the device equations. ngspice's own
+count on the cmstep deck (fast, -40 C, one low-mode run) gave 2059 timepoints for 4.05 us,
+so the step limit, not the accuracy, set the step over the quiet part of the run; reltol=1e-3
+instead of 1e-4 saved nothing there. The long transients therefore got longer step limits
+where the figures allow it (each deck gives its comparison beside the tran line): cmstep 2 to
+10 ns, startup 10 to 40 ns, codestep 1 to 4 ns in low mode and 0.5 to 1 and 2 ns in high and
+middle mode, power 100 ps to 1 ns and main 200 to 400 ps. The figures moved by less than 0.1
+percentage point (cm_ringing), 2 ns (start-up), 0.02 ns (code recovery), 0.1 uW (power) and
+0.53 dB (main_rejection at 59.4 dB). The thd bench runs the middle mode as a job of its own
+(midrun = 1), so that it goes on beside the high and low modes.
+
+The fresh-clone CI run at commit 85c9dd8 took 47.5 minutes on 8 cores, 35 of them in the
+filter's spec check, with every change above but those of power and main. That is above the
+30 minutes that CI aims at, and it stands in signoff/pending.
+
 Open
 ----
 
