@@ -100,7 +100,7 @@ SG13G2 PDK in `$PDK_ROOT` and the stock OpenROAD flow (OpenROAD, OpenSTA, KLayou
 `$FLOW_HOME`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows
 stand in signoff/pending, it ends `SIGNOFF OPEN`.
 
-The filter's response at typical for the four end settings, printed and plotted to
+The filter's response at typical for the six end settings, printed and plotted to
 doc/response_tt.png:
 
     make response
