@@ -901,8 +901,11 @@ percentage point (cm_ringing), 2 ns (start-up), 0.02 ns (code recovery), 0.1 uW 
 (midrun = 1), so that it goes on beside the high and low modes.
 
 The fresh-clone CI run at commit 85c9dd8 took 47.5 minutes on 8 cores, 35 of them in the
-filter's spec check, with every change above but those of power and main. That is above the
-30 minutes that CI aims at, and it stands in signoff/pending.
+filter's spec check, with every change above but those of power and main. With those too, the
+run at commit 37d8730 took 43.5 minutes, 33 of them in the filter's spec check. Both are above
+the 30 minutes that CI aims at, and the item stands in signoff/pending. The planted model
+fault alone reruns the model bench after a layout rebuild, and the three small configurations
+run one after another once the filter's is done.
 
 Open
 ----
