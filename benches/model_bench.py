@@ -126,7 +126,8 @@ def mode_parameters(folder, mode):
     excess = -math.atan2(lagging.imag, lagging.real)
     fp_hz = fit / math.tan(excess) if excess > 0 else 1e15
     # In middle and low mode the inner rails' capacitance bypasses the degeneration, so y21 leads.
-    # The lead is kept as a zero, because it lowers Q and the code-0 cutoff by up to 7 percent.
+    # That phase advance is kept as a zero, because it lowers Q and the code-0 cutoff by up to
+    # 7 percent.
     fz_hz = fit / math.tan(-excess) if excess < 0 else 1e15
 
     parameters = {

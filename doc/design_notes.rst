@@ -635,9 +635,9 @@ the whole filter and compares the cutoffs at both end codes in every mode.
 
 In the degenerated middle and low modes the extracted nf_gm's y21 leads in phase at the
 code-0 pole frequency, because its source rails carry capacitance across the degeneration.
-The bench first took only a lagging phase as the parasitic pole and dropped a lead, which put
+The bench first took only a lagging phase as the parasitic pole and dropped a phase advance, which put
 the model's code-0 cutoffs of those two modes 5 to 7 percent high (7.08 percent at fast,
-against the 8 percent of model_agreement). The model now keeps a lead as a zero (fz_hz in the
+against the 8 percent of model_agreement). The model now keeps a phase advance as a zero (fz_hz in the
 parameters), and the worst error is about 1.1 percent at every corner.
 
 Cutoffs in MHz, model against transistors, from the fresh-clone CI run at commit 85c9dd8

@@ -103,7 +103,7 @@ def test_excess_phase_as_pole_or_zero():
 
 
 def test_leading_gm_lowers_cutoff(tmp_path):
-    # a lead takes Q down, and the cutoff of a Butterworth falls with it
+    # a phase advance takes Q down, and the cutoff of a Butterworth falls with it
     path = tmp_path / "parameters.json"
     table = ideal_table()
     table["modes"]["lo"]["gm"]["fz_hz"] = 1e9
