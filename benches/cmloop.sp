@@ -63,198 +63,88 @@ cloadn outn 0 100f
 * A mode whose analyses or measures fail reads as 0 deg and is not counted in loops_done.
 set loops = 0
 
-* low mode
-alterparam modeon = 0
-reset
-set good = 1
-set before = "$curplot"
-op
-strcmp fresh "$curplot" "$before"
-if $fresh = 0
-  set good = 0
-end
-let vbn_lo = v(vbn)
-let err_lo_mv = (v(vrep) - v(vcmref)) * 1000
-echo "vbn_lo = $&vbn_lo"
-echo "err_lo_mv = $&err_lo_mv"
-set before = "$curplot"
-ac dec 20 1e3 1e10
-strcmp fresh "$curplot" "$before"
-if $fresh = 0
-  set good = 0
-end
-let vv = v(vbn)
-let iv = i(vprobe)
-set vinj = $curplot
-alter vprobe ac = 0
-alter iprobe ac = 1
-set before = "$curplot"
-ac dec 20 1e3 1e10
-strcmp fresh "$curplot" "$before"
-if $fresh = 0
-  set good = 0
-end
-let t = -1/(1 - 1/(2*({$vinj}.iv*v(vbn) - {$vinj}.vv*i(vprobe)) + {$vinj}.vv + i(vprobe)))
-let tdb = db(t)
-let tph = cph(t) * 180 / pi
-let t0_lo_db = -1e3
-let ugf_lo = -1
-let ph_lo = -1e3
-meas ac t0_lo_db find tdb at=1e3
-meas ac ugf_lo when tdb=0 fall=1
-meas ac ph_lo find tph when tdb=0 fall=1
-if t0_lo_db = -1e3
-  set good = 0
-end
-if ugf_lo = -1
-  set good = 0
-end
-if ph_lo = -1e3
-  set good = 0
-end
-let pm_lo_deg = 0
-let ugf_lo_mhz = 0
-if $good = 1
-  let pm_lo_deg = 180 + ph_lo
-  let ugf_lo_mhz = ugf_lo / 1e6
-  let loops_now = $loops + 1
-  set loops = "$&loops_now"
-end
-echo "pm_lo_deg = $&pm_lo_deg"
-echo "ugf_lo_mhz = $&ugf_lo_mhz"
-set pmlo = "$&pm_lo_deg"
+set worst = 1e3
 
-* high mode
-alterparam modeon = 1
-reset
-set good = 1
-set before = "$curplot"
-op
-strcmp fresh "$curplot" "$before"
-if $fresh = 0
-  set good = 0
-end
-let vbn_hi = v(vbn)
-let err_hi_mv = (v(vrep) - v(vcmref)) * 1000
-echo "vbn_hi = $&vbn_hi"
-echo "err_hi_mv = $&err_hi_mv"
-set before = "$curplot"
-ac dec 20 1e3 1e10
-strcmp fresh "$curplot" "$before"
-if $fresh = 0
-  set good = 0
-end
-let vv = v(vbn)
-let iv = i(vprobe)
-set vinj = $curplot
-alter vprobe ac = 0
-alter iprobe ac = 1
-set before = "$curplot"
-ac dec 20 1e3 1e10
-strcmp fresh "$curplot" "$before"
-if $fresh = 0
-  set good = 0
-end
-let t = -1/(1 - 1/(2*({$vinj}.iv*v(vbn) - {$vinj}.vv*i(vprobe)) + {$vinj}.vv + i(vprobe)))
-let tdb = db(t)
-let tph = cph(t) * 180 / pi
-let t0_hi_db = -1e3
-let ugf_hi = -1
-let ph_hi = -1e3
-meas ac t0_hi_db find tdb at=1e3
-meas ac ugf_hi when tdb=0 fall=1
-meas ac ph_hi find tph when tdb=0 fall=1
-if t0_hi_db = -1e3
-  set good = 0
-end
-if ugf_hi = -1
-  set good = 0
-end
-if ph_hi = -1e3
-  set good = 0
-end
-let pm_hi_deg = 0
-let ugf_hi_mhz = 0
-if $good = 1
-  let pm_hi_deg = 180 + ph_hi
-  let ugf_hi_mhz = ugf_hi / 1e6
-  let loops_now = $loops + 1
-  set loops = "$&loops_now"
-end
-echo "pm_hi_deg = $&pm_hi_deg"
-echo "ugf_hi_mhz = $&ugf_hi_mhz"
-set pmhi = "$&pm_hi_deg"
+foreach mode lo hi mid
+  strcmp low "$mode" "lo"
+  strcmp high "$mode" "hi"
+  alterparam modeon = 0
+  alterparam midon = 1
+  if $low = 0
+    alterparam midon = 0
+  end
+  if $high = 0
+    alterparam modeon = 1
+    alterparam midon = 0
+  end
+  reset
+  set good = 1
+  set before = "$curplot"
+  op
+  strcmp fresh "$curplot" "$before"
+  if $fresh = 0
+    set good = 0
+  end
+  let vbn_now = v(vbn)
+  let err_mv = (v(vrep) - v(vcmref)) * 1000
+  echo "vbn_{$mode} = $&vbn_now"
+  echo "err_{$mode}_mv = $&err_mv"
 
-* middle mode
-alterparam modeon = 0
-alterparam midon = 1
-reset
-set good = 1
-set before = "$curplot"
-op
-strcmp fresh "$curplot" "$before"
-if $fresh = 0
-  set good = 0
+  * voltage injection, then current injection
+  set before = "$curplot"
+  ac dec 20 1e3 1e10
+  strcmp fresh "$curplot" "$before"
+  if $fresh = 0
+    set good = 0
+  end
+  let vv = v(vbn)
+  let iv = i(vprobe)
+  set vinj = $curplot
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  set before = "$curplot"
+  ac dec 20 1e3 1e10
+  strcmp fresh "$curplot" "$before"
+  if $fresh = 0
+    set good = 0
+  end
+  let t = -1/(1 - 1/(2*({$vinj}.iv*v(vbn) - {$vinj}.vv*i(vprobe)) + {$vinj}.vv + i(vprobe)))
+  let tdb = db(t)
+  let tph = cph(t) * 180 / pi
+
+  * failing defaults, kept by a measure that fails
+  let t0_db = -1e3
+  let ugf = -1
+  let ph = -1e3
+  meas ac t0_db find tdb at=1e3
+  meas ac ugf when tdb=0 fall=1
+  meas ac ph find tph when tdb=0 fall=1
+  if t0_db = -1e3
+    set good = 0
+  end
+  if ugf = -1
+    set good = 0
+  end
+  if ph = -1e3
+    set good = 0
+  end
+  let pm_now = 0
+  let ugf_mhz = 0
+  if $good = 1
+    let pm_now = 180 + ph
+    let ugf_mhz = ugf / 1e6
+    let loops_now = $loops + 1
+    set loops = "$&loops_now"
+  end
+  echo "pm_{$mode}_deg = $&pm_now"
+  echo "ugf_{$mode}_mhz = $&ugf_mhz"
+  if pm_now < $worst
+    set worst = "$&pm_now"
+  end
 end
-let vbn_mid = v(vbn)
-let err_mid_mv = (v(vrep) - v(vcmref)) * 1000
-echo "vbn_mid = $&vbn_mid"
-echo "err_mid_mv = $&err_mid_mv"
-set before = "$curplot"
-ac dec 20 1e3 1e10
-strcmp fresh "$curplot" "$before"
-if $fresh = 0
-  set good = 0
-end
-let vv = v(vbn)
-let iv = i(vprobe)
-set vinj = $curplot
-alter vprobe ac = 0
-alter iprobe ac = 1
-set before = "$curplot"
-ac dec 20 1e3 1e10
-strcmp fresh "$curplot" "$before"
-if $fresh = 0
-  set good = 0
-end
-let t = -1/(1 - 1/(2*({$vinj}.iv*v(vbn) - {$vinj}.vv*i(vprobe)) + {$vinj}.vv + i(vprobe)))
-let tdb = db(t)
-let tph = cph(t) * 180 / pi
-let t0_mid_db = -1e3
-let ugf_mid = -1
-let ph_mid = -1e3
-meas ac t0_mid_db find tdb at=1e3
-meas ac ugf_mid when tdb=0 fall=1
-meas ac ph_mid find tph when tdb=0 fall=1
-if t0_mid_db = -1e3
-  set good = 0
-end
-if ugf_mid = -1
-  set good = 0
-end
-if ph_mid = -1e3
-  set good = 0
-end
-let pm_mid_deg = 0
-let ugf_mid_mhz = 0
-if $good = 1
-  let pm_mid_deg = 180 + ph_mid
-  let ugf_mid_mhz = ugf_mid / 1e6
-  let loops_now = $loops + 1
-  set loops = "$&loops_now"
-end
-echo "pm_mid_deg = $&pm_mid_deg"
-echo "ugf_mid_mhz = $&ugf_mid_mhz"
-set pmmid = "$&pm_mid_deg"
 
 * worst of the three modes
-let pm_deg = $pmlo
-if $pmhi < pm_deg
-  let pm_deg = $pmhi
-end
-if $pmmid < pm_deg
-  let pm_deg = $pmmid
-end
+let pm_deg = $worst
 echo "pm_deg = $&pm_deg"
 echo "loops_done = $loops"
 .endc
