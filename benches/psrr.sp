@@ -1,4 +1,4 @@
-nectunefilter psrr: 20 mV ripple at 10 MHz on vdd, high mode, code 0
+nectunefilter psrr: 20 mV ripple at 10 MHz on vdd, code 0, high, middle and low mode
 .include $ROOT/netlist/nf_biquad1.sp
 .include $ROOT/netlist/nf_biquad2.sp
 .include $ROOT/netlist/nf_filter.sp
@@ -54,7 +54,9 @@ rrpp rpadp vddt 50
 rrpn rpadn vddt 50
 
 .control
+* high mode
 op
+let pin_high = v(vsup)
 ac lin 1 10e6 10e6
 let ripple = abs(v(vdd))
 let out_ripple = abs(v(outp) - v(outn))
@@ -62,5 +64,20 @@ let psrr = 20 * log10(ripple / out_ripple)
 let ripple_mv = ripple * 1000
 echo "ripple_mv = $&ripple_mv"
 echo "psrr_db = $&psrr"
+
+* middle mode
+alter vmode dc = 0
+alter vmid dc = $&op1.pin_high
+op
+ac lin 1 10e6 10e6
+let psrr_mid = 20 * log10(abs(v(vdd)) / abs(v(outp) - v(outn)))
+echo "psrr_mid_db = $&psrr_mid"
+
+* low mode
+alter vmid dc = 0
+op
+ac lin 1 10e6 10e6
+let psrr_lo = 20 * log10(abs(v(vdd)) / abs(v(outp) - v(outn)))
+echo "psrr_lo_db = $&psrr_lo"
 .endc
 .end
