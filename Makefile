@@ -93,11 +93,13 @@ testpath-slow: $(VENV)/installed
 crossings: $(VENV)/installed
 	$(PYTHON) scripts/recorded_runs.py crossings --jobs $(JOBS)
 
-# share of the slow-corner psrr ripple from each device's Vt offset
+# share of the slow-corner psrr ripple from each device's Vt offset, in MODE (high, middle or low)
+MODE ?= high
+
 psrr-offsets: $(VENV)/installed
 	signoff sim $(CONFIG) psrr --corner slow --samples 0 -j 1
 	$(PYTHON) scripts/psrr_offsets.py build/signoff/nectunefilter.sim.psrr/spec/psrr/slow \
-	  --spiceinit build/signoff/nectunefilter.sim.psrr/spice/.spiceinit --jobs $(JOBS)
+	  --spiceinit build/signoff/nectunefilter.sim.psrr/spice/.spiceinit --jobs $(JOBS) --mode $(MODE)
 
 # the README's results table from the last `signoff run` of the configuration
 results: $(VENV)/installed
