@@ -15,10 +15,11 @@ xsscp_p vddcp hi_b vdd vdd sg13_lv_pmos w=91.9u l=0.13u ng=6
 xsscp_n vddcn hi_b vdd vdd sg13_lv_pmos w=91.9u l=0.13u ng=6
 xsscn_p vsscp hi vss vss sg13_lv_nmos w=42.11u l=0.13u ng=11
 xsscn_n vsscn hi vss vss sg13_lv_nmos w=42.11u l=0.13u ng=11
-xspc_p vddcp part_b vdd vdd sg13_lv_pmos w=1.91u l=0.13u ng=1
-xspc_n vddcn part_b vdd vdd sg13_lv_pmos w=1.91u l=0.13u ng=1
-xsnc_p vsscp part vss vss sg13_lv_nmos w=0.88u l=0.13u ng=1
-xsnc_n vsscn part vss vss sg13_lv_nmos w=0.88u l=0.13u ng=1
+* partial shunts at nf_gm's lengths
+xspc_p vddcp part_b vdd vdd sg13_lv_pmos w=7.42u l=0.52u ng=1
+xspc_n vddcn part_b vdd vdd sg13_lv_pmos w=7.42u l=0.52u ng=1
+xsnc_p vsscp part vss vss sg13_lv_nmos w=2.87u l=0.8u ng=1
+xsnc_n vsscn part vss vss sg13_lv_nmos w=2.87u l=0.8u ng=1
 xtpc_p vddcp vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 xtpc_n vddcn vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 xtnc_p vsscp vbn tcp vss sg13_lv_nmos w=3u l=1u ng=1
@@ -43,10 +44,10 @@ xssbp_p vddbp hi_b vdd vdd sg13_lv_pmos w=100.1u l=0.13u ng=6
 xssbp_n vddbn hi_b vdd vdd sg13_lv_pmos w=100.1u l=0.13u ng=6
 xssbn_p vssbp hi vss vss sg13_lv_nmos w=45.89u l=0.13u ng=11
 xssbn_n vssbn hi vss vss sg13_lv_nmos w=45.89u l=0.13u ng=11
-xspb_p vddbp part_b vdd vdd sg13_lv_pmos w=2.09u l=0.13u ng=1
-xspb_n vddbn part_b vdd vdd sg13_lv_pmos w=2.09u l=0.13u ng=1
-xsnb_p vssbp part vss vss sg13_lv_nmos w=0.96u l=0.13u ng=1
-xsnb_n vssbn part vss vss sg13_lv_nmos w=0.96u l=0.13u ng=1
+xspb_p vddbp part_b vdd vdd sg13_lv_pmos w=8.08u l=0.52u ng=1
+xspb_n vddbn part_b vdd vdd sg13_lv_pmos w=8.08u l=0.52u ng=1
+xsnb_p vssbp part vss vss sg13_lv_nmos w=3.13u l=0.8u ng=1
+xsnb_n vssbn part vss vss sg13_lv_nmos w=3.13u l=0.8u ng=1
 xtpb_p vddbp vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 xtpb_n vddbn vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 xtnb_p vssbp vbn tbp vss sg13_lv_nmos w=3u l=1u ng=1

@@ -19,10 +19,11 @@ xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=192u l=0.13u ng=12
 xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=192u l=0.13u ng=12
 xssn_p vssip hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
 xssn_n vssin hi vss vss sg13_lv_nmos w=88u l=0.13u ng=22
-xsp_p vddip part_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsp_n vddin part_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsn_p vssip part vss vss sg13_lv_nmos w=1.84u l=0.13u ng=1
-xsn_n vssin part vss vss sg13_lv_nmos w=1.84u l=0.13u ng=1
+xsp_p vddip part_b vdd vdd sg13_lv_pmos w=15.5u l=0.52u ng=1
+xsp_n vddin part_b vdd vdd sg13_lv_pmos w=15.5u l=0.52u ng=1
+* two fingers keep the NMOS switch row at the main shunts' height
+xsn_p vssip part vss vss sg13_lv_nmos w=6u l=0.8u ng=2
+xsn_n vssin part vss vss sg13_lv_nmos w=6u l=0.8u ng=2
 xtp_p vddip vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=4
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=4
 xtn_p vssip vbn vss vss sg13_lv_nmos w=3u l=1u ng=1

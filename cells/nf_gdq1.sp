@@ -17,10 +17,11 @@ xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=339.8u l=0.13u ng=21
 xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=339.8u l=0.13u ng=21
 xssn_p vssip hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=38
 xssn_n vssin hi vss vss sg13_lv_nmos w=155.8u l=0.13u ng=38
-xsp_p vddip part_b vdd vdd sg13_lv_pmos w=7.08u l=0.13u ng=2
-xsp_n vddin part_b vdd vdd sg13_lv_pmos w=7.08u l=0.13u ng=2
-xsn_p vssip part vss vss sg13_lv_nmos w=3.26u l=0.13u ng=1
-xsn_n vssin part vss vss sg13_lv_nmos w=3.26u l=0.13u ng=1
+* partial shunts at nf_gm's lengths, fingers no taller than the main shunts'
+xsp_p vddip part_b vdd vdd sg13_lv_pmos w=27.44u l=0.52u ng=2
+xsp_n vddin part_b vdd vdd sg13_lv_pmos w=27.44u l=0.52u ng=2
+xsn_p vssip part vss vss sg13_lv_nmos w=10.62u l=0.8u ng=3
+xsn_n vssin part vss vss sg13_lv_nmos w=10.62u l=0.8u ng=3
 xtp_p vddip vbp vdd vdd sg13_lv_pmos w=112u l=0.5u ng=8
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=112u l=0.5u ng=8
 xtn_p vssip vbn vss vss sg13_lv_nmos w=6u l=1u ng=2

@@ -17,10 +17,11 @@ xssp_p vddip hi_b vdd vdd sg13_lv_pmos w=130.6u l=0.13u ng=8
 xssp_n vddin hi_b vdd vdd sg13_lv_pmos w=130.6u l=0.13u ng=8
 xssn_p vssip hi vss vss sg13_lv_nmos w=59.84u l=0.13u ng=16
 xssn_n vssin hi vss vss sg13_lv_nmos w=59.84u l=0.13u ng=16
-xsp_p vddip part_b vdd vdd sg13_lv_pmos w=2.72u l=0.13u ng=1
-xsp_n vddin part_b vdd vdd sg13_lv_pmos w=2.72u l=0.13u ng=1
-xsn_p vssip part vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1
-xsn_n vssin part vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1
+* partial shunts at nf_gm's lengths, fingers no taller than the main shunts'
+xsp_p vddip part_b vdd vdd sg13_lv_pmos w=10.54u l=0.52u ng=1
+xsp_n vddin part_b vdd vdd sg13_lv_pmos w=10.54u l=0.52u ng=1
+xsn_p vssip part vss vss sg13_lv_nmos w=4.08u l=0.8u ng=2
+xsn_n vssin part vss vss sg13_lv_nmos w=4.08u l=0.8u ng=2
 xtp_p vddip vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 xtp_n vddin vbp vdd vdd sg13_lv_pmos w=28u l=0.5u ng=2
 xtn_p vssip vbn tp vss sg13_lv_nmos w=3u l=1u ng=1

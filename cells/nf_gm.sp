@@ -26,14 +26,18 @@ xssn_p vssip hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
 xssn_n vssin hi vss vss sg13_lv_nmos w=88u l=0.13u ng=8
 
 * middle-mode partial shunts, on in high mode too
-* About 2 percent of the main shunts. Each rail then returns to its supply through a few
-* hundred Ohm, which degenerates the inverter to about a third of its high-mode gm and puts
-* the middle mode's cutoffs between the low mode's and the high mode's at every corner.
-* The NMOS is as much narrower than the PMOS as the main shunts are.
-xsp_p vddip part_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsp_n vddin part_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xsn_p vssip part vss vss sg13_lv_nmos w=1.84u l=0.13u ng=1
-xsn_n vssin part vss vss sg13_lv_nmos w=1.84u l=0.13u ng=1
+* About 2 percent of the main shunts' conductance. Each rail then returns to its supply
+* through a few hundred Ohm, which degenerates the inverter to about a third of its
+* high-mode gm and puts the middle mode's cutoffs between the low mode's and the high mode's
+* at every corner.
+* In middle mode their threshold mismatch sets each side's rail resistance and turns supply
+* ripple into a differential output, so they are long. 6/0.8 um and 15.5/0.52 um match the
+* on-resistance of 1.84/0.13 um and 4/0.13 um switches at tt (about 430 and 560 Ohm at
+* 0.15 V) with 20 and 15 times their gate area.
+xsp_p vddip part_b vdd vdd sg13_lv_pmos w=15.5u l=0.52u ng=1
+xsp_n vddin part_b vdd vdd sg13_lv_pmos w=15.5u l=0.52u ng=1
+xsn_p vssip part vss vss sg13_lv_nmos w=6u l=0.8u ng=1
+xsn_n vssin part vss vss sg13_lv_nmos w=6u l=0.8u ng=1
 
 * low-mode tails, one pair a side
 * PMOS tail mirrors nf_bias, about 45 uA a side at tt; 0.5 um rather than the reference's

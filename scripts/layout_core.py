@@ -610,11 +610,14 @@ def build_core(name, sizes, nets, spec, plan=None):
     width = row_width(left, y_ns, -1, tracks, TIGHT_GAP)
     hole = snap(sizes[spec["rdn"]][2] + 3.5)  # body, heads and a micrometre to either half
 
-    # The partial shunts go into the resistor's hole, under its ends, where they clear it.
+    # The partial shunts go into the resistor's hole, under its ends, where they clear it and
+    # their columns clear its pads; otherwise they lengthen the row.
     partial = sizes[spec["sn"][0]]
-    inside = y_ns + finger_w(partial) + 1.5 < top_ns - 1.0 - sizes[spec["rdn"]][1] / 2
-    if inside:
-        hole -= 2 * (row_width(units_of(partial, vssip, "vss", "part"), y_ns, -1, tracks) + TIGHT_GAP)
+    smaller = hole - 2 * (row_width(units_of(partial, vssip, "vss", "part"), y_ns, -1, tracks) + TIGHT_GAP)
+    reach = max(abs(px) for px, _ in resistor(gdstk.Cell("probe"), sizes[spec["rdn"]], 0.0, 0.0))
+    if (y_ns + finger_w(partial) + 1.5 < top_ns - 1.0 - sizes[spec["rdn"]][1] / 2
+            and smaller / 2 >= reach + 0.3):
+        hole = smaller
     row(cell, router, -hole / 2 - width, y_ns, left, -1, tracks, TIGHT_GAP)
     right_ns = row(cell, router, hole / 2, y_ns, right, -1, tracks, TIGHT_GAP)
     pads = resistor(cell, sizes[spec["rdn"]], 0.0, top_ns - 1.0)
