@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from nectune import measure, rawfile  # noqa: E402
 
-SETTINGS = ("hi0", "hi15", "lo0", "lo15")
+SETTINGS = ("hi0", "hi15", "mid0", "mid15", "lo0", "lo15")
 ISO_FREQ = 500e6
 
 

@@ -1,4 +1,4 @@
-nectunefilter testpath: tester path against the core probe at the four end settings, and mux off-isolation at 500 MHz
+nectunefilter testpath: tester path against the core probe at the six end settings, and mux off-isolation at 500 MHz
 .include $ROOT/netlist/nf_biquad1.sp
 .include $ROOT/netlist/nf_biquad2.sp
 .include $ROOT/netlist/nf_filter.sp
@@ -86,16 +86,25 @@ alter vsigp dc = 0
 alter vsign dc = 0
 alter vs0 dc = 0
 
-* the four end settings, ending at low mode, code 15
-foreach mode hi lo
-  strcmp lowmode "$mode" "lo"
-  if $lowmode = 0
-    alter vmode dc = 0
-    set fstart = 1e5
-    set fstop = 2e9
-  else
+* the six end settings, ending at low mode, code 15
+foreach mode hi mid lo
+  set fstart = 1e5
+  set fstop = 2e9
+  strcmp highmode "$mode" "hi"
+  if $highmode = 0
     set fstart = 1e6
     set fstop = 2e10
+  end
+  strcmp middlemode "$mode" "mid"
+  if $middlemode = 0
+    alter vmode dc = 0
+    alter vmid dc = $high
+    set fstart = 1e6
+    set fstop = 1e10
+  end
+  strcmp lowmode "$mode" "lo"
+  if $lowmode = 0
+    alter vmid dc = 0
   end
   foreach code 0 15
     set bit = 0

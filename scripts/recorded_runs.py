@@ -335,12 +335,24 @@ def testpath_slow(jobs):
     lines += rst_table(["Row", "Figure", "Slow corner", "Limit", "Status"], table)
     lines += summary_lines(missed, [run], "Both rows are met at the slow corner.")
     if figures:
-        lines += paragraph("Every figure that the testbench printed, for both modes at codes 0 and 15 (hi0, "
-                           "hi15, lo0 and lo15) and the three mux channels:")
+        lines += paragraph("Every figure that the testbench printed, at the end settings "
+                           f"{word_list(end_settings(name for name, _ in figures))} and for the three mux channels:")
         lines += rst_table(["Figure", "Slow corner"], figures)
     lines += failure_lines([run])
     write_page("testpath_slow.rst", lines)
     return not missed and not run.failures()
+
+
+def end_settings(names):
+    """The settings that the testpath testbench de-embedded, in the order it printed them."""
+    return [found[1] for name in names if (found := re.fullmatch(r"fc_core_(\w+)_mhz", name))]
+
+
+def word_list(words):
+    words = list(words)
+    if len(words) < 2:
+        return "".join(words) or "none"
+    return ", ".join(words[:-1]) + " and " + words[-1]
 
 
 # crossings

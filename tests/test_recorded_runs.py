@@ -55,3 +55,11 @@ def test_a_row_with_samples_is_judged_on_its_samples_alone():
     assert recorded_runs.status(sampled, values) == "missed"
     assert [item["value"] for item in run.items(FakeConfig, nominal)] == [53.6]
     assert recorded_runs.status(nominal, run.items(FakeConfig, nominal)) == "met"
+
+
+def test_the_testpath_page_names_every_end_setting_printed():
+    names = ["ref_level_hi0_v", "fc_core_hi0_mhz", "fc_tester_hi0_mhz", "fc_core_hi15_mhz", "fc_core_mid0_mhz",
+             "fc_core_mid15_mhz", "fc_core_lo0_mhz", "fc_core_lo15_mhz", "deembed_err_pct", "iso_db"]
+    settings = recorded_runs.end_settings(names)
+    assert settings == ["hi0", "hi15", "mid0", "mid15", "lo0", "lo15"]
+    assert recorded_runs.word_list(settings) == "hi0, hi15, mid0, mid15, lo0 and lo15"
