@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 # configuration) find it first on PATH too.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all ctrl generated devtables response layout layout-png test pytest signoff pending \
+.PHONY: all ctrl generated devtables response sim layout klayout-module layout-png test pytest signoff pending \
         input-cm testpath-slow crossings results datasheet psrr-offsets logic flow clean
 
 all: ctrl response
@@ -39,17 +39,30 @@ flow:
 devtables: $(VENV)/installed
 	$(PYTHON) scripts/device_tables.py
 
-# the filter's response at typical for the four end settings
-response: $(VENV)/installed layout
+# the filter's response at typical for the six end settings
+response: layout
 	signoff sim $(CONFIG) ac --corner tt --at temp=27 -j $(JOBS)
 	$(PYTHON) scripts/plot_response.py build/signoff/nectunefilter.sim.ac/spec/ac/tt_temp_27.0 doc/response_tt.png
 
-# nf_gm, its load cells and nf_cap, drawn on the kit's PCells into build/gds
-# PYTHON_EXE is the interpreter that has KLayout's module, for the PCells and the pictures
-PYTHON_EXE ?= python3
+# one bench at one corner while designing, for example make sim BENCH=codestep CORNER=slow
+BENCH ?= ac
+CORNER ?= tt
+sim: layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
-layout: $(VENV)/installed
+# nf_gm, its load cells and nf_cap, drawn on the kit's PCells into build/gds
+# PYTHON_EXE is the interpreter that has KLayout's module, for the PCells and the pictures,
+# with the same default as .ci/run
+PYTHON_EXE ?= /opt/eda/bin/python
+export PYTHON_EXE
+
+layout: klayout-module $(VENV)/installed
 	$(PYTHON) scripts/layout_core.py
+
+klayout-module:
+	@"$(PYTHON_EXE)" -c 'import klayout.db' 2>/dev/null || { \
+	  echo "make: PYTHON_EXE ($(PYTHON_EXE)) cannot import klayout; set PYTHON_EXE to the Python that has KLayout's module" >&2; \
+	  exit 1; }
 
 # pictures of the drawn cells for the documents
 layout-png: layout
