@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Recorded runs outside CI, each run by `signoff sim` and written to its own page in doc/."""
 import argparse
+import math
 import pathlib
 import re
 import subprocess
@@ -13,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/nectunefilter.toml"
 OUT = ROOT / "build" / "recorded"
 CORNERS = ("tt", "slow", "fast")
+MORE = "..."
 
 # the crossings, kept to the specification's supply and temperature ranges
 CROSSINGS = [
@@ -55,6 +57,7 @@ class Run:
         print(f"  exit {self.code} after {self.seconds / 60:.1f} min, log in {log.relative_to(ROOT)}", flush=True)
 
         self.points, self.ranges, self.faults, self.errors = parse_summaries(result.stdout, benches)
+        fill_cut_summaries(self.points, out)
         if self.code not in (0, 1) or not self.points and not self.faults:
             tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
             self.errors.append(f"signoff sim exited {self.code}: " + " ".join(tail))
@@ -119,6 +122,7 @@ def summary_ranges(summary):
     """name=(low, high) pairs of a mismatch summary, or None where it reports failed runs."""
     spread = {}
     for part in summary.split(", "):
+        part = re.sub(r" and \d+ more$", "", part)
         found = re.fullmatch(r"(\w+)=([-+.\w]+)\.\.([-+.\w]+)\(sigma [^)]*\)", part)
         if not found or not (is_number(found[2]) and is_number(found[3])):
             return None
@@ -135,14 +139,47 @@ def is_number(text):
 
 
 def summary_figures(summary):
-    """name=value pairs of a summary line, or None where the line reports a failed run."""
+    """name=value pairs of a summary line, or None where the line reports a failed run.
+
+    signoff sim lists at most 30 figures and ends with 'and N more'; the MORE key marks that."""
     figures = {}
     for part in summary.split(", "):
-        part = re.sub(r" and \d+ more$", "", part)
+        part, more = re.subn(r" and \d+ more$", "", part)
         if not (found := re.fullmatch(r"(\w+)=(\S+)", part)):
             return None
         figures[found[1]] = found[2]
+        if more:
+            figures[MORE] = True
     return figures or None
+
+
+def fill_cut_summaries(points, out):
+    """Add the figures that a cut summary left out, from the logs of its run under out."""
+    for (bench, where), figures in points.items():
+        if figures.pop(MORE, None):
+            logged = run_figures(out / "spec" / bench / run_folder(where))
+            figures.update({name: value for name, value in logged.items() if name not in figures})
+
+
+def run_folder(where):
+    """The folder of one run under spec/BENCH/, as signoff names it after the run's place."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def run_figures(folder):
+    """Every 'name = number' line of a run's logs, the last value of each, as signoff reads them.
+
+    A summary cut short leaves out the figures past its 30th, so they are read here instead."""
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            if found := re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line):
+                finite = is_number(found[2]) and math.isfinite(float(found[2]))
+                figures[found[1].lower()] = found[2] if finite else "none"
+    return figures
 
 
 # reStructuredText
@@ -217,10 +254,16 @@ def figure_text(spec, values):
     return f"{number(item['value'])}{unit} at {item['where']}, against {limit_text(spec)}"
 
 
-def summary_lines(missed, runs, all_met):
+def summary_lines(missed, runs, all_met, unmeasured=()):
+    lines = []
     if missed:
-        lines = paragraph("These rows are missed:")
-        return lines + [f"* {wrap_bullet(text)}" for text in missed] + [""]
+        lines += paragraph("These rows are missed:")
+        lines += [f"* {wrap_bullet(text)}" for text in missed] + [""]
+    if unmeasured:
+        lines += paragraph("These rows have no figure, because no run printed theirs:")
+        lines += [f"* {wrap_bullet(text)}" for text in unmeasured] + [""]
+    if lines:
+        return lines
     if any(run.failures() for run in runs):
         return paragraph("No row is missed where a figure was measured, but some runs failed (see below).")
     return paragraph(all_met)
@@ -257,7 +300,7 @@ def input_cm(jobs):
         others = dict(word.split("=", 1) for word in item["place"]["others"])
         return float(others.get("cm_offset", "nan"))
 
-    table, missed = [], []
+    table, missed, unmeasured = [], [], []
     for spec in specs:
         mine = run.items(config, spec)
         temps = spec.get("at", {}).get("temp", [None])
@@ -277,6 +320,8 @@ def input_cm(jobs):
             word = status(spec, shifted)
             if word == "missed":
                 missed.append(f"{spec['name']} at {offset * 1000:+.0f} mV: {figure_text(spec, shifted)}")
+            elif word == "not measured":
+                unmeasured.append(f"{spec['name']} at {offset * 1000:+.0f} mV")
             unit = f" {spec['unit']}" if spec.get("unit") else ""
             table.append([spec["name"], f"{offset * 1000:+.0f}", *per_corner,
                           f"{number(max(moves))}{unit}" if moves else "none", limit_text(spec), word])
@@ -298,10 +343,11 @@ def input_cm(jobs):
         "and temperature.")
     lines += rst_table(["Row", "Offset (mV)", *(f"Worst at {corner}" for corner in CORNERS), "Largest shift",
                         "Limit", "Status"], table)
-    lines += summary_lines(missed, [run], "Every row of the ac testbench is met at both offsets and every corner.")
+    lines += summary_lines(missed, [run], "Every row of the ac testbench is met at both offsets and every corner.",
+                           unmeasured)
     lines += failure_lines([run])
     write_page("input_common_mode.rst", lines)
-    return not missed and not run.failures()
+    return not missed and not unmeasured and not run.failures()
 
 
 # test path at the slow corner
@@ -312,12 +358,14 @@ def testpath_slow(jobs):
     specs = bench_specs(config, "testpath")
     corner = config.corners["slow"]
 
-    table, missed = [], []
+    table, missed, unmeasured = [], [], []
     for spec in specs:
         mine = run.items(config, spec)
         word = status(spec, mine)
         if word == "missed":
             missed.append(f"{spec['name']}: {figure_text(spec, mine)}")
+        elif word == "not measured":
+            unmeasured.append(spec["name"])
         unit = f" {spec['unit']}" if spec.get("unit") else ""
         table.append([spec["name"], spec.get("about", ""), f"{number(worst(mine, spec)['value'])}{unit}" if mine else "none",
                       limit_text(spec), word])
@@ -333,14 +381,14 @@ def testpath_slow(jobs):
     lines += generated("testpath-slow", [run])
     lines += heading("Results")
     lines += rst_table(["Row", "Figure", "Slow corner", "Limit", "Status"], table)
-    lines += summary_lines(missed, [run], "Both rows are met at the slow corner.")
+    lines += summary_lines(missed, [run], "Both rows are met at the slow corner.", unmeasured)
     if figures:
         lines += paragraph("Every figure that the testbench printed, at the end settings "
                            f"{word_list(end_settings(name for name, _ in figures))} and for the three mux channels:")
         lines += rst_table(["Figure", "Slow corner"], figures)
     lines += failure_lines([run])
     write_page("testpath_slow.rst", lines)
-    return not missed and not run.failures()
+    return not missed and not unmeasured and not run.failures()
 
 
 def end_settings(names):
@@ -385,7 +433,7 @@ def crossings(jobs):
         runs.append(Run(config_name, benches, names, {"temp": [temp]}, OUT / f"crossings_{temp:+d}", jobs))
     config = Config(ROOT, path)
 
-    table, missed = [], []
+    table, missed, unmeasured = [], [], []
     for _, bench in BLOCKS:
         for spec in bench_specs(config, bench):
             cells = []
@@ -395,6 +443,8 @@ def crossings(jobs):
                 word = status(spec, here)
                 if word == "missed":
                     missed.append(f"{spec['name']}: {figure_text(spec, here)}")
+                elif word == "not measured":
+                    unmeasured.append(f"{spec['name']} at {case['name']}")
                 cells.append(f"{number(worst(here, spec)['value'])} {word}" if here else "failed")
             table.append([spec["name"], bench, limit_text(spec), *cells])
 
@@ -428,14 +478,14 @@ def crossings(jobs):
     lines += generated("crossings", runs)
     lines += heading("Rows at each crossing")
     lines += rst_table(["Row", "Testbench", "Limit", *(case["name"] for case in CROSSINGS)], table)
-    lines += summary_lines(missed, runs, "Every row is met at every crossing.")
+    lines += summary_lines(missed, runs, "Every row is met at every crossing.", unmeasured)
     if figures:
         lines += heading("Other figures")
         lines += paragraph("The figures that the testbenches printed beside their rows, at each crossing:")
         lines += rst_table(["Figure", "Testbench", *(case["name"] for case in CROSSINGS)], figures)
     lines += failure_lines(runs)
     write_page("crossings.rst", lines)
-    return not missed and not any(run.failures() for run in runs)
+    return not missed and not unmeasured and not any(run.failures() for run in runs)
 
 
 def main(argv=None):

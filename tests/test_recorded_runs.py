@@ -63,3 +63,36 @@ def test_the_testpath_page_names_every_end_setting_printed():
     settings = recorded_runs.end_settings(names)
     assert settings == ["hi0", "hi15", "mid0", "mid15", "lo0", "lo15"]
     assert recorded_runs.word_list(settings) == "hi0, hi15, mid0, mid15, lo0 and lo15"
+
+
+def test_a_cut_summary_is_filled_from_the_run_logs(tmp_path):
+    stdout = "testpath slow: fc_core_hi0_mhz=536.62, deembed_err_hi0_pct=0.44528 and 2 more\n"
+    points, _, faults, _ = recorded_runs.parse_summaries(stdout, ["testpath"])
+    assert not faults
+    folder = tmp_path / "spec" / "testpath" / recorded_runs.run_folder("slow")
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Note: no compatibility mode selected\nlevel = 5.2e-01 from= 3.0e-07\n")
+    (folder / "post.log").write_text("fc_core_hi0_mhz = 536.62\ndeembed_err_pct = 0.44528\niso_db = nan\n")
+    recorded_runs.fill_cut_summaries(points, tmp_path)
+    figures = points[("testpath", "slow")]
+    assert figures["deembed_err_pct"] == "0.44528"
+    assert figures["iso_db"] == "none"
+    assert figures["fc_core_hi0_mhz"] == "536.62"
+    assert recorded_runs.MORE not in figures
+
+
+def test_a_run_folder_is_named_as_signoff_names_it():
+    assert recorded_runs.run_folder("slow_cold temp=-40.0") == "slow_cold_temp_-40.0"
+
+
+def test_a_row_without_figures_is_not_called_met():
+    lines = recorded_runs.summary_lines([], [], "Both rows are met at the slow corner.", ["deembed"])
+    assert "Both rows are met at the slow corner." not in " ".join(lines)
+    assert "* deembed" in lines
+
+
+def test_a_cut_mismatch_summary_keeps_its_ranges():
+    stdout = "gmcell slow mismatch: adc_hi=37.5..67.6(sigma 9.1), adc_mid=42.1..70.2(sigma 8.3) and 4 more\n"
+    _, ranges, faults, _ = recorded_runs.parse_summaries(stdout, ["gmcell"])
+    assert not faults
+    assert ranges[("gmcell", "slow")]["adc_mid"] == (42.1, 70.2)
