@@ -25,8 +25,8 @@ xp1 n1 vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xp2 vbp vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
 * Iref is about 45 mV / R at 27 C and rises with absolute temperature.
-* R = (260 Ohm * l + 70 Ohm um) / w, about 2.55 kOhm here for 17.6 uA at tt, which puts
-* the low-mode code-15 cutoff at 22.6 MHz at fast (ac bench).
+* R = (260 Ohm * l + 70 Ohm um) / w, about 2.55 kOhm here for 17.7 uA at tt, which puts
+* the low-mode code-15 cutoff at 22.7 MHz at fast (ac bench).
 * To trim, scale l by the inverse of the wanted change in Iref (43 to 52 mV
 * over R between 4.5 kOhm and 1.15 kOhm).
 xr ns vss vss rppd w=4u l=39u b=0
