@@ -12,8 +12,9 @@ Change
 
 Run
    ``signoff sim signoff/nectunefilter.toml thd --corner slow`` and ``--corner fast``,
-   ``ac --corner slow`` and ``--corner fast``, ``cmstep --corner fast --at temp=-40``, every
-   drawn cell extracted. The one-cell figures come from the scratch bench of attempt 1.
+   ``ac --corner slow`` and ``--corner fast``, ``cmstep --corner fast --at temp=-40`` and
+   ``model --corner slow``, every drawn cell extracted. The one-cell figures come from the
+   scratch bench of attempt 1.
 
 Figures
    ===============================  ==========  ===========
@@ -33,10 +34,12 @@ Figures
    tuning_overlap_low, worst (%)    32.7        19.9
    tuning_overlap_mid, worst (%)    21.8        16.6
    cm_ringing, fast, -40 C (%)      14.7        26.6
+   dynamic_range_low, slow (dB)     41.9        44.4
    ===============================  ==========  ===========
 
    The as-drawn figures of cutoff_high, atten_lo0, the overlaps and cm_ringing are the
-   fresh-clone CI run's at commit 37d8730. atten_lo0 is worst at fast and 85 C in both.
+   fresh-clone CI run's at commit 37d8730. atten_lo0 is worst at fast and 85 C in both. The
+   other as-drawn figures come from the same commands at commit 40bac77.
 
 Why it failed
    cm_ringing, a row of the specification, reads 26.6 percent against 20 in low mode at
