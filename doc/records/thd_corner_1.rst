@@ -2,9 +2,10 @@ Low-mode THD at slow, attempt 1: PMOS tails out of triode
 =========================================================
 
 Change
-   Every PMOS on vbp that sets a low-mode current twice as wide, so that each current stays
-   as it was while the tails come further out of triode: nf_gm's tails 112/0.5 um (ng=8),
-   nf_cmrep's replica tail 56/0.5 um (ng=4), and nf_bias's xp1, xp2 and xp3 16/1 um (ng=4).
+   nf_gm's PMOS tails twice as wide (112/0.5 um, ng=8), and with them nf_cmrep's replica
+   tail (56/0.5 um, ng=4) and nf_bias's xp1, xp2 and xp3 (16/1 um, ng=4), so that the tail
+   current stays as it was while the tails come further out of triode. The load cells, the
+   test buffer reference and nf_cmamp's tail mirror were not in this run.
 
 Run
    One nf_gm on its schematic with nf_bias, nf_cmrep and nf_cmamp, low mode, 75 mV
