@@ -95,21 +95,21 @@ pending:
 # and a failed run is written down there as well, so these targets fail after the page.
 
 # ac bench with the input common mode moved 50 mV either way, at every corner
-input-cm: $(VENV)/installed
+input-cm: layout
 	$(PYTHON) scripts/recorded_runs.py input-cm --jobs $(JOBS)
 
 # testpath bench at the slow corner, against the typical-corner rows
-testpath-slow: $(VENV)/installed
+testpath-slow: layout
 	$(PYTHON) scripts/recorded_runs.py testpath-slow --jobs $(JOBS)
 
 # each block's shortest bench where the specification's ranges cross
-crossings: $(VENV)/installed
+crossings: layout
 	$(PYTHON) scripts/recorded_runs.py crossings --jobs $(JOBS)
 
 # share of the slow-corner psrr ripple from each device's Vt offset, in MODE (high, middle or low)
 MODE ?= high
 
-psrr-offsets: $(VENV)/installed
+psrr-offsets: layout
 	signoff sim $(CONFIG) psrr --corner slow --samples 0 -j 1
 	$(PYTHON) scripts/psrr_offsets.py build/signoff/nectunefilter.sim.psrr/spec/psrr/slow \
 	  --spiceinit build/signoff/nectunefilter.sim.psrr/spice/.spiceinit --jobs $(JOBS) --mode $(MODE)
