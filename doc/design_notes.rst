@@ -51,8 +51,10 @@ Where the ripple turns differential
    scripts/psrr_offsets.py (``make psrr-offsets``, outside CI) puts a 1 mV delvto on one
    signal device at a time in the slow-corner psrr deck, reads the differential output
    ripple, and weights each device by its Pelgrom sigma from the kit's mismatch library
-   (3.9 mV um for NMOS, 2.2 mV um for PMOS). Shunts and tails are shared by both sides and
-   are left out. Length and mobility mismatch are not in the table. For the first cut at
+   (3.9 mV um for NMOS, 2.2 mV um for PMOS). nf_cap's switches, which are off at code 0, are
+   left out, and so are the main shunts outside high mode. One run stands for each group of
+   parallel fingers in the extracted cells, and ``MODE=middle`` or ``MODE=low`` sets the mode
+   pins. Length and mobility mismatch are not in the table. For the first cut at
    slow it gave the shares below, 34.6 dB for the Vt-driven ripple at one sigma.
 
    ================  ======  ======  =======
@@ -238,7 +240,7 @@ code_recovery_low      200 ns  low-mode recovery, 20 time constants of 18 MHz (c
 code_recovery_high     20 ns   high-mode recovery, 20 time constants of 190 MHz
 code_kick_low          none    low-mode excursion in mV, reported
 code_kick_high         none    high-mode excursion in mV, reported
-codestep_runs          2       runs completed with every measure taken
+codestep_runs          3       runs completed with every measure taken, one a mode
 =====================  ======  =========================================================
 
 Every row holds at every corner at -40 and 85 C. Each run takes about a minute with the core
@@ -399,10 +401,14 @@ In nf_cap each bit's two MIMs are mirrored about the base capacitor, so every pa
 centroid with it, and the base capacitor is two halves of opposite orientation, so p and n
 each carry one bottom plate.
 
-The partial shunts of the middle mode take almost no area in nf_gm. The two PMOS ones (4/0.13
-um) abut on their shared vdd column in the middle of the PMOS shunt row, and the NMOS ones
-(1.84/0.13 um) sit inside the hole of the NMOS resistor, under its ends. Their gates run on
-part and part_b tracks beside hi and hi_b, which adds 1.2 um of height.
+The partial shunts of the middle mode are long devices (6/0.8 um NMOS and 15.5/0.52 um PMOS
+in nf_gm), because their matching sets the middle mode's supply rejection (Supply rejection
+in the middle and low modes). The PMOS ones sit in the middle of the PMOS shunt row, where the
+two sides' devices abut on their shared vdd column. The NMOS ones no longer fit in the hole of
+the NMOS resistor without reaching its pads, so they stand at the inner end of each half of
+the NMOS switch row, which widens nf_gm from 29.82 to 33.38 um at the same height. The builder
+still puts a partial shunt into the hole where it clears the pads. Their gates run on part
+and part_b tracks beside hi and hi_b.
 
 The load cells are drawn by the same core builder, which takes a table naming each schematic
 device by its role (signal inverter, shunt, partial shunt, tail, resistor half, gate
@@ -830,7 +836,7 @@ because at fast its code 15 would then leave the specification's 25 MHz. A third
 between the two instead.
 
 In middle mode (mode low, mid high) the main shunts open and a partial shunt of about 2
-percent of their width ties each inner rail to its supply. Its few hundred Ohm degenerate
+percent of their conductance ties each inner rail to its supply. Its few hundred Ohm degenerate
 each inverter to about a third of its high-mode gm, and the tails and resistors of the low
 mode stay in place beside it. Every load cell has its own partial shunts in proportion to its
 main shunts, so Q and the common mode follow the transconductors as in the other two modes.
@@ -882,8 +888,8 @@ transistors. cap_ratio is 5.45 to 5.49 at slow, 5.08 to 5.13 at tt and 4.73 to 4
 
 Each nf_gm feeds its node load and the next stage with a DC gain that sits below the design
 aim of 50 in middle mode too (gmcell bench, row integrator_gain_mid), for the same cause as in
-the other two modes (Integrator DC gain). It stands in signoff/pending with the other
-integrator rows.
+the other two modes (Integrator DC gain, where the attempts on the present circuit are
+summarised). It stands in signoff/pending with the other integrator rows.
 
 Run time
 --------

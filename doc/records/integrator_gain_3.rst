@@ -28,8 +28,9 @@ Figures
    Middle  19.5 to 80.7     1.24 to 5.13                           12
    ======  ===============  =====================================  ==============
 
-   In the filter, peak_hi0 rises to 0.998 dB at slow and -40 C (0.62 dB on the present
-   circuit, limit 1), and atten_hi0 to 25.6 dB at fast and 85 C (24.1 dB).
+   In the filter, peak_hi0 rises to 0.998 dB at slow and -40 C, against 0.62 dB on the present
+   circuit in the same run with the kept nf_cml (limit 1), and atten_hi0 to 25.6 dB at fast
+   and 85 C, against 24.1 dB in the CI run at commit 37d8730.
 
 Why it failed
    The mismatch rows need every sample's net conductance between 0 and 2 percent of gm. The
