@@ -139,6 +139,72 @@ pads' diodes and the 1e13 Ohm shunts. pivrel=1e-2 is now in the spice options; i
 psrr of those samples by less than 0.001 dB against the runs that converged without it (45.44
 and 48.75 dB).
 
+Supply rejection in the middle and low modes
+--------------------------------------------
+
+The psrr bench runs the three modes one after the other on the same mismatch sample, each at
+code 0 with its own operating point, so psrr_db keeps its meaning and psrr_mid_db and
+psrr_lo_db come from the same draws. The rows psrr_mid and psrr_low hold them to the locked
+row's 30 dB, worst of 16 fixed-seed samples at every corner.
+
+In middle mode each inner rail returns to its supply through its partial shunt alone. The
+partial shunts were single 0.13 um fingers (1.84/0.13 um NMOS and 4/0.13 um PMOS in nf_gm),
+about 8 mV of threshold sigma for the NMOS, so a mismatch between the two sides' partial
+shunts turned supply ripple into a differential output. The offset table in middle mode at
+slow (``make psrr-offsets MODE=middle``) put 57 percent of the Vt-driven variance on the
+partial shunts, 52 percent on the NMOS ones alone, with the largest groups in biquad 1's xg3
+and input transconductor xg1 (commit ead3c35, Vt-driven ripple 41.9 dB below the supply's at
+one sigma).
+
+The partial shunts are now long devices at the on-resistance that the 0.13 um switches had at
+tt, so the middle mode keeps its gm there. In nf_gm the NMOS is 6/0.8 um (20 times the gate
+area) and the PMOS 15.5/0.52 um (15 times), and every load cell scales them as it scaled the
+old ones. A scratch deck of single devices (0.15 V across the switch, gate at the supply, each
+corner at its own supply and temperature) gave these on-resistances in Ohm.
+
+=================  =====  =====  =====  ===========
+Device             tt     slow   fast   fast, -40 C
+=================  =====  =====  =====  ===========
+NMOS 1.84/0.13 um  432    583    402    324
+NMOS 6/0.8 um      437    377    501    282
+PMOS 4/0.13 um     560    745    419    366
+PMOS 14.9/0.52 um  584    606    553    424
+=================  =====  =====  =====  ===========
+
+The PMOS was then widened to 15.5 um, about 560 Ohm by scaling. The long devices follow the
+corners less than the short ones, whose threshold rises most at slow and cold, so the middle
+mode now runs relatively faster at slow and slower at fast and hot. With them the partial
+shunts make 1.5 percent of the middle-mode variance, and nf_cmload's four NMOS on V1 of
+biquad 1 lead (35 percent), as in high mode (commit e90861a, 44.6 dB at one sigma).
+
+Supply rejection in dB, worst of 16 samples with the sample that gave it, every drawn cell
+extracted (``signoff sim signoff/nectunefilter.toml psrr --corner C``; before at commit
+aad948c for tt, and the independent run on commit 40bac77 quoted in the design review for
+slow and fast; after at commit e90861a):
+
+======  ======  ==================  =================
+Mode    Corner  Before              After
+======  ======  ==================  =================
+high    tt      41.46 (sample 10)   40.76 (sample 5)
+high    slow    35.1                34.18 (sample 9)
+high    fast    45.1                41.76 (sample 5)
+middle  tt      27.70 (sample 9)    42.60 (sample 13)
+middle  slow    30.8 (sample 9)     36.82 (sample 9)
+middle  fast    25.3 (sample 9)     44.54 (sample 10)
+low     tt      42.57 (sample 11)   46.29 (sample 6)
+low     slow    37.5                35.90 (sample 6)
+low     fast    46.2                50.34 (sample 14)
+======  ======  ==================  =================
+
+Every mode now holds the design aim of 33 dB at every corner. The high and low modes moved by
+up to 3.4 dB either way, which is the change of the random draws: the extracted cells have
+more devices, so every device draws new offsets. The overlaps of the modes stay wide (27.8
+percent low over middle at fast and -40 C, 17.4 percent middle over high at fast and 85 C,
+``signoff sim ... ac --corner C`` at e90861a), every locked ac row holds in the same runs, and
+cm_ringing reads 14.97 percent at fast and -40 C. The cells grow in width only (nf_gm 29.82
+to 33.38 um, nf_cml 87.28 to 94.40 um), and nf_ctrl's part-line buffers grow with the larger
+gates (part1_b about 1.5 pF on a buf_8).
+
 Integrator DC gain
 ------------------
 
@@ -169,6 +235,21 @@ holds every node's nominal net conductance positive at every corner, as the arch
 asks, and the four integrator-gain rows stay in signoff/pending. The filter's own loops
 tolerate a slightly negative node (Gd keeps biquad 1 stable and Gm3 Gm4 biquad 2), and every
 attenuation row holds at least 21.7 dB at every corner (ac bench of the same run).
+
+
+The split above was chosen on earlier circuits. On the present circuit (long partial shunts,
+degenerated low mode) three attempts are recorded in doc/records/integrator_gain_1.rst to
+integrator_gain_3.rst. Gmb's resistors alone move the low and middle modes but need
+different lengths for each. Taking Gmb's excess on its NMOS side, whose go over gm at 0.4 um
+moves less over the corners than the PMOS's at 0.24 um, narrows the high mode's spread from
+2.3 to 1.1 percent of gm. With the excess set in each mode (Gmb 17.2 um NMOS and 26.8 um PMOS,
+its resistors 7 um NMOS and 13.5 um PMOS halves, its partial shunts 4.5 and 5 um) every
+nominal row is met, 56.6 worst in middle mode at slow (schematic cells). Two things keep it
+out of the drawn cell. The higher gain raises each biquad's Q, and peak_hi0 at slow and -40 C
+rose to 0.998 dB (limit 1) with that nf_cml drawn, so nf_gdq1 and nf_gdq2 must be retuned
+with it. And 16 samples at slow spread the net conductance over 2.3, 6.4 and 3.9 percent of
+gm in high, low and middle mode, wider than the 2 percent window, so the mismatch rows stay
+out of reach for any setting of the excess.
 
 Low-mode tails
 --------------
@@ -310,6 +391,199 @@ to the solver's pivoting, as met before under Supply rejection, rather than to t
 With the kept array all 16 samples converge, and the worst is 34.36 dB (sample 12) as before.
 psrr at tt and fast, and cmstep, startup and main at tt, give the figures of the results
 table within 1 percent (``signoff sim`` of each bench, nf_gm and nf_cap extracted).
+
+Mode changes while running
+--------------------------
+
+A mode change opens or closes the main and partial shunts while the filter runs. The inner
+rails then move to the new mode's levels (in low mode each NMOS rail rises by about 120 to
+240 mV and each PMOS rail falls by about as much), and every tail device sees its drain jump.
+The gates of those tails are vbp and vbn, which nf_bias and the replica loop hold for the
+whole filter, so a mode step disturbs the bias of every cell at once, and in low mode the
+output common mode follows vbp and vbn directly.
+
+The modestep bench checks this on the top cell with the source, loads and pins of codestep.
+A 2 MHz tone of 40 mVppd runs from the 50 Ohm source at code 0, and the mode pins step with
+100 ps edges through their 100 Ohm from high to middle mode at 0.1 us, to low mode at 0.4 us,
+back to middle mode at 1.1 us and to high mode at 1.6 us, and the run ends at 1.9 us. Each
+mode has its own common-mode level, so each step is held to the level at which the output
+common mode, (outp + outn)/2, settles in the new mode, the mean over the last 100 ns of its
+segment. The bench prints the largest excursion from that level and the time after the step
+until the common mode stays within 10 mV of it. A run whose high mode moves by more than
+10 mV before the first step, or that stops early, fails every figure, and a segment whose
+common mode still moves by more than 10 mV in its last 100 ns reads 10000 ns.
+
+======================  ======  ============================================================
+Row                     Limit   Meaning
+======================  ======  ============================================================
+mode_recovery_high_mid  60 ns   high to middle, 20 time constants of the middle mode's
+                                lowest cutoff, as code_recovery_mid
+mode_recovery_mid_low   200 ns  middle to low, as code_recovery_low
+mode_recovery_low_mid   200 ns  low to middle
+mode_recovery_mid_high  60 ns   middle to high
+mode_kick_*             none    excursion of each step in mV, reported
+modestep_runs           4       steps completed with every measure taken
+======================  ======  ============================================================
+
+The rows are taken at every corner at -40 and 85 C, and every one holds but
+mode_recovery_mid_low at fast and -40 C (next section). The table gives the figures of
+``signoff sim signoff/nectunefilter.toml modestep --corner C`` with every drawn cell extracted, as excursion
+in mV and recovery in ns. The first six lines are from the first runs, with nf_bias at 4.4 uA
+and steps of at most 1 ns (commit 7650be0 with the bench added), and the last six from the
+kept bench and nf_bias at commit d0a1c6f (``--corner tt,slow,fast -j 2``).
+
+======  =====  ==============  ==============  ==============  ==============  ============
+Corner  Temp   High to middle  Middle to low   Low to middle   Middle to high  nf_bias
+======  =====  ==============  ==============  ==============  ==============  ============
+tt      -40    19.4, 3.15      72.9, 105       29.3, 3.43      26.8, 0.76      4.4 uA
+tt      85     19.0, 3.95      61.2, 178       22.3, 3.54      29.7, 0.78      4.4 uA
+slow    -40    8.5, 0          26.1, 20.6      9.7, 0          13.3, 1.12      4.4 uA
+slow    85     11.5, 2.68      28.8, 24.9      11.9, 2.36      19.9, 1.16      4.4 uA
+fast    -40    30.2, 3.49      84.1, 116       18.3, 2.50      38.4, 0.53      4.4 uA
+fast    85     25.1, 4.29      98.1, 120       36.3, 3.91      36.5, 0.54      4.4 uA
+tt      -40    19.7, 3.19      73.5, 131       28.6, 3.30      26.7, 0.76      17.7 uA
+tt      85     19.9, 4.25      54.9, 45.0      21.9, 3.36      29.8, 0.78      17.7 uA
+slow    -40    8.8, 0          25.2, 15.8      10.1, 1.58      13.3, 1.13      17.7 uA
+slow    85     12.2, 2.95      27.0, 13.9      12.3, 2.48      20.0, 1.16      17.7 uA
+fast    -40    30.1, 3.46      79.9, 359       28.0, 1.86      38.4, 0.53      17.7 uA
+fast    85     25.6, 4.39      94.8, 87.4      34.3, 3.72      36.6, 0.54      17.7 uA
+======  =====  ==============  ==============  ==============  ==============  ============
+
+(0 ns: the common mode never left the 10 mV band.) The steps between high and middle mode
+recover in a few ns everywhere. The step from middle to low mode is the slow one, and its
+excursion is the largest, 55 to 95 mV at tt and fast.
+
+The first runs at tt and 85 C took 178 ns. There the low-mode common mode was still drifting
+with vbp 700 ns after the step. vbp had dipped by 22 mV at the high-to-middle step, when the
+PMOS rails fell and pulled the tails' gates with them, and it came back over several hundred
+ns, since nf_bias drove the whole filter's tail gates from a 4.4 uA diode inside the
+positive loop of the beta multiplier (schematic deck of the same run, probed at vbp, vbn and
+the rails). nf_bias now runs every device of its reference at four times the width and four
+times the current, at the same current densities, so vbp and every tail current stay where
+they were while vbp's source resistance falls fourfold. The resistor goes from 1 to 4 um
+width and the start-up devices scale with it. The schematic gave these recoveries from
+middle to low mode at tt and 85 C (``signoff sim ... modestep --corner tt --at temp=85
+--schematic``, each width a scratch edit of nf_bias):
+
+============================  =================
+nf_bias current over 4.4 uA   Recovery, ns
+============================  =================
+1                             238
+2                             99.1
+4 (kept)                      50.8
+8                             37.9
+============================  =================
+
+A stronger vbp driver alone, a tenfold diode fed from a mirror of xn1, put it inside the
+beta multiplier's loop at a loop gain near one, and the reference settled at another
+operating point (vbp at 475 mV instead of 756 mV), so it was not taken.
+
+With the kept bias, the same extracted runs at fast and 27, -40 and 85 C give cutoff_low 22.67
+MHz (22.75 before, CI run at 37d8730), tuning_overlap_low 32.3 percent and tuning_overlap_mid
+21.8 percent (``signoff sim ... ac --corner fast``), and the startup bench at slow gives
+startup_fast 4.00 us and startup_slow 0.54 us with all six runs (``signoff sim ... startup
+--corner slow``), with Iref at 12.2 uA at -40 C and 18.5 uA at 85 C (17.7 uA at tt and 27 C,
+``startup --corner tt --at temp=27 --schematic``). At fast and -40 C cm_ringing reads 13.4
+percent, cm_level 0.477 and cmloop_margin 65.9 deg (``signoff sim ... cmstep`` and ``cmloop
+--corner fast --at temp=-40``, against 14.7 percent, 0.477 and 67.2 deg in the CI run at
+37d8730), and at tt cmloop_margin reads 90.6 deg against 91.3 (``make sim BENCH=cmloop
+CORNER=tt``). core_power reads 23.60 mW at tt against 23.55 mW (``signoff sim ... power --corner
+tt``). psrr reads 35.09 dB worst of 16 samples at slow (sample 10), as in the CI run (``signoff
+sim ... psrr --corner slow``).
+
+The step limit is 2 ns. At tt and -40 C the recovery times at 2, 1 and 0.5 ns agreed within
+0.03 ns and the excursions within 0.04 mV, and one run took 131, 179 and 279 s.
+
+Common mode after a middle-to-low mode step
+-------------------------------------------
+
+mode_recovery_mid_low reads 386.9 ns at fast and -40 C against 200 ns (``signoff sim
+signoff/nectunefilter.toml modestep --corner fast --at temp=-40``, drawn cells extracted, at
+commit 84881f7), and 416.8 ns on the schematic (the same with ``--schematic``). To find the
+cause, we took the deck that this command wrote, saved the output common mode, the common
+mode of every biquad node, vbn, vbp, vrep, vcmref, nf_cmamp's filtered reference and the
+inner rails of biquad 2, and changed one thing at a time. Every figure below is from the
+extracted deck at fast and -40 C unless it says schematic.
+
+At the step the partial shunts open and the NMOS rails of every cell jump from 95 to 120 mV
+to 330 to 350 mV. vdd rises by 5.8 mV, since low mode draws less through the 0.5 Ohm source.
+The output common mode jumps from 615.3 to 707.7 mV and settles at about 660 mV. On the way it
+undershoots to 646.1 mV at 700 ns and then rises by 14.4 mV over the last 400 ns of the
+segment, which is what the row reads.
+
+Two slow parts add up.
+
+- Biquad 2's V1 common mode is the slowest node of the filter. It falls from 687.7 mV at
+  420 ns to 567.0 mV at 1099 ns and is still moving at the end, while the other nodes settle
+  near 625 to 660 mV. At fast and -40 C vbn is only 0.48 V with the tails' drains at
+  0.23 to 0.31 V, so the NMOS tails come close to saturation, both tails of every cell act as current
+  sources, and every node's common-mode conductance is small. V1 of biquad 1 has nf_cmload,
+  V1 of biquad 2 has only nf_cml and nf_gdq2. With vbp held by an ideal source, where the
+  loop keeps vbn within 0.4 mV of its final value after 500 ns, V1 of biquad 2 still falls
+  24 mV between 600 and 1099 ns, and the output, which xg3 drives from V1, still rises 14 mV.
+- The loop moves vbn by a few millivolts for about 500 ns after the step. vbn is kicked by the
+  tails' drains, recovers within 40 ns, and then rises to 483.65 mV at 600 ns before it falls
+  back to 480.9 mV at 1000 ns. The replica's vrep node is nearly as slow as the filter's nodes
+  at this corner (held open with vbn ideal, it still falls from 648 to 620 mV between 500 and
+  1099 ns), so the loop follows the replica's slow recovery from the kick. At this corner
+  the filter's common mode moves by about 10 mV per mV of vbn (schematic, from the run with a
+  20 mV lower target below), so a 2.7 mV excursion of vbn is the undershoot.
+
+nf_cmamp's compensation is not the cause. Moving its zero up, a loop up to four times faster
+with the zero in place, a replica node without its capacitor or a reference low-pass ten
+times shorter leave the row between 343 and 457 ns (table), since none of them speeds up
+the replica's own node or the filter's. A stiffer vbn (10 pF more) slows the loop and makes it
+worse, and holding vbp ideal or stiffer leaves it at 328 to 366 ns.
+
+==========================================================  =============  ==============
+Change to the deck (fast, -40 C)                            Recovery ns    Output level mV
+==========================================================  =============  ==============
+none                                                        386.9          660.4
+vbn held at 480.85 mV by an ideal source                    77.1           660.0
+vbp held at vdd - 417.48 mV by an ideal source              327.9          661.3
+zero resistor halved, same Cc (zero near 2.8 MHz)           435.6          660.4
+Cc halved, zero resistor doubled, same zero                 360.0          660.5
+Cc a quarter, zero resistor four times, same zero           343.3          660.6
+replica's 1.2 pF on vrep cut to 1/1 um                      355.3          660.3
+ideal 10 pF from vbn to vss                                 443.9          n/r
+ideal 10 pF from vbp to vdd                                 365.8          n/r
+nf_cmload on V1 of biquad 2, V1 wire estimate 34 fF          201.5          n/r
+nf_cmload on V2 of biquad 2                                 176.7          621.3
+none (schematic)                                            416.8          661.3
+vbn held at 480.85 mV (schematic)                           180.9          657.3
+vbp held at vdd - 417.48 mV (schematic)                     330.3          662.4
+nf_cmamp's reference 20 mV lower (schematic)                393.0          647.7
+reference low-pass ten times shorter, 4.8 um (schematic)    412.3          661.5
+Cc doubled, zero resistor halved, same zero (schematic)     456.6          661.2
+nf_cmload on V1 of biquad 2 (schematic)                     169.0          620.0
+nf_cmload on V2 of biquad 2 (schematic)                     155.1          621.4
+replica's PMOS tail 1.2 times wider (schematic)             206.7          576.6
+replica's PMOS tail 1.4 times wider (schematic)             71.3           762.7
+==========================================================  =============  ==============
+
+(n/r: not read. The output level is the common mode at 1099 ns.) With vbn held ideal the row
+passes only because two drifts cancel at the output: V1 of biquad 2 still falls from 640 to
+576 mV and biquad 1's output from 660 to 630 mV between 500 and 1099 ns. The figure of the nf_cmload
+on V1 comes from ``signoff sim ... modestep --corner fast --at temp=-40`` with the cell in
+nf_biquad2, the others from the scratch decks. The schematic runs with nf_cmload keep the
+old wire estimates, as does the extracted run with it on V2.
+
+An nf_cmload in biquad 2 holds the row at this corner, but its capacitance moves biquad 2's
+response. With the cell on V1 the high mode at slow and -40 C gives fc_hi0 519.6 MHz and
+peak_hi0 1.07 dB (limit 1 dB), with the cell on V2 fc_hi0 492.8 MHz (limit 500) and peak_hi0
+0.53 dB, against 536.5 MHz and 0.62 dB without it. The figures without the cell come from
+``signoff sim signoff/nectunefilter.toml ac --corner slow --at temp=-40`` (extracted), those
+with the cell on V1 from ``signoff sim ... ac --corner slow`` with the cell and a 34 fF V1
+estimate in nf_biquad2 (the -40 C run, read by benches/post_ac.py), and those with the cell
+on V2 from that deck with the cell moved to V2 and a 25 fF V2 estimate. A wider replica
+PMOS tail sets the filter's tails deeper in triode at fast and cold, but moves the low-mode
+common mode by 85 mV at 1.2 times and by 101 mV the other way at 1.4 times, which shows how
+little holds the level at this corner. None of these was kept.
+
+What is left open is a common-mode conductance at biquad 2 that does not move its response,
+or NMOS tails that stay in triode at fast and cold. The first could be an nf_cmload in biquad 2
+with the node capacitors or nf_gdq2 trimmed back to the present Q and cutoff, the second
+tails with more overdrive, which the slow corner's headroom for vbn limits.
 
 Start-up
 --------
@@ -706,8 +980,34 @@ Planted model fault
    the agreement row at tt, because a fault in the filter's configuration reruns all of its
    rows for the clean baseline.
 
-Test path at four settings
---------------------------
+Test path at the six end settings
+---------------------------------
+
+The testpath bench now de-embeds the middle mode's end settings mid0 and mid15 too (pin mode
+low, pin mid high), so the deembed row holds at all six end settings. The loop runs high,
+middle and low mode and ends at low mode and code 15 as before, so the isolation cases that
+follow are unchanged. ``signoff sim signoff/nectunefilter.toml testpath --corner tt -j 1``
+(every drawn cell extracted, nf_bias at 17.7 uA, commit cb2e436) gives:
+
+=======  =============  ================  ==============  ===================
+Setting  fc_core, MHz   fc_tester, MHz    Error, percent  Reference level off
+                                                          the output, mV
+=======  =============  ================  ==============  ===================
+hi0      940.80         944.80            0.425           -0.69
+hi15     184.12         183.70            0.227           -0.69
+mid0     289.24         289.99            0.261           -0.51
+mid15    55.559         55.513            0.082           -0.51
+lo0      99.172         99.414            0.244           -0.32
+lo15     18.878         18.871            0.038           -0.32
+=======  =============  ================  ==============  ===================
+
+The worst is still hi0 (deembed 0.4251 percent), and mux_isolation reads 94.34 dB as before
+(bypass 128.5 dB, tap 126.2 dB, common mode 94.34 dB). The middle mode's errors lie between
+the other two modes'. With nf_bias at 4.4 uA (commit 7650be0) the same run gave 0.4255
+percent at hi0, 0.261 and 0.082 percent at mid0 and mid15, and the low-mode core cutoffs
+0.4 percent higher (99.54 and 18.96 MHz).
+
+The slow corner's page, doc/testpath_slow.rst, holds the same six settings.
 
 The tester's de-embedded cutoff is now checked at all four end settings, where the testpath
 bench ran hi0 and lo15 only, and the model gives the same four. The table lists the tester's
@@ -894,6 +1194,12 @@ summarised). It stands in signoff/pending with the other integrator rows.
 Run time
 --------
 
+To run one bench at one corner while designing, ``make sim BENCH=codestep CORNER=slow``
+builds the venv if needed, draws the layout and runs ``signoff sim`` with the venv's Python
+first on PATH, so the post scripts find numpy and scipy (BENCH defaults to ac, CORNER to tt,
+and JOBS sets -j). The other ``signoff sim`` commands quoted in these notes, with --at or
+--schematic, need build/venv/bin first on PATH in the same way.
+
 With every drawn cell extracted the filter holds about 2400 devices, each finger its own, and
 a transient spends about 85 percent of its time loading the device equations. ngspice's own
 count on the cmstep deck (fast, -40 C, one low-mode run) gave 2059 timepoints for 4.05 us,
@@ -951,6 +1257,58 @@ at every corner by 0.3 dB at slow. The thd bench at the other corners (``signoff
 signoff/nectunefilter.toml thd --corner slow,fast`` at commit 9586bc2; the specification holds
 THD at tt only) gives thd_low -38.6 dBc at slow and -52.9 dBc at fast, and thd -57.8 and
 -61.8 dBc.
+
+Low-mode linearity at slow
+--------------------------
+
+The degenerated low mode gives -48.1 dBc at tt (row thd_low) but -38.3 dBc at slow, while the
+high and middle modes lose far less (``signoff sim signoff/nectunefilter.toml thd --corner
+C`` at commit 40bac77, every drawn cell extracted).
+
+=======  ===========  =============  ============
+Corner   High (dBc)   Middle (dBc)   Low (dBc)
+=======  ===========  =============  ============
+slow     -58.0        -47.0          -38.3
+tt       -65.5        -57.5          -48.1
+fast     -61.7        -61.7          -52.7
+=======  ===========  =============  ============
+
+One nf_gm shows the same spread (thd_cell_low -52.3 dBc at tt, -42.4 at slow and -57.7 at
+fast). A scratch copy of the cell bench, one nf_gm on its schematic with its ports held at
+vcmref, gives these operating points per side.
+
+=======  ========  =============  ==========  ==========  ====================  ========
+Corner   Iref      NMOS / PMOS    PMOS tail   gm          Signal peak over      THD
+         (uA)      current (uA)   Vds (mV)    (mS)        bias, NMOS / PMOS     (dBc)
+=======  ========  =============  ==========  ==========  ====================  ========
+slow     3.08      26.6 / 25.8    82          0.71        0.52 / 0.50           -43.0
+tt       4.47      46.0 / 45.4    185         0.80        0.33 / 0.32           -51.9
+fast     6.09      67.6 / 67.1    278         0.89        0.25 / 0.25           -57.5
+=======  ========  =============  ==========  ==========  ====================  ========
+
+The distortion is the third harmonic, from the NMOS and PMOS halves about equally. The rppd
+resistors set most of the low-mode gm, so gm moves only from 0.71 to 0.89 mS over the corners,
+but the tails follow nf_bias, whose current is proportional to absolute temperature and
+inversely to the rppd sheet. At ss, -40 C and wcs it is 0.69 times its tt value, and the tails
+carry about 26 uA a side against 46 uA at tt. For the same input each side's signal current
+then peaks at half its bias instead of a third. Headroom is the smaller part: ideal current
+sources in place of the tails gained about 2 dB at the tails' own current.
+
+Three attempts on the present low mode are recorded in doc/records/thd_corner_1.rst to
+thd_corner_3.rst. The best, Iref raised by half with every degeneration resistor 1.5 times
+longer, took the filter's low mode to -43.2 dBc at slow, but failed cm_ringing at fast and -40
+C with 26.6 percent, because a supply step still kicks the output common mode by about 17 mV
+while its settled level moves less. The row thd_low_corners stays in signoff/pending. A
+low-mode bias that does not fall at cold, together with a common-mode fix for the higher
+current, is what the circuit needs next.
+
+The stretch row dynamic_range_low (41.9 dB at slow, 44.8 at tt, 46.6 at fast) has the same
+cause. From tt to slow the low-mode output noise falls by 1.4 dB, while the output at -40 dBc
+THD falls by 4.3 dB (model bench). At the -40 dBc input the four transconductors whose inputs
+swing as much as the filter's input (about 60 mV peak) set the limit together, at -42.8 to
+-46.5 dBc each, and nf_gm makes 47 percent of the noise and nf_cml 37 percent (``signoff sim
+signoff/nectunefilter.toml model --corner slow`` at 40bac77). The model's DC curves are
+tabulated every 20 mV, so the V1 nodes' 15 mV swing shows no distortion there.
 
 Common mode after a supply step in the degenerated low mode
 -----------------------------------------------------------

@@ -358,3 +358,82 @@ start-up in middle mode (0.77 us at fast and -40 C); the decode of part and rpar
 drive of the part lines (0.10 to 0.26 pF, each on its own buffer). The reviewer did not run
 the middle-mode THD, codestep, cmloop or model benches, nor de-embedding in middle mode. The
 CPU time that the middle mode adds to CI is covered by the fresh-clone run in the README.
+
+Review of the three-mode filter
+-------------------------------
+
+The three-mode filter with its load cells drawn was reviewed cell by cell and bench by bench by
+a reviewer with no part in it. Its sign-off was run on a fresh clone with an empty HOME and
+PYTHON_EXE unset, and single benches were run at tt, slow and fast where a finding needed a
+figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 25 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - Middle mode, code 0: supply rejection 27.7 dB at tt, 30.8 dB at slow and 25.3 dB at
+       fast, worst of 16 samples, against 30 dB. No row held the middle or low mode. The
+       partial shunts were single 0.13 um fingers, whose threshold mismatch set each rail's
+       resistance to its supply.
+     - The settings that cover 40 to 330 MHz missed the specification's supply rejection
+     - The psrr bench runs the three modes on the same sample. An offset table in middle
+       mode at slow put 57 percent of the variance on the partial shunts, which are now long
+       devices (6/0.8 um NMOS and 15.5/0.52 um PMOS in nf_gm) at the same on-resistance at tt.
+     - Rows psrr_mid and psrr_low, 16 samples at every corner (Supply rejection in the
+       middle and low modes, in the design notes)
+   * - H2
+     - Low mode, code 0, 150 mVppd at a quarter of cutoff: THD -38.3 dBc at slow (-48.1 at
+       tt), and dynamic_range_low 41.9 dB there. No row held THD at slow or fast.
+     - Costs the low mode its linearity at slow
+     - The cause is the bias: the low-mode tails carry about half their tt current at slow,
+       so each side's signal current peaks at half its bias. More current with longer
+       resistors reached -43.2 dBc but failed cm_ringing, so it was not kept.
+     - Rows thd_corners, thd_mid_corners and thd_low_corners at slow and fast;
+       thd_low_corners stands in signoff/pending with three recorded attempts
+   * - H3
+     - The integrator-gain records described the tail-starved low mode and shared rails, and
+       the middle-mode pending entry claimed the same split as the other modes.
+     - An unmet row rested on evidence from another circuit
+     - Three attempts on the present circuit: Gmb's resistor length, Gmb's excess split
+       between NMOS and PMOS, and the excess set in each mode with 16 samples. The last meets
+       every nominal row but raises peak_hi0 at slow to 0.998 dB, and no setting holds the
+       16 samples.
+     - Record files of the integrator-gain rows; the nominal rows stand pending without an
+       out-of-reach claim, the mismatch rows with one
+   * - H4
+     - The crossings, the input common mode and the slow test path pages were from older
+       circuits, and the datasheet quoted THD at slow from an earlier design.
+     - Corners stated as closed on a different circuit
+     - The test path de-embeds the middle mode's end settings too, and the recorded-run
+       targets draw the cells before they run.
+     - ``make crossings``, ``make input-cm`` and ``make testpath-slow`` at the final commit
+       of the cells
+   * - H5
+     - The biquads' routing estimate counts wire to substrate alone. With Metal3 pair
+       coupling added, fc_hi0 at slow and 85 C fell from 532.2 to 523.4 MHz.
+     - Least margin on the binding row rests on an estimate
+     - Draw the two biquads with their wiring and remove the estimate.
+     - Open: the biquads are not drawn yet, and the item stands in signoff/pending
+   * - H6
+     - Mode changes while running had no row. A run at tt kicked the output common mode by
+       144 mV from high to low mode.
+     - A user who switches modes in operation had no promise
+     - The modestep bench steps high, middle, low and back under a tone. nf_bias runs its
+       reference at four times the current and width, so vbp recovers four times faster.
+     - Rows mode_recovery_* and modestep_runs at every corner and both temperatures;
+       mode_recovery_mid_low misses at fast and -40 C (387 ns against 200) and stands in
+       signoff/pending with its cause
+   * - H7
+     - The Makefile defaulted PYTHON_EXE to python3 while .ci/run used the kit's
+       interpreter, and a hand-run ``signoff sim`` found no scipy. nf_gdq1's and nf_gdq2's
+       comments gave resistor scales that the widths do not follow.
+     - Minor
+     - One default for PYTHON_EXE with a clear message where klayout cannot be imported,
+       and ``make sim BENCH=... CORNER=...``; the comments give the true scales.
+     - A fresh clone with PYTHON_EXE unset ran ``make response``

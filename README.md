@@ -8,7 +8,7 @@ tie them to the supplies. In low mode the shunts open and each side runs on its 
 current source from a constant-gm bias and an NMOS triode tail whose gate is set by a replica
 common-mode loop, while an rppd resistor between the two sides' rails degenerates the
 differential signal. A middle mode between the two (pin mid) opens the main shunts and leaves
-a partial shunt of about 2 percent of their width on each rail, which degenerates each inverter
+a long partial shunt of about 2 percent of their conductance on each rail, which degenerates each inverter
 to about a third of its high-mode gm, so the three modes' ranges overlap at every corner. A
 4-bit bridging MIM array sets the fine step within each mode. A production test path carries the filter output, its input or the common-mode pair to a
 pad, and a matched reference path lets the tester subtract pad and buffer effects.
@@ -129,6 +129,11 @@ The datasheet, doc/datasheet.rst, takes its plots and tables from the last `sign
 signoff/nectunefilter.toml` (as in `make test`):
 
     make datasheet
+
+One bench at one corner, with the venv's Python first on PATH for the post scripts (BENCH
+defaults to ac and CORNER to tt):
+
+    make sim BENCH=modestep CORNER=fast
 
 nf_ctrl's Icarus bench (the reset test and the decode against its truth table, on the RTL
 and on the gate netlist) and its run through the stock flow with OpenSTA at the slow and fast
