@@ -247,9 +247,11 @@ its resistors 7 um NMOS and 13.5 um PMOS halves, its partial shunts 4.5 and 5 um
 nominal row is met, 56.6 worst in middle mode at slow (schematic cells). Two things keep it
 out of the drawn cell. The higher gain raises each biquad's Q, and peak_hi0 at slow and -40 C
 rose to 0.998 dB (limit 1) with that nf_cml drawn, so nf_gdq1 and nf_gdq2 must be retuned
-with it. And 16 samples at slow spread the net conductance over 2.3, 6.4 and 3.9 percent of
-gm in high, low and middle mode, wider than the 2 percent window, so the mismatch rows stay
-out of reach for any setting of the excess.
+with it. With mismatch, the extracted cells of the present circuit spread the net
+conductance over 1.32, 2.97 and 1.19 percent of gm in high, low and middle mode (16 samples
+at slow, CI run at commit 38c3d30). The low mode's spread is wider than the 2 percent window,
+so integrator_gain_low_mismatch is out of reach for any setting of the excess. The high and
+middle modes fit inside it, and those two rows wait for the same retune.
 
 Low-mode tails
 --------------

@@ -402,10 +402,10 @@ figure.
      - An unmet row rested on evidence from another circuit
      - Three attempts on the present circuit: Gmb's resistor length, Gmb's excess split
        between NMOS and PMOS, and the excess set in each mode with 16 samples. The last meets
-       every nominal row but raises peak_hi0 at slow to 0.998 dB, and no setting holds the
-       16 samples.
-     - Record files of the integrator-gain rows; the nominal rows stand pending without an
-       out-of-reach claim, the mismatch rows with one
+       every nominal row but raises peak_hi0 at slow to 0.998 dB, so nf_gdq1 and nf_gdq2 must
+       be retuned with it. The low mode's 16 samples spread wider than the gain's window.
+     - Record files of the integrator-gain rows; integrator_gain_low_mismatch stands pending
+       as out of reach, the other five rows without that claim
    * - H4
      - The crossings, the input common mode and the slow test path pages were from older
        circuits, and the datasheet quoted THD at slow from an earlier design.

@@ -33,11 +33,16 @@ Figures
    and 85 C, against 24.1 dB in the CI run at commit 37d8730.
 
 Why it failed
-   The mismatch rows need every sample's net conductance between 0 and 2 percent of gm. The
-   16 samples spread over 2.3, 6.4 and 3.9 percent in the three modes, wider than that window,
-   so no setting of the Gmb excess meets them; only larger Gmb and Gmc devices would narrow the
-   spread, and their capacitance lands on the nodes that set cutoff_high, the binding row
-   with the least margin. The nominal rows are met by this setting, but the higher DC gain
-   raises each biquad's Q, which takes the high-mode peaking at slow to within 0.002 dB of
-   its limit. nf_gdq1 and nf_gdq2 would have to be retuned with it, which has not been done,
-   so the present circuit keeps the 9 percent excess and the nominal rows stay pending.
+   The low-mode mismatch row needs every sample's net conductance between 0 and 2 percent of
+   gm. The 16 samples spread over 6.4 percent in low mode here (2.3 and 3.9 percent in high
+   and middle mode), and over 3.0 percent in low mode on the present circuit's extracted cells
+   (1.37 to 4.34 percent, CI run at commit 38c3d30), wider than that window, so no setting of
+   the Gmb excess meets it. Only larger Gmb and Gmc devices would narrow the spread, and their
+   capacitance lands on the nodes that set cutoff_high, the binding row with the least
+   margin. The extracted cells spread less in high and middle mode (1.32 and 1.19 percent in
+   the same CI run), so those two mismatch rows are not out of reach.
+
+   The nominal rows are met by this setting, but the higher DC gain raises each biquad's Q,
+   which takes the high-mode peaking at slow to within 0.002 dB of its limit. nf_gdq1 and
+   nf_gdq2 would have to be retuned with it, which has not been done, so the present circuit
+   keeps the 9 percent excess and the nominal rows stay pending.

@@ -12,6 +12,11 @@ Run
    differential peak at 25 MHz from 50 Ohm, gates and outputs held at vcmref (a scratch copy
    of the gmcell bench's THD run, not in the repository), slow corner.
 
+   These runs were made on commit 40bac77. The final circuit differs in low mode only by
+   nf_bias's reference at four times its width and current, with every tail current
+   unchanged, and its CI run at commit 38c3d30 gives thd_low_corners -38.25 dBc at slow
+   against -38.30 dBc on 40bac77.
+
 Figures
    ========================  ==========  ============  ===============
    Design                    THD (dBc)   Tail current  PMOS tail Vds

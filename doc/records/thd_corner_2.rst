@@ -16,6 +16,11 @@ Run
    ``model --corner slow``, every drawn cell extracted. The one-cell figures come from the
    scratch bench of attempt 1.
 
+   These runs were made on commit 40bac77. The final circuit differs in low mode only by
+   nf_bias's reference at four times its width and current, with every tail current
+   unchanged, and its CI run at commit 38c3d30 gives thd_low_corners -38.25 dBc at slow
+   against -38.30 dBc on 40bac77.
+
 Figures
    ===============================  ==========  ===========
    Figure                           As drawn    Attempt 2

@@ -13,6 +13,11 @@ Run
    this deck gives 14.6 percent, against 14.7 for the present circuit in the fresh-clone CI
    run at commit 37d8730.
 
+   These runs were made on commit 40bac77. The final circuit differs in low mode only by
+   nf_bias's reference at four times its width and current, with every tail current
+   unchanged, and its CI run at commit 38c3d30 gives thd_low_corners -38.25 dBc at slow
+   against -38.30 dBc on 40bac77.
+
 Figures
    ====================================================  ===========
    Variant                                               cm_ring_pct
