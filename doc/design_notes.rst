@@ -1221,7 +1221,7 @@ the 30 minutes that CI aims at, and the item stands in signoff/pending. The run 
 the psrr bench's middle and low modes, the thd bench at slow and fast and the modestep bench,
 took 45.1 minutes, 36.3 of them in the filter's spec check (one ngspice run of the slow test
 path page went on beside it for 7 minutes). The thd runs at slow and fast were the last to
-finish last, about 13 minutes each. The planted model
+finish, about 13 minutes each. The planted model
 fault alone reruns the model bench after a layout rebuild, and the three small configurations
 run one after another once the filter's is done.
 
