@@ -6,10 +6,12 @@ nectunefilter modestep: output common mode after mode steps high, middle, low an
 .option method=gear reltol=1e-4
 
 * step times, repeated in the segments below
+* The low-mode segment is 1.6 us long. At fast and -40 C the common mode is still 6.5 mV
+* short of its operating point 700 ns after the step and comes within 1 mV after about 1.3 us.
 .param t1=0.1u
 .param t2=0.4u
-.param t3=1.1u
-.param t4=1.6u
+.param t3=2.0u
+.param t4=2.5u
 .param tedge=100p
 
 * supplies through their source resistance
@@ -29,9 +31,10 @@ rrp rcm refp 50
 rrn rcm refn 50
 
 * pins: high mode, middle at t1, low at t2, middle at t3, high at t4; code 0, test path off
-vmode mode_s 0 pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t4} 0 {t4+tedge} {vdd})
+* The dc values set the operating points of each mode and equal the pwl's start.
+vmode mode_s 0 dc {vdd} pwl(0 {vdd} {t1} {vdd} {t1+tedge} 0 {t4} 0 {t4+tedge} {vdd})
 rmode mode_s mode 100
-vmid mid_s 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0
+vmid mid_s 0 dc 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0
 + {t3} 0 {t3+tedge} {vdd} {t4} {vdd} {t4+tedge} 0)
 rmid mid_s mid 100
 vcode code_s 0 0
@@ -70,12 +73,38 @@ set kick_lo_mid = 1e4
 set recover_lo_mid = 1e4
 set kick_mid_hi = 1e4
 set recover_mid_hi = 1e4
+set good = 1
+
+* settled levels: operating point of the top cell in each mode (1 high, 2 middle, 3 low)
+foreach mode 1 2 3
+  set before = "$curplot"
+  op
+  strcmp fresh "$curplot" "$before"
+  if $fresh = 0
+    set good = 0
+  end
+  let pin_high = v(vsup)
+  let level = (v(outp) + v(outn)) / 2
+  if $mode = 1
+    set level_high = "$&level"
+    alter vmode dc = 0
+    alter vmid dc = $&pin_high
+  end
+  if $mode = 2
+    set level_middle = "$&level"
+    alter vmid dc = 0
+  end
+  if $mode = 3
+    set level_low = "$&level"
+    alter vmode dc = $&pin_high
+  end
+end
+echo "common mode at the operating points: high $level_high V, middle $level_middle V, low $level_low V"
 
 * run, fresh and complete
-* Steps of at most 2 ns. Against 0.5 ns the recovery times moved by less than 0.03 ns and
-* the excursions by less than 0.01 mV (tt, -40 C), and the run took 131 s instead of 279 s.
-set stop = 1.9e-6
-set good = 1
+* Steps of at most 2 ns. Against 1 ns the figures at fast and -40 C moved by less than
+* 0.02 ns and 0.02 mV.
+set stop = 2.8e-6
 set before = "$curplot"
 tran 0.1n $stop 0 2n
 strcmp fresh "$curplot" "$before"
@@ -88,50 +117,57 @@ if tdone < $stop - 1e-12
 end
 let ocm = (v(outp) + v(outn)) / 2
 
-* The common mode differs from mode to mode, so each step is held to the level that it
-* settles at in the new mode, the mean over the last 100 ns of the segment. A run that
-* stops early, a measure that fails or a high mode that moves by more than 10 mV before
-* the first step reads as 10000 mV and 10000 ns and is not counted in steps_done. A
-* segment whose common mode still moves by more than 10 mV in its last 100 ns reads
-* 10000 ns.
+* Each step is held to the operating point of the new mode. A segment must end settled
+* there: its last 100 ns must lie within 1 mV of that level and move by less than 1 mV, or
+* the step reads 10000 ns. A run that stops early, a measure that fails or a high mode that
+* is not settled so before the first step reads 10000 mV and 10000 ns and is not counted in
+* steps_done.
 let quiet = 1
+let start_level = -1
 meas tran quiet pp ocm from=0.05e-6 to=0.1e-6
-if quiet > 0.01
+meas tran start_level avg ocm from=0.05e-6 to=0.1e-6
+if quiet > 1e-3
+  set good = 0
+end
+if abs(start_level - $level_high) > 1e-3
   set good = 0
 end
 
-* steps 1 high to middle, 2 middle to low, 3 low to middle, 4 middle to high, each segment
-* well past its recovery limit
+* steps 1 high to middle, 2 middle to low, 3 low to middle, 4 middle to high
 foreach step 1 2 3 4
   if $step = 1
     set from = 0.1e-6
     set to = 0.4e-6
+    set level = $level_middle
   end
   if $step = 2
     set from = 0.4e-6
-    set to = 1.1e-6
+    set to = 2.0e-6
+    set level = $level_low
   end
   if $step = 3
-    set from = 1.1e-6
-    set to = 1.6e-6
+    set from = 2.0e-6
+    set to = 2.5e-6
+    set level = $level_middle
   end
   if $step = 4
-    set from = 1.6e-6
-    set to = 1.9e-6
+    set from = 2.5e-6
+    set to = 2.8e-6
+    set level = $level_high
   end
 
   * failing defaults, kept by a measure that fails
   set ok = $good
-  let level = -1
+  let end_level = -1
   let drift = 1
   let peak = -1
   let calm = -1
   let settle_from = $to - 100e-9
-  meas tran level avg ocm from=$&settle_from to=$to
+  meas tran end_level avg ocm from=$&settle_from to=$to
   meas tran drift pp ocm from=$&settle_from to=$to
-  let dev = abs(ocm - level)
+  let dev = abs(ocm - $level)
   meas tran peak max dev from=$from to=$to
-  if level = -1
+  if end_level = -1
     set ok = 0
   end
   if peak = -1
@@ -140,7 +176,7 @@ foreach step 1 2 3 4
 
   * recovery: the last time the excursion falls back into the 10 mV band
   let recover = 0
-  if drift > 0.01
+  if drift > 1e-3 | abs(end_level - $level) > 1e-3
     let recover = 1e-5
   else
     if peak > 0.01
@@ -160,7 +196,7 @@ foreach step 1 2 3 4
     let steps_now = $steps + 1
     set steps = "$&steps_now"
   end
-  echo "step $step: common mode settles at $&level V, $&peak V off, back in $&recover s"
+  echo "step $step: operating point $level V, segment ends at $&end_level V, $&peak V off, back in $&recover s"
   if $step = 1
     set kick_hi_mid = "$&kick_mv"
     set recover_hi_mid = "$&recover_ns"
