@@ -407,13 +407,16 @@ output common mode follows vbp and vbn directly.
 The modestep bench checks this on the top cell with the source, loads and pins of codestep.
 A 2 MHz tone of 40 mVppd runs from the 50 Ohm source at code 0, and the mode pins step with
 100 ps edges through their 100 Ohm from high to middle mode at 0.1 us, to low mode at 0.4 us,
-back to middle mode at 1.1 us and to high mode at 1.6 us, and the run ends at 1.9 us. Each
-mode has its own common-mode level, so each step is held to the level at which the output
-common mode, (outp + outn)/2, settles in the new mode, the mean over the last 100 ns of its
-segment. The bench prints the largest excursion from that level and the time after the step
-until the common mode stays within 10 mV of it. A run whose high mode moves by more than
-10 mV before the first step, or that stops early, fails every figure, and a segment whose
-common mode still moves by more than 10 mV in its last 100 ns reads 10000 ns.
+back to middle mode at 2.0 us and to high mode at 2.5 us, and the run ends at 2.8 us. Each
+mode has its own common-mode level, so the bench first takes an operating point of the top
+cell in each mode, and each step is held to the output common mode, (outp + outn)/2, at the
+new mode's operating point. The bench prints the largest excursion from that level and the
+time after the step until the common mode stays within 10 mV of it. Every segment must end
+settled: one whose last 100 ns lie more than 1 mV from the operating point, or move by more
+than 1 mV, reads 10000 ns. The low-mode segment is 1.6 us long because at fast and -40 C the
+common mode comes within 1 mV of its operating point only about 1.3 us after the step. A
+run whose high mode is not settled so before the first step, or that stops early, fails
+every figure.
 
 ======================  ======  ============================================================
 Row                     Limit   Meaning
@@ -428,32 +431,30 @@ modestep_runs           4       steps completed with every measure taken
 ======================  ======  ============================================================
 
 The rows are taken at every corner at -40 and 85 C, and every one holds but
-mode_recovery_mid_low at fast and -40 C (next section). The table gives the figures of
-``signoff sim signoff/nectunefilter.toml modestep --corner C`` with every drawn cell extracted, as excursion
-in mV and recovery in ns. The first six lines are from the first runs, with nf_bias at 4.4 uA
-and steps of at most 1 ns (commit 7650be0 with the bench added), and the last six from the
-kept bench and nf_bias at commit d0a1c6f (``--corner tt,slow,fast -j 2``).
+mode_recovery_mid_low at fast and -40 C (next section). The table gives the figures of the
+fresh-clone CI run at commit 4812655, with every drawn cell extracted, as excursion in mV and
+recovery in ns.
 
-======  =====  ==============  ==============  ==============  ==============  ============
-Corner  Temp   High to middle  Middle to low   Low to middle   Middle to high  nf_bias
-======  =====  ==============  ==============  ==============  ==============  ============
-tt      -40    19.4, 3.15      72.9, 105       29.3, 3.43      26.8, 0.76      4.4 uA
-tt      85     19.0, 3.95      61.2, 178       22.3, 3.54      29.7, 0.78      4.4 uA
-slow    -40    8.5, 0          26.1, 20.6      9.7, 0          13.3, 1.12      4.4 uA
-slow    85     11.5, 2.68      28.8, 24.9      11.9, 2.36      19.9, 1.16      4.4 uA
-fast    -40    30.2, 3.49      84.1, 116       18.3, 2.50      38.4, 0.53      4.4 uA
-fast    85     25.1, 4.29      98.1, 120       36.3, 3.91      36.5, 0.54      4.4 uA
-tt      -40    19.7, 3.19      73.5, 131       28.6, 3.30      26.7, 0.76      17.7 uA
-tt      85     19.9, 4.25      54.9, 45.0      21.9, 3.36      29.8, 0.78      17.7 uA
-slow    -40    8.8, 0          25.2, 15.8      10.1, 1.58      13.3, 1.13      17.7 uA
-slow    85     12.2, 2.95      27.0, 13.9      12.3, 2.48      20.0, 1.16      17.7 uA
-fast    -40    30.1, 3.46      79.9, 359       28.0, 1.86      38.4, 0.53      17.7 uA
-fast    85     25.6, 4.39      94.8, 87.4      34.3, 3.72      36.6, 0.54      17.7 uA
-======  =====  ==============  ==============  ==============  ==============  ============
+======  =====  ==============  ==============  ==============  ==============
+Corner  Temp   High to middle  Middle to low   Low to middle   Middle to high
+======  =====  ==============  ==============  ==============  ==============
+tt      -40    23.5, 2.94      59.7, 102.8     16.1, 2.58      22.3, 0.71
+tt      85     27.5, 4.73      39.2, 25.3      10.3, 2.29      26.0, 0.74
+slow    -40    11.1, 1.77      20.0, 12.3      7.5, 0          13.1, 0.77
+slow    85     16.9, 3.66      18.4, 8.97      9.6, 0          15.8, 1.09
+fast    -40    36.9, 3.71      60.4, 571.9     51.3, 0.83      30.1, 0.50
+fast    85     37.4, 5.81      67.2, 57.5      19.0, 3.54      30.5, 0.52
+======  =====  ==============  ==============  ==============  ==============
 
-(0 ns: the common mode never left the 10 mV band.) The steps between high and middle mode
-recover in a few ns everywhere. The step from middle to low mode is the slow one, and its
-excursion is the largest, 55 to 95 mV at tt and fast.
+(0 ns: the common mode never left the 10 mV band.) The steps between high and middle mode and
+from low to middle mode recover in under 6 ns everywhere. The step from middle to low mode is
+the slow one, and its excursion is the largest, 39 to 67 mV at tt and fast.
+
+The nf_bias runs below and most attempts in the next section came before the bench took
+operating points. They read each level as the mean over the last 100 ns of a segment that
+ended 700 ns after the step, which reads short where the level still drifts (Failures met
+and their fixes), so their recoveries compare designs with one another and not with the
+limit.
 
 The first runs at tt and 85 C took 178 ns. There the low-mode common mode was still drifting
 with vbp 700 ns after the step. vbp had dipped by 22 mV at the high-to-middle step, when the
@@ -493,25 +494,28 @@ CORNER=tt``). core_power reads 23.60 mW at tt against 23.55 mW (``signoff sim ..
 tt``). psrr reads 35.09 dB worst of 16 samples at slow (sample 10), as in the CI run (``signoff
 sim ... psrr --corner slow``).
 
-The step limit is 2 ns. At tt and -40 C the recovery times at 2, 1 and 0.5 ns agreed within
-0.03 ns and the excursions within 0.04 mV, and one run took 131, 179 and 279 s.
+The step limit is 2 ns. At fast and -40 C the figures at 2 and 1 ns agree within 0.02 ns and
+0.02 mV (the bench's deck from ``signoff sim ... modestep --corner fast``, run again with the
+smaller step).
 
 Common mode after a middle-to-low mode step
 -------------------------------------------
 
-mode_recovery_mid_low reads 386.9 ns at fast and -40 C against 200 ns (``signoff sim
-signoff/nectunefilter.toml modestep --corner fast --at temp=-40``, drawn cells extracted, at
-commit 84881f7), and 416.8 ns on the schematic (the same with ``--schematic``). To find the
-cause, we took the deck that this command wrote, saved the output common mode, the common
-mode of every biquad node, vbn, vbp, vrep, vcmref, nf_cmamp's filtered reference and the
-inner rails of biquad 2, and changed one thing at a time. Every figure below is from the
-extracted deck at fast and -40 C unless it says schematic.
+mode_recovery_mid_low reads 571.9 ns at fast and -40 C against 200 ns (fresh-clone CI run at
+commit 4812655, drawn cells extracted). At the step the partial shunts open and the NMOS rails
+of every cell jump from 95 to 120 mV to 330 to 350 mV. vdd rises by 5.8 mV, since low mode
+draws less through the 0.5 Ohm source. The output common mode jumps from 615.3 to 711.3 mV
+within 3 ns, undershoots to 645.6 mV 264 ns after the step and then creeps up to the low-mode
+operating point of 667.0 mV. It is still 9.1 mV short 600 ns after the step, 2.6 mV short
+after 1.0 us, and within 1 mV only after 1.28 us (the bench's deck with a 2.2 us low-mode
+segment, output common mode and vbn saved).
 
-At the step the partial shunts open and the NMOS rails of every cell jump from 95 to 120 mV
-to 330 to 350 mV. vdd rises by 5.8 mV, since low mode draws less through the 0.5 Ohm source.
-The output common mode jumps from 615.3 to 707.7 mV and settles at about 660 mV. On the way it
-undershoots to 646.1 mV at 700 ns and then rises by 14.4 mV over the last 400 ns of the
-segment, which is what the row reads.
+To find the cause, we took the deck that ``signoff sim signoff/nectunefilter.toml modestep
+--corner fast --at temp=-40`` wrote at commit 84881f7, whose low-mode segment ended at 1099 ns,
+saved the output common mode, the common mode of every biquad node, vbn, vbp, vrep, vcmref,
+nf_cmamp's filtered reference and the inner rails of biquad 2, and changed one thing at a
+time. Every figure below is from the extracted deck at fast and -40 C unless it says
+schematic.
 
 Two slow parts add up.
 
@@ -532,55 +536,62 @@ Two slow parts add up.
   20 mV lower target below), so a 2.7 mV excursion of vbn is the undershoot.
 
 nf_cmamp's compensation is not the cause. Moving its zero up, a loop up to four times faster
-with the zero in place, a replica node without its capacitor or a reference low-pass ten
-times shorter leave the row between 343 and 457 ns (table), since none of them speeds up
-the replica's own node or the filter's. A stiffer vbn (10 pF more) slows the loop and makes it
-worse, and holding vbp ideal or stiffer leaves it at 328 to 366 ns.
+with the zero in place, a replica node without its capacitor or a reference low-pass ten times
+shorter read between 343 and 457 ns on the earlier reading, against 386.9 ns for the unchanged
+deck (table), since none of them speeds up the replica's own node or the filter's. A stiffer
+vbn (10 pF more) slows the loop and makes it worse, and holding vbp ideal or stiffer leaves it
+at 328 to 366 ns.
 
-==========================================================  =============  ==============
-Change to the deck (fast, -40 C)                            Recovery ns    Output level mV
-==========================================================  =============  ==============
-none                                                        386.9          660.4
-vbn held at 480.85 mV by an ideal source                    77.1           660.0
-vbp held at vdd - 417.48 mV by an ideal source              327.9          661.3
-zero resistor halved, same Cc (zero near 2.8 MHz)           435.6          660.4
-Cc halved, zero resistor doubled, same zero                 360.0          660.5
-Cc a quarter, zero resistor four times, same zero           343.3          660.6
-replica's 1.2 pF on vrep cut to 1/1 um                      355.3          660.3
-ideal 10 pF from vbn to vss                                 443.9          n/r
-ideal 10 pF from vbp to vdd                                 365.8          n/r
-nf_cmload on V1 of biquad 2, V1 wire estimate 34 fF          201.5          n/r
-nf_cmload on V2 of biquad 2                                 176.7          621.3
-none (schematic)                                            416.8          661.3
-vbn held at 480.85 mV (schematic)                           180.9          657.3
-vbp held at vdd - 417.48 mV (schematic)                     330.3          662.4
-nf_cmamp's reference 20 mV lower (schematic)                393.0          647.7
-reference low-pass ten times shorter, 4.8 um (schematic)    412.3          661.5
-Cc doubled, zero resistor halved, same zero (schematic)     456.6          661.2
-nf_cmload on V1 of biquad 2 (schematic)                     169.0          620.0
-nf_cmload on V2 of biquad 2 (schematic)                     155.1          621.4
-replica's PMOS tail 1.2 times wider (schematic)             206.7          576.6
-replica's PMOS tail 1.4 times wider (schematic)             71.3           762.7
-==========================================================  =============  ==============
 
-(n/r: not read. The output level is the common mode at 1099 ns.) With vbn held ideal the row
-passes only because two drifts cancel at the output: V1 of biquad 2 still falls from 640 to
-576 mV and biquad 1's output from 660 to 630 mV between 500 and 1099 ns. The figure of the nf_cmload
-on V1 comes from ``signoff sim ... modestep --corner fast --at temp=-40`` with the cell in
-nf_biquad2, the others from the scratch decks. The schematic runs with nf_cmload keep the
-old wire estimates, as does the extracted run with it on V2.
+==========================================================  ==========  ===========  ============
+Change to the deck (fast, -40 C)                            Earlier     Operating    Output
+                                                            reading ns  point ns     level mV
+==========================================================  ==========  ===========  ============
+none                                                        386.9       571.9        660.4
+vbn held at 480.85 mV by an ideal source                    77.1        n/r          660.0
+vbp held at vdd - 417.48 mV by an ideal source              327.9       n/r          661.3
+zero resistor halved, same Cc (zero near 2.8 MHz)           435.6       n/r          660.4
+Cc halved, zero resistor doubled, same zero                 360.0       n/r          660.5
+Cc a quarter, zero resistor four times, same zero           343.3       n/r          660.6
+replica's 1.2 pF on vrep cut to 1/1 um                      355.3       n/r          660.3
+ideal 10 pF from vbn to vss                                 443.9       n/r          n/r
+ideal 10 pF from vbp to vdd                                 365.8       n/r          n/r
+nf_cmload on V1 of biquad 2, V1 wire estimate 34 fF          201.5       198.3        n/r
+nf_cmload on V2 of biquad 2, V2 wire estimate 25 fF          176.7       173.4        621.3
+none (schematic)                                            416.8       n/r          661.3
+vbn held at 480.85 mV (schematic)                           180.9       n/r          657.3
+vbp held at vdd - 417.48 mV (schematic)                     330.3       n/r          662.4
+nf_cmamp's reference 20 mV lower (schematic)                393.0       n/r          647.7
+reference low-pass ten times shorter, 4.8 um (schematic)    412.3       n/r          661.5
+Cc doubled, zero resistor halved, same zero (schematic)     456.6       n/r          661.2
+nf_cmload on V1 of biquad 2 (schematic)                     169.0       n/r          620.0
+nf_cmload on V2 of biquad 2 (schematic)                     155.1       n/r          621.4
+replica's PMOS tail 1.2 times wider (schematic)             206.7       n/r          576.6
+replica's PMOS tail 1.4 times wider (schematic)             71.3        n/r          762.7
+==========================================================  ==========  ===========  ============
 
-An nf_cmload in biquad 2 holds the row at this corner, but its capacitance moves biquad 2's
-response. With the cell on V1 the high mode at slow and -40 C gives fc_hi0 519.6 MHz and
-peak_hi0 1.07 dB (limit 1 dB), with the cell on V2 fc_hi0 492.8 MHz (limit 500) and peak_hi0
-0.53 dB, against 536.5 MHz and 0.62 dB without it. The figures without the cell come from
-``signoff sim signoff/nectunefilter.toml ac --corner slow --at temp=-40`` (extracted), those
-with the cell on V1 from ``signoff sim ... ac --corner slow`` with the cell and a 34 fF V1
-estimate in nf_biquad2 (the -40 C run, read by benches/post_ac.py), and those with the cell
-on V2 from that deck with the cell moved to V2 and a 25 fF V2 estimate. A wider replica
-PMOS tail sets the filter's tails deeper in triode at fast and cold, but moves the low-mode
-common mode by 85 mV at 1.2 times and by 101 mV the other way at 1.4 times, which shows how
-little holds the level at this corner. None of these was kept.
+(n/r: not read. The earlier reading holds each step against the mean over the last 100 ns
+of the segment, the operating-point column against the bench as it now is, and the output
+level is the common mode at 1099 ns.) With vbn held ideal the earlier reading gave 77.1 ns
+only because two drifts cancel at the output: V1 of biquad 2 still falls from 640 to 576 mV
+and biquad 1's output from 660 to 630 mV between 500 and 1099 ns. The operating-point figures
+with nf_cmload come from ``signoff sim ... modestep --corner fast --at temp=-40`` at commit
+4812655 with the cell added to a scratch copy of nf_biquad2, the earlier one on V1 from the
+same command with the earlier bench, and the others from the scratch decks. The schematic
+runs with nf_cmload keep the old wire estimates.
+
+An nf_cmload in biquad 2 holds the row at this corner, 198.3 ns with the cell on V1 and 173.4
+ns on V2, but its capacitance moves biquad 2's response. With the cell on V1 the high mode at
+slow and -40 C gives fc_hi0 519.6 MHz and peak_hi0 1.07 dB (limit 1 dB), with the cell on V2
+fc_hi0 492.8 MHz (limit 500) and peak_hi0 0.53 dB, against 536.5 MHz and 0.62 dB without it.
+The figures without the cell come from ``signoff sim signoff/nectunefilter.toml ac --corner
+slow --at temp=-40`` (extracted), those with the cell on V1 from ``signoff sim ... ac --corner
+slow`` with the cell and a 34 fF V1 estimate in nf_biquad2 (the -40 C run, read by
+benches/post_ac.py), and those with the cell on V2 from that deck with the cell moved to V2 and
+a 25 fF V2 estimate. A wider replica PMOS tail sets the filter's tails deeper in triode at fast
+and cold, but moves the low-mode common mode by 85 mV at 1.2 times and by 101 mV the other way
+at 1.4 times, which shows how little holds the level at this corner. None of these was kept.
+
 
 What is left open is a common-mode conductance at biquad 2 that does not move its response,
 or NMOS tails that stay in triode at fast and cold. The first could be an nf_cmload in biquad 2
@@ -893,6 +904,18 @@ Mismatch rows in the recorded runs
    figure and read as met at slow_cold and ss_bcs, while its worst samples missed (37.6 in
    high mode and 18.7 in low mode). scripts/recorded_runs.py now judges such a row on its samples alone, as the sign-off
    does, and a pytest case holds it.
+
+Mode-step level read before it settled
+   The modestep bench took each step's level as the mean over the last 100 ns of its segment,
+   and the low-mode segment ended 700 ns after the step. At fast and -40 C the common mode
+   was then still 7.8 mV below the low-mode operating point, so mode_recovery_mid_low read
+   386.9 ns, and the guard, a segment moving by more than 10 mV in its last 100 ns, could not
+   see a drift of a few millivolts inside the band. The bench now holds each step to an
+   operating point of the top cell in the new mode, runs the low-mode segment for 1.6 us, and
+   reads 10000 ns for a segment that ends more than 1 mV from that level or moves by more
+   than 1 mV in its last 100 ns. The row reads 571.9 ns there. With the old segment lengths
+   the bench now reads 10000 ns for that step (its deck at fast and -40 C, run once with the
+   old step times).
 
 Model of errors and noise
 -------------------------
@@ -1221,7 +1244,9 @@ the 30 minutes that CI aims at, and the item stands in signoff/pending. The run 
 the psrr bench's middle and low modes, the thd bench at slow and fast and the modestep bench,
 took 45.1 minutes, 36.3 of them in the filter's spec check (one ngspice run of the slow test
 path page went on beside it for 7 minutes). The thd runs at slow and fast were the last to
-finish, about 13 minutes each. The planted model
+finish, about 13 minutes each. The run at commit 4812655, whose modestep bench runs 2.8 us
+instead of 1.9 us, took 45.9 minutes with nothing else running, 35.7 of them in the filter's
+spec check. The planted model
 fault alone reruns the model bench after a layout rebuild, and the three small configurations
 run one after another once the filter's is done.
 

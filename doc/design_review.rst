@@ -426,9 +426,9 @@ figure.
      - A user who switches modes in operation had no promise
      - The modestep bench steps high, middle, low and back under a tone. nf_bias runs its
        reference at four times the current and width, so vbp recovers four times faster.
-     - Rows mode_recovery_* and modestep_runs at every corner and both temperatures;
-       mode_recovery_mid_low misses at fast and -40 C (387 ns against 200) and stands in
-       signoff/pending with its cause
+     - Rows mode_recovery_* and modestep_runs at every corner and both temperatures, each
+       step held to the new mode's operating point; mode_recovery_mid_low misses at fast and
+       -40 C (572 ns against 200) and stands in signoff/pending with its cause
    * - H7
      - The Makefile defaulted PYTHON_EXE to python3 while .ci/run used the kit's
        interpreter, and a hand-run ``signoff sim`` found no scipy. nf_gdq1's and nf_gdq2's
