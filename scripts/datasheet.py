@@ -231,8 +231,10 @@ def settings_table(models, wanted=WANTED_MHZ):
 
 MODEL_ROWS = (
     ("fc_err_pct", "Worst cutoff error against the transistors, every mode at both end codes", "%"),
-    ("fc_sigma_hi0_pct", "Cutoff spread from gm and C mismatch, one sigma, high mode, code 0", "%"),
-    ("fc_sigma_lo15_pct", "Cutoff spread from gm and C mismatch, one sigma, low mode, code 15", "%"),
+    ("fc_sigma_hi0_pct",
+     "Cutoff spread from each cell's own gm and array mismatch, one sigma, high mode, code 0", "%"),
+    ("fc_sigma_lo15_pct",
+     "Cutoff spread from each cell's own gm and array mismatch, one sigma, low mode, code 15", "%"),
     ("noise_uvrms", "Output noise, high mode, code 0, 0.1 MHz to 20 times cutoff", "uVrms"),
     ("thd_dbc", "THD at 150 mVppd, a quarter of cutoff, high mode, code 0", "dBc"),
     ("thd40_vppd", "Input at -40 dBc THD, high mode, code 0", "Vppd"),
