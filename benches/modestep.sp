@@ -75,29 +75,26 @@ set kick_mid_hi = 1e4
 set recover_mid_hi = 1e4
 set good = 1
 
-* settled levels: operating point of the top cell in each mode (1 high, 2 middle, 3 low)
-foreach mode 1 2 3
-  set before = "$curplot"
-  op
-  strcmp fresh "$curplot" "$before"
-  if $fresh = 0
-    set good = 0
-  end
-  let pin_high = v(vsup)
-  let level = (v(outp) + v(outn)) / 2
-  if $mode = 1
-    set level_high = "$&level"
-    alter vmode dc = 0
-    alter vmid dc = $&pin_high
-  end
-  if $mode = 2
-    set level_middle = "$&level"
-    alter vmid dc = 0
-  end
-  if $mode = 3
-    set level_low = "$&level"
-    alter vmode dc = $&pin_high
-  end
+* settled levels: operating point of the top cell in each mode
+op
+let pin_high = v(vsup)
+let level = (v(outp) + v(outn)) / 2
+set level_high = "$&level"
+alter vmode dc = 0
+alter vmid dc = $&op1.pin_high
+op
+let level = (v(outp) + v(outn)) / 2
+set level_middle = "$&level"
+alter vmid dc = 0
+op
+let level = (v(outp) + v(outn)) / 2
+set level_low = "$&level"
+alter vmode dc = $&op1.pin_high
+
+* An operating point that fails makes no plot, so the third one would not be op3.
+strcmp fresh "$curplot" "op3"
+if $fresh ne 0
+  set good = 0
 end
 echo "common mode at the operating points: high $level_high V, middle $level_middle V, low $level_low V"
 

@@ -1244,9 +1244,10 @@ the 30 minutes that CI aims at, and the item stands in signoff/pending. The run 
 the psrr bench's middle and low modes, the thd bench at slow and fast and the modestep bench,
 took 45.1 minutes, 36.3 of them in the filter's spec check (one ngspice run of the slow test
 path page went on beside it for 7 minutes). The thd runs at slow and fast were the last to
-finish, about 13 minutes each. The run at commit 4812655, whose modestep bench runs 2.8 us
-instead of 1.9 us, took 45.9 minutes with nothing else running, 35.7 of them in the filter's
-spec check. The planted model
+finish, about 13 minutes each. The run at commit 4812655 took 45.9 minutes with nothing else
+running, 35.7 of them in the filter's spec check. Its modestep bench runs 2.8 us instead of
+1.9 us, but the settled segments take long time steps, and one run at fast and -40 C took
+136 s against 139 s before (``signoff sim ... modestep --corner fast --at temp=-40``). The planted model
 fault alone reruns the model bench after a layout rebuild, and the three small configurations
 run one after another once the filter's is done.
 
